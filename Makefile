@@ -1,0 +1,57 @@
+# BAOCEL: `make` builds the netlists and layouts of what exists, checks their geometry and signs them off;
+# `make test` runs the tests and then the same build and sign-off (what CI runs).
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+PY := .venv/bin/python
+STEP := tools/step
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all setup netlists layout geometry signoff test pytest clean
+
+all: setup netlists layout geometry signoff
+
+# .venv from the pinned requirements; the tools that the build calls must answer.
+setup: .venv/done
+	@for t in magic netgen ngspice klayout signoff; do \
+	  command -v $$t >/dev/null || { echo "setup: '$$t' is not on PATH; BAOCEL needs it (see README.md)"; exit 1; }; \
+	done
+	@test -f "$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc" || \
+	  { echo "setup: the sky130A kit is not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Schematic views (committed): netlists/CELL.spice from baocel/library.py.
+netlists: setup
+	$(PY) -m baocel netlist
+
+# Layout: build/tcl/CELL.tcl, then Magic writes build/gds/CELL.gds.
+layout: setup
+	$(PY) -m baocel layout
+
+# Centroid coincidence and guard-ring closure, read from the built GDS.
+geometry: setup
+	$(PY) -m baocel geometry
+
+signoff: setup netlists-now
+	@for c in $(CONFIGS); do $(STEP) "signoff $$c" signoff run $$c || exit 1; done
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+test: setup
+	@$(STEP) pytest $(MAKE) --no-print-directory pytest
+	@$(STEP) netlists-now $(MAKE) --no-print-directory netlists-now
+	@$(STEP) layout $(MAKE) --no-print-directory layout
+	@$(STEP) geometry $(MAKE) --no-print-directory geometry
+	@$(MAKE) --no-print-directory signoff
+
+# The schematic views as the generators write them now; signoff's [[rebuilt]] compares the committed ones.
+.PHONY: netlists-now
+netlists-now: setup
+	rm -rf build/netlists && $(PY) -m baocel netlist --out build/netlists
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+import sys
+
+from baocel.cli import main
+
+sys.exit(main())

@@ -1,0 +1,98 @@
+"""The one place for kit names: device models, Magic layer names, GDS layers and rule values.
+
+Rule values are in integer nanometres. Each carries the rule's name from the SkyWater SKY130 periphery
+rules as the kit's Magic technology file (sky130A.tech) quotes them. The generators use these values,
+sometimes with a margin that the generator states; Magic's and KLayout's decks are the judges.
+"""
+
+import os
+from pathlib import Path
+
+KIT = "sky130A"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MAGICRC = PDK_ROOT / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc"
+
+# Device models (thick-oxide, 5 V gate, 10.5 V drain; used at 3.3 V).
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# Magic layer names of the sky130A technology file that the generators paint.
+MAG = {
+    "ndiff": "mvndiff",       # thick-oxide n+ diffusion
+    "pdiff": "mvpdiff",
+    "nfet": "mvnfet",         # thick-oxide nfet gate (poly over mvndiff)
+    "pfet": "mvpfet",
+    "ndc": "mvndc",           # n+ diffusion contact (licon) with its li
+    "pdc": "mvpdc",
+    "ptap": "mvpsd",          # p+ tap in substrate
+    "ntap": "mvnsd",          # n+ tap in n-well
+    "ptapc": "mvpsc",
+    "ntapc": "mvnsc",
+    "nwell": "nwell",
+    "poly": "poly",
+    "pc": "pc",               # poly contact
+    "li": "locali",
+    "mcon": "mcon",           # li to metal1
+    "m1": "metal1",
+    "via1": "via1",
+    "m2": "metal2",
+}
+
+# GDS layers (layer, datatype) as Magic's sky130A output style writes them; the geometric check reads these.
+GDS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "m1": (68, 20),
+    "m1_label": (68, 5),
+    "via1": (68, 44),
+    "m2": (69, 20),
+    "m2_label": (69, 5),
+    "hvi": (75, 20),          # thick-oxide marker, grown by Magic
+}
+
+# Rule values, nm.
+RULE = {
+    "difftap.14": 290,   # MV diffusion width
+    "difftap.15a": 300,  # MV diffusion spacing
+    "difftap.3": 270,    # MV diffusion to MV tap spacing
+    "difftap.1": 150,    # tap width
+    "difftap.19": 330,   # n-well overlap of MV n-tap
+    "difftap.9": 340,    # n-diffusion spacing to n-well
+    "difftap.11": 130,   # p-tap spacing to n-well
+    "nwell.1": 840,      # n-well width
+    "poly.1a": 150,      # poly width
+    "poly.2": 210,       # poly spacing
+    "poly.4": 75,        # poly (not gate) spacing to diffusion
+    "poly.5": 55,        # poly spacing to tap
+    "poly.7": 250,       # diffusion overhang of gate
+    "poly.8": 130,       # poly overhang of gate
+    "poly.13": 500,      # MV gate length
+    "licon.1": 170,      # contact size
+    "licon.2": 170,      # contact spacing
+    "licon.5a": 40,      # diffusion overlap of contact
+    "licon.5c": 60,      # diffusion overlap of contact, one direction
+    "licon.7": 120,      # tap overlap of tap contact, one direction
+    "licon.8": 50,       # poly overlap of poly contact
+    "licon.8a": 80,      # poly overlap of poly contact, one direction
+    "licon.11": 55,      # diffusion contact to gate
+    "licon.14": 190,     # poly contact to diffusion
+    "li.1": 170,         # li width
+    "li.3": 170,         # li spacing
+    "li.5": 80,          # li overlap of contact, one direction
+    "met1.1": 140,       # metal1 width
+    "met1.2": 140,       # metal1 spacing
+    "met1.4": 30,        # metal1 overlap of mcon
+    "met1.5": 60,        # metal1 overlap of mcon, one direction
+    "via.1a+2via.4a": 260,  # Magic's via1 area (cut plus its enclosure)
+    "met2.1": 140,       # metal2 width
+    "met2.2": 140,       # metal2 spacing
+}
+
+GRID = 5  # nm, manufacturing grid
