@@ -1,5 +1,6 @@
 # BAOCEL: `make` builds the netlists and layouts of what exists, checks their geometry and signs them off;
-# `make test` runs the tests and then the same build and sign-off (what CI runs).
+# `make test` builds the layouts, runs the tests (some read the built GDS), then checks and signs off
+# as `make` does (what CI runs).
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 PY := .venv/bin/python
@@ -10,18 +11,18 @@ CONFIGS := signoff/primitives.toml
 
 all: setup netlists layout geometry signoff
 
-# .venv from the pinned requirements; the tools that the build calls must answer.
-setup: .venv/done
+# .venv from the pinned requirements, remade when requirements.txt differs from the copy it was made from
+# (by content, not by time: a copied tree has new times); the tools that the build calls must answer.
+setup:
+	@cmp -s requirements.txt .venv/requirements.txt || { \
+	  rm -rf .venv && python3 -m venv .venv && \
+	  $(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt && \
+	  cp requirements.txt .venv/requirements.txt; }
 	@for t in magic netgen ngspice klayout signoff; do \
 	  command -v $$t >/dev/null || { echo "setup: '$$t' is not on PATH; BAOCEL needs it (see README.md)"; exit 1; }; \
 	done
 	@test -f "$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc" || \
 	  { echo "setup: the sky130A kit is not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
-
-.venv/done: requirements.txt
-	python3 -m venv .venv
-	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	touch $@
 
 # Schematic views (committed): netlists/CELL.spice from baocel/library.py.
 netlists: setup
@@ -42,9 +43,9 @@ pytest: setup
 	$(PY) -m pytest -q tests
 
 test: setup
+	@$(STEP) layout $(MAKE) --no-print-directory layout
 	@$(STEP) pytest $(MAKE) --no-print-directory pytest
 	@$(STEP) netlists-now $(MAKE) --no-print-directory netlists-now
-	@$(STEP) layout $(MAKE) --no-print-directory layout
 	@$(STEP) geometry $(MAKE) --no-print-directory geometry
 	@$(MAKE) --no-print-directory signoff
 

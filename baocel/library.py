@@ -21,6 +21,18 @@ PRIMITIVES: dict[str, Callable] = {
 }
 
 
+# What the geometric check expects of each cell's devices: "matched", a matched set whose groups share
+# one centroid; "single", one device (besides dummies), with no set to compare.
+DEVICES: dict[str, str] = {
+    "pair_abba_w20l2_split": "matched",
+    "pair_abba_w20l2_cs": "matched",
+    "pair_abba_w8l1_split": "matched",
+    "pair_abba_w40l2_split": "matched",
+    "ring_ptap_nfet_w20l2": "single",
+    "ring_ntap_pfet_w20l4": "single",
+}
+
+
 def build(name: str):
     """(hdl21 module, Cell) of a listed cell; the cell's own name must equal its key."""
     try:

@@ -1,0 +1,128 @@
+"""The geometric check of built GDS: common centroid of matched devices, and the guard ring around them.
+
+It reads what Magic wrote, with klayout.db, and never the generator's intent. Nets come from the
+layout's own connectivity (diff/tap -licon- li -mcon- m1 -via1- m2, poly -licon- li) and from the texts
+on 67/5, 68/5 and 69/5 that name them. A cell that cannot be read, holds no shapes or lacks what a check
+needs fails that check; nothing is passed by default.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from baocel.pdk import GDS
+
+
+@dataclass(frozen=True)
+class Finding:
+    """One check's outcome on one cell; `text` starts with the check's name."""
+
+    ok: bool
+    text: str
+
+
+class UnreadableCell(Exception):
+    """The GDS is missing, is not GDS, or holds nothing to check."""
+
+
+@dataclass
+class CellGeometry:
+    """The layers of one built cell and the nets that its own connectivity and labels make."""
+
+    name: str
+    l2n: db.LayoutToNetlist
+    poly: db.Region
+    tap: db.Region
+    licon: db.Region
+    sd: db.Region          # diff NOT poly: the sources and drains
+    gates: db.Region       # poly AND diff: every gate, thick or thin oxide
+    thick_gates: db.Region  # gates AND hvi: 5 V devices
+    nets: list[db.Net]
+
+    def net_name(self, net: db.Net) -> str:
+        """A label's name; an unlabelled net is known by KLayout's "$n" name, unique in the cell."""
+        return net.expanded_name()
+
+
+def read_cell(name: str, gds: Path) -> CellGeometry:
+    if not gds.is_file():
+        raise UnreadableCell(f"no GDS at {gds}")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as err:
+        raise UnreadableCell(f"{gds.name} is not readable GDS: {str(err).splitlines()[0]}") from None
+    # coordinates are read as integer nm: a different database unit would scale every figure
+    if abs(layout.dbu - 0.001) > 1e-12:
+        raise UnreadableCell(f"{gds.name} has a database unit of {layout.dbu} um, not 0.001 um")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise UnreadableCell(f"{gds.name} holds {len(tops)} top cells, not one")
+    top = tops[0]
+    if top.bbox().empty():
+        raise UnreadableCell(f"{gds.name}: cell {top.name} holds no shapes")
+    index = {key: layout.layer(*gds_layer) for key, gds_layer in GDS.items()}   # an absent layer is empty
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layer = {key: l2n.make_polygon_layer(index[key], key) for key in
+             ("diff", "tap", "poly", "licon", "li", "mcon", "m1", "via1", "m2", "hvi")}
+    text = {key: l2n.make_text_layer(index[key], key) for key in ("li_label", "m1_label", "m2_label")}
+    diff, poly = layer["diff"], layer["poly"]
+    sd = diff - poly
+    gates = diff & poly
+    thick_gates = gates & layer["hvi"]
+    l2n.register(sd, "sd")
+    # the gate is not a conductor here: poly carries the gate net, sd the diffusion nets, and the two
+    # must not join through the gate area
+    for conductor in (sd, layer["tap"], poly, layer["licon"], layer["li"], layer["mcon"], layer["m1"],
+                      layer["via1"], layer["m2"]):
+        l2n.connect(conductor)
+    for lower, cut in ((sd, "licon"), (layer["tap"], "licon"), (poly, "licon"), (layer["li"], "licon"),
+                       (layer["li"], "mcon"), (layer["m1"], "mcon"), (layer["m1"], "via1"),
+                       (layer["m2"], "via1")):
+        l2n.connect(lower, layer[cut])
+    for metal, label in (("li", "li_label"), ("m1", "m1_label"), ("m2", "m2_label")):
+        l2n.connect(layer[metal], text[label])
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    nets = list(circuit.each_net()) if circuit is not None else []
+    return CellGeometry(name, l2n, poly, layer["tap"], layer["licon"], sd, gates, thick_gates, nets)
+
+
+DEVICE_KINDS = ("none", "single", "matched")
+
+
+def check_cell(name: str, gds_dir: Path, devices: str) -> list[Finding]:
+    """The centroid, ring and ring-contact findings of <gds_dir>/<name>.gds, in that order.
+
+    `devices` says what the cell is meant to hold: "none" (a ring alone), "single" (one device besides
+    dummies) or "matched" (a matched set of two or more devices that share one centroid).
+    """
+    from baocel.checks import centroid, ring
+
+    if devices not in DEVICE_KINDS:
+        raise ValueError(f"devices must be one of {DEVICE_KINDS}, not {devices!r}")
+    try:
+        cell = read_cell(name, gds_dir / f"{name}.gds")
+    except UnreadableCell as err:
+        return [Finding(False, f"{check}: not checked: {err}") for check in ("centroid", "ring", "ring contacts")]
+    return [centroid.check(cell, devices), *ring.check(cell)]
+
+
+def main(names: list[str], gds_dir: Path) -> int:
+    """Checks each named library cell as baocel.library.DEVICES declares it; an unknown name fails."""
+    from baocel.library import DEVICES
+
+    failed = 0
+    for name in names:
+        if name not in DEVICES:
+            print(f"{name}: FAIL centroid: not a library cell, so nothing says what it should hold")
+            failed += 1
+            continue
+        for finding in check_cell(name, gds_dir, DEVICES[name]):
+            print(f"{name}: {finding.text}" if finding.ok else f"{name}: FAIL {finding.text}")
+            failed += not finding.ok
+    return 1 if failed else 0

@@ -1,0 +1,216 @@
+"""Tests of the geometric check (baocel/checks) on tiny cases and on the built GDS.
+
+The cases are written by tests/cases/make_cases.py into a temporary folder; the built GDS are
+build/gds/*.gds from `python -m baocel layout`, which must run before these tests.
+"""
+
+from __future__ import annotations
+
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from baocel.checks import centroid, geometry
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILT = ROOT / "build" / "gds"
+
+
+def _load_make_cases():
+    spec = importlib.util.spec_from_file_location("make_cases", ROOT / "tests" / "cases" / "make_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules["make_cases"] = module   # its dataclasses look their module up by name
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory) -> Path:
+    return _load_make_cases().write_cases(tmp_path_factory.mktemp("cases"))
+
+
+def findings(cases: Path, name: str, devices: str | None = None) -> dict[str, geometry.Finding]:
+    """The case's findings; a bare ring case (ring_*) is meant to hold no device, the rest a matched set."""
+    devices = devices or ("none" if name.startswith("ring_") else "matched")
+    centroid_f, ring_f, contacts_f = geometry.check_cell(name, cases, devices)
+    return {"centroid": centroid_f, "ring": ring_f, "contacts": contacts_f}
+
+
+def test_offset_4nm_passes(cases):
+    f = findings(cases, "offset_4nm")["centroid"]
+    assert f.ok and "offset 4.0 nm" in f.text, f.text
+
+
+def test_offset_6nm_fails(cases):
+    f = findings(cases, "offset_6nm")["centroid"]
+    assert not f.ok and "centroid" in f.text and "6.0 nm" in f.text, f.text
+
+
+def test_offset_is_a_distance_not_two_axes(cases):
+    """3 nm and 4 nm apart make 5.0 nm, at the limit; 4 nm and 4 nm make 5.7 nm, over it."""
+    at_limit = findings(cases, "offset_3x_4y")["centroid"]
+    assert at_limit.ok and "offset 5.0 nm" in at_limit.text, at_limit.text
+    over = findings(cases, "offset_4x_4y")["centroid"]
+    assert not over.ok and "5.7 nm" in over.text, over.text
+
+
+@pytest.mark.parametrize("name, ok", [("abba", True), ("baab", True), ("abab", False), ("baba", False)])
+def test_finger_order(cases, name, ok):
+    f = findings(cases, name)
+    assert f["centroid"].ok is ok and "centroid" in f["centroid"].text, f["centroid"].text
+    assert f["ring"].ok and f["contacts"].ok
+    if ok:
+        assert "2 dummy gates" in f["centroid"].text
+    else:
+        # A at fingers 1 and 3, B at 2 and 4 (or the reverse), 1700 nm apart: the centroids 1700 nm apart
+        assert "offset 1700.0 nm" in f["centroid"].text, f["centroid"].text
+
+
+@pytest.mark.parametrize("name, ok, offset, pair", [("worst_last", False, "6.0", "gb[db,sb] and gc[dc,sc]"),
+                                                    ("worst_first", False, "6.0", "ga[da,sa] and gb[db,sb]"),
+                                                    ("worst_4nm", True, "4.0", None)])
+def test_worst_pair_of_three_groups(cases, name, ok, offset, pair):
+    """The worst pair leaves out the first group in one case and the last in the other."""
+    f = findings(cases, name)["centroid"]
+    assert f.ok is ok and f"offset {offset} nm" in f.text, f.text
+    assert pair is None or f"between {pair}" in f.text, f.text
+
+
+def test_mirror_grouped_by_all_terminal_nets(cases):
+    """Two devices on one gate net: grouped by gate net alone they would be one group and pass."""
+    aabb = findings(cases, "mirror_aabb")["centroid"]
+    assert not aabb.ok and "centroid" in aabb.text and "g[d1,s]" in aabb.text and "g[d2,s]" in aabb.text, aabb.text
+    abba = findings(cases, "mirror_abba")["centroid"]
+    assert abba.ok, abba.text
+
+
+def test_one_group_fails(cases):
+    f = findings(cases, "one_group")["centroid"]
+    assert not f.ok and "fewer than two matched groups" in f.text, f.text
+
+
+def test_hand_calculation(cases):
+    """Case `hand`: fingers A A B, gates 500 nm long at x centres 650, 2350 and 4050 nm, from y = 0.
+
+    A: gate 1 is 500 x 2000 nm, area 1.0e6 nm2, centre (650, 1000) nm;
+       gate 2 is 500 x 1000 nm, area 0.5e6 nm2, centre (2350, 500) nm.
+       x = (1.0e6 * 650 + 0.5e6 * 2350) / 1.5e6 = 1825e6 / 1.5e6 = 1216.67 nm
+       y = (1.0e6 * 1000 + 0.5e6 * 500) / 1.5e6 = 1250e6 / 1.5e6 = 833.33 nm
+    B: one gate 500 x 1500 nm, centre (4050, 750) nm.
+    A to B: dx = 2833.33, dy = -83.33, offset = sqrt(2833.33^2 + 83.33^2) = 2834.56 nm.
+    """
+    found, dummies, problems = centroid.groups(geometry.read_cell("hand", cases / "hand.gds"))
+    assert not problems and dummies == 0
+    by_gate = {g.gate_net: g for g in found}
+    a, b = by_gate["ga"], by_gate["gb"]
+    assert a.area_nm2 == 1_500_000 and b.area_nm2 == 750_000
+    assert abs(float(a.x_nm) - 1216.67) < 1 and abs(float(a.y_nm) - 833.33) < 1
+    assert abs(float(b.x_nm) - 4050) < 1 and abs(float(b.y_nm) - 750) < 1
+    text = findings(cases, "hand")["centroid"].text
+    assert "offset 2834.6 nm" in text, text
+
+
+def test_ring_closed_passes(cases):
+    f = findings(cases, "ring_closed")
+    assert f["centroid"].text == "centroid n/a (no devices)"
+    assert f["ring"].ok and f["contacts"].ok and "82 on the ring" in f["contacts"].text, f["contacts"].text
+
+
+def test_ring_cut_one_pitch_is_open(cases):
+    f = findings(cases, "ring_cut")["ring"]
+    assert not f.ok and "ring open" in f.text, f.text
+
+
+def test_ring_missing_contact_fails_on_gap(cases):
+    f = findings(cases, "ring_missing_one")
+    assert f["ring"].ok
+    assert not f["contacts"].ok and "ring contacts: gap of 680 nm" in f["contacts"].text, f["contacts"].text
+
+
+@pytest.mark.parametrize("name", ["ring_missing_wrap_worst", "ring_missing_mid_worst"])
+def test_ring_worst_gap_either_side_of_the_start(cases, name):
+    f = findings(cases, name)["contacts"]
+    assert not f.ok and "gap of 1020 nm" in f.text and "gaps over the limit: 2;" in f.text, f.text
+
+
+def test_ring_without_licon_fails(cases):
+    f = findings(cases, "ring_no_licon")["contacts"]
+    assert not f.ok and "no licon" in f.text, f.text
+
+
+def test_ring_cell_with_a_gate_fails(cases):
+    f = findings(cases, "ring_gate")["centroid"]
+    assert not f.ok and "centroid" in f.text, f.text
+
+
+def test_gate_outside_the_ring_fails(cases):
+    f = findings(cases, "gate_outside_ring")["ring"]
+    assert not f.ok and "1 of 7 gates lie outside" in f.text, f.text
+
+
+def test_unlabelled_gate_net_fails(cases):
+    f = findings(cases, "unlabelled_gate")["centroid"]
+    assert not f.ok and "no label" in f.text, f.text
+
+
+def test_thin_oxide_gate_fails(cases):
+    f = findings(cases, "thin_oxide")["centroid"]
+    assert not f.ok and "outside hvi" in f.text, f.text
+
+
+@pytest.mark.parametrize("name", ["no_such_cell", "empty", "garbled"])
+def test_unreadable_cell_fails(cases, name):
+    found = geometry.check_cell(name, cases, "matched")
+    assert len(found) == 3 and not any(f.ok for f in found), found
+
+
+def test_missing_built_gds_of_a_library_cell_fails(tmp_path, capsys):
+    assert geometry.main(["pair_abba_w20l2_split"], tmp_path) == 1
+    out = capsys.readouterr().out
+    assert out.count("FAIL") == 3 and "no GDS" in out, out
+
+
+def test_cli_exit_status_on_a_missing_cell():
+    r = subprocess.run([sys.executable, "-m", "baocel", "geometry", "no_such_cell"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "no_such_cell: FAIL centroid" in r.stdout, r.stdout + r.stderr
+
+
+def test_built_gds_present():
+    """The CI builds the layouts (`python -m baocel layout`) before pytest; no build is a failure."""
+    assert sorted(BUILT.glob("*.gds")), f"no GDS in {BUILT}: run `python -m baocel layout` first"
+
+
+from baocel.library import PRIMITIVES  # noqa: E402
+
+BUILT_CELLS = list(PRIMITIVES)
+
+
+@pytest.mark.parametrize("name", BUILT_CELLS)
+def test_built_cell_passes(name, capsys):
+    status = geometry.main([name], BUILT)
+    out = capsys.readouterr().out
+    assert status == 0, out
+
+
+def test_single_device_cell_passes_with_one_group(cases):
+    f = findings(cases, "single_device", "single")["centroid"]
+    assert f.ok and "one device" in f.text, f.text
+
+
+def test_single_device_cell_with_two_devices_fails(cases):
+    f = findings(cases, "abba", "single")["centroid"]
+    assert not f.ok and "centroid" in f.text and "2 device groups" in f.text, f.text
+
+
+def test_unknown_device_kind_is_refused(cases):
+    with pytest.raises(ValueError):
+        geometry.check_cell("abba", cases, "nokit")
+
+
+def test_cell_outside_the_library_fails(capsys):
+    assert geometry.main(["nokit_cell"], BUILT) == 1
+    assert "nokit_cell: FAIL centroid" in capsys.readouterr().out
