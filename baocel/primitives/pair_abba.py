@@ -41,7 +41,9 @@ def _module(name: str, w_um: float, l_um: float, fingers: int, split: bool) -> h
     m = h.Module(name=name)
     for n in ["ga", "gb", "da", "db"] + (["sa", "sb"] if split else ["s"]) + ["vss"]:
         m.add(h.Port(name=n))
-    p = sky130.Sky130MosParams(w=w_um, l=l_um, nf=1, m=fingers)
+    # m copies one instance, and its mismatch draw, once a finger; mult = m gives the kit the whole
+    # device's area under its mismatch root, so the schematic draws as the layout's fingers do together
+    p = sky130.Sky130MosParams(w=w_um, l=l_um, nf=1, m=fingers, mult=fingers)
     for dev in ("a", "b"):
         src = getattr(m, f"s{dev}") if split else m.s
         m.add(s130.NMOS_5p5V_D10_STD(p)(d=getattr(m, f"d{dev}"), g=getattr(m, f"g{dev}"), s=src, b=m.vss),

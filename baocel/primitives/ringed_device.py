@@ -30,7 +30,7 @@ def ringed_device(polarity: str, w_um: float, l_um: float, fingers: int = 2, nam
     m = h.Module(name=name)
     for n in ("d", "g", "s", ring_net):
         m.add(h.Port(name=n))
-    p = sky130.Sky130MosParams(w=w_um, l=l_um, nf=1, m=fingers)
+    p = sky130.Sky130MosParams(w=w_um, l=l_um, nf=1, m=fingers, mult=fingers)   # as in pair_abba
     prim = s130.NMOS_5p5V_D10_STD if polarity == "n" else s130.PMOS_5p5V_D10_STD
     m.add(prim(p)(d=m.d, g=m.g, s=m.s, b=getattr(m, ring_net)), name="m0")
     return m, cell

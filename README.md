@@ -7,7 +7,8 @@ to `netlists/`) and a geometry that Magic paints and writes as GDS. The first bl
 fourth-order Butterworth gm-C low-pass filter in leapfrog form, with its constant-gm bias and 5-bit trim.
 
 What exists now: the guard rings for 5 V devices (a p-tap ring, and an n-tap ring in an n-well), the ABBA
-common-centroid differential pair with end dummies (split or common source), and the geometric check
+common-centroid differential pair with end dummies (split or common source; the OTA's input pair is
+40/2 um a device), and the geometric check
 that reads the built GDS for centroid coincidence and guard-ring closure. `signoff/pending` lists every
 item of the specification that is not built or not met yet.
 
