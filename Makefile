@@ -36,13 +36,15 @@ layout: setup
 geometry: setup
 	$(PY) -m baocel geometry
 
+# -v lists every item (each cell, row and fault) in the log
 signoff: setup netlists-now
-	@for c in $(CONFIGS); do $(STEP) "signoff $$c" signoff run $$c || exit 1; done
+	@for c in $(CONFIGS); do $(STEP) "signoff $$c" signoff run $$c -v || exit 1; done
 
 pytest: setup
 	$(PY) -m pytest -q tests
 
-test: setup
+test:
+	@$(STEP) setup $(MAKE) --no-print-directory setup
 	@$(STEP) layout $(MAKE) --no-print-directory layout
 	@$(STEP) pytest $(MAKE) --no-print-directory pytest
 	@$(STEP) netlists-now $(MAKE) --no-print-directory netlists-now
