@@ -8,8 +8,8 @@ vda da 0 2.0
 vdb db 0 2.0
 ita sa 0 2.5u
 itb sb 0 2.5u
-* gb rises when sb is below sa, and sb follows gb (a source follower, 0.76 V/V at tt), so the loop
-* is negative; at 1e5 V/V its transmission is 7.6e4 at tt. The AC check below measures it each run.
+* gb rises when sb is below sa, and sb follows gb (a source follower, 0.76 V/V at tt on the 20/2 pair), so the loop
+* is negative; at 1e5 V/V its transmission was 7.6e4 there. The AC check below measures it each run.
 vinj inj 0 0 ac 1
 bgb gb 0 v = {vdd/2} + 1e5*(v(sa) - v(sb)) + v(inj)
 .control
