@@ -136,29 +136,16 @@ def test_ring_worst_gap_either_side_of_the_start(cases, name):
     assert not f.ok and "gap of 1020 nm" in f.text and "gaps over the limit: 2;" in f.text, f.text
 
 
-def test_ring_without_licon_fails(cases):
-    f = findings(cases, "ring_no_licon")["contacts"]
-    assert not f.ok and "no licon" in f.text, f.text
-
-
-def test_ring_cell_with_a_gate_fails(cases):
-    f = findings(cases, "ring_gate")["centroid"]
-    assert not f.ok and "centroid" in f.text, f.text
-
-
-def test_gate_outside_the_ring_fails(cases):
-    f = findings(cases, "gate_outside_ring")["ring"]
-    assert not f.ok and "1 of 7 gates lie outside" in f.text, f.text
-
-
-def test_unlabelled_gate_net_fails(cases):
-    f = findings(cases, "unlabelled_gate")["centroid"]
-    assert not f.ok and "no label" in f.text, f.text
-
-
-def test_thin_oxide_gate_fails(cases):
-    f = findings(cases, "thin_oxide")["centroid"]
-    assert not f.ok and "outside hvi" in f.text, f.text
+@pytest.mark.parametrize("name, check, says", [
+    ("ring_no_licon", "contacts", "no licon"),
+    ("ring_gate", "centroid", "centroid"),                       # a bare ring cell that holds a gate
+    ("gate_outside_ring", "ring", "1 of 7 gates lie outside"),
+    ("unlabelled_gate", "centroid", "no label"),
+    ("thin_oxide", "centroid", "outside hvi"),
+])
+def test_faulty_case_fails(cases, name, check, says):
+    f = findings(cases, name)[check]
+    assert not f.ok and says in f.text, f.text
 
 
 @pytest.mark.parametrize("name", ["no_such_cell", "empty", "garbled"])

@@ -3,13 +3,14 @@
 A ring is a closed rectangle of tap, li and metal1 with one contact square every PITCH nm along its whole
 centre line, corners included, and mcon squares at the same pitch. The ring's centre line is rounded up to
 a whole number of pitches, so the contacts are evenly spaced; the returned inner edge is the real one.
+
+A ring alone holds no device, so no cell of a bare ring is signed off (signoff's LVS refuses a schematic
+without a device): each ring is signed off around one device, in baocel.primitives.ringed_device.
 """
 
 from __future__ import annotations
 
 from dataclasses import dataclass
-
-import hdl21 as h
 
 from baocel.layout.geometry import Cell
 from baocel.pdk import MAG, RULE
@@ -84,32 +85,3 @@ def paint_ring(cell: Cell, kind: str, ix0: int, iy0: int, ix1: int, iy1: int, ne
     if net:
         cell.label(MAG["m1"], cx0 + (cw // 2) // 5 * 5, cy0, net)
     return frame
-
-
-def ring_module(name: str, net: str) -> h.Module:
-    """The schematic of a ring alone: one port and no device (a tap is a wire to LVS)."""
-    m = h.Module(name=name)
-    m.add(h.Port(name=net))
-    return m
-
-
-def ring_ptap(width_um: float, height_um: float, name: str | None = None) -> tuple[h.Module, Cell]:
-    """A p+ tap ring in the substrate whose inner edge encloses width x height um; port vss."""
-    return _ring("ptap", "vss", width_um, height_um, name)
-
-
-def ring_ntap(width_um: float, height_um: float, name: str | None = None) -> tuple[h.Module, Cell]:
-    """An n+ tap ring inside an n-well that covers it and all it encloses; port vdd."""
-    return _ring("ntap", "vdd", width_um, height_um, name)
-
-
-def _ring(kind: str, net: str, width_um: float, height_um: float, name: str | None) -> tuple[h.Module, Cell]:
-    w, hgt = round(width_um * 1000), round(height_um * 1000)
-    name = name or f"ring_{kind}_{_tag(width_um)}x{_tag(height_um)}"
-    cell = Cell(name)
-    paint_ring(cell, kind, 0, 0, w, hgt, net=net)
-    return ring_module(name, net), cell
-
-
-def _tag(v: float) -> str:
-    return f"{v:g}".replace(".", "p")

@@ -103,8 +103,7 @@ def draw_row(cell: Cell, polarity: str, W: int, L: int, order: str, devices: dic
     """Paints the row `order` of fingers W x L nm and its ring into `cell`, with a port label on every net."""
     if polarity not in POLARITY:
         raise ValueError(f"polarity must be n or p, not {polarity!r}")
-    diff, gate, dc, ring_kind, ring_net = (POLARITY[polarity][0], POLARITY[polarity][1], POLARITY[polarity][2],
-                                           POLARITY[polarity][3], POLARITY[polarity][4])
+    diff, gate, dc, ring_kind, ring_net = POLARITY[polarity]
     if L < RULE["poly.13"]:
         raise ValueError(f"thick-oxide gate length {L} nm is under {RULE['poly.13']} nm (poly.13)")
     if W < min_width(devices):
@@ -196,3 +195,8 @@ def draw_row(cell: Cell, polarity: str, W: int, L: int, order: str, devices: dic
         track = cell.rect(MAG["m2"], (min(xs) - M1_COL // 2) // 5 * 5, ty - M2_TRACK // 2,
                           -(-(max(xs) + M1_COL // 2) // 5) * 5, ty + M2_TRACK // 2)
         cell.label_on(track, net)
+
+
+def size_tag(v: float) -> str:
+    """A size in um as a cell name writes it: 20 -> "20", 2.5 -> "2p5"."""
+    return f"{v:g}".replace(".", "p")

@@ -14,7 +14,7 @@ import sky130_hdl21.primitives as s130
 from sky130_hdl21 import pdk_logic as sky130
 
 from baocel.layout.geometry import Cell
-from baocel.primitives.mos_row import Device, draw_row
+from baocel.primitives.mos_row import Device, draw_row, size_tag
 
 
 def finger_order(fingers: int) -> str:
@@ -31,7 +31,7 @@ def pair_abba(w_um: float, l_um: float, fingers: int, split: bool = True, name: 
         "A": Device(gate="ga", drain="da", source="sa" if split else "s", above=True),
         "B": Device(gate="gb", drain="db", source="sb" if split else "s", above=False),
     }
-    name = name or f"pair_abba_w{_tag(w_um * fingers)}l{_tag(l_um)}_{'split' if split else 'cs'}"
+    name = name or f"pair_abba_w{size_tag(w_um * fingers)}l{size_tag(l_um)}_{'split' if split else 'cs'}"
     cell = Cell(name)
     draw_row(cell, "n", W, L, "D" + finger_order(fingers) + "D", devices)
     return _module(name, w_um, l_um, fingers, split), cell
@@ -49,7 +49,3 @@ def _module(name: str, w_um: float, l_um: float, fingers: int, split: bool) -> h
         m.add(s130.NMOS_5p5V_D10_STD(p)(d=getattr(m, f"d{dev}"), g=getattr(m, f"g{dev}"), s=src, b=m.vss),
               name=f"m{dev}")
     return m
-
-
-def _tag(v: float) -> str:
-    return f"{v:g}".replace(".", "p")

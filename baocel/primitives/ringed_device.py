@@ -12,7 +12,7 @@ import sky130_hdl21.primitives as s130
 from sky130_hdl21 import pdk_logic as sky130
 
 from baocel.layout.geometry import Cell
-from baocel.primitives.mos_row import POLARITY, Device, draw_row
+from baocel.primitives.mos_row import POLARITY, Device, draw_row, size_tag
 
 
 def ringed_device(polarity: str, w_um: float, l_um: float, fingers: int = 2, name: str | None = None):
@@ -23,7 +23,7 @@ def ringed_device(polarity: str, w_um: float, l_um: float, fingers: int = 2, nam
         raise ValueError("a device needs at least one finger")
     ring_kind, ring_net = POLARITY[polarity][3], POLARITY[polarity][4]
     kind = "nfet" if polarity == "n" else "pfet"
-    name = name or f"ring_{ring_kind}_{kind}_w{_tag(w_um * fingers)}l{_tag(l_um)}"
+    name = name or f"ring_{ring_kind}_{kind}_w{size_tag(w_um * fingers)}l{size_tag(l_um)}"
     cell = Cell(name)
     draw_row(cell, polarity, round(w_um * 1000), round(l_um * 1000), "D" + "A" * fingers + "D",
              {"A": Device(gate="g", drain="d", source="s", above=True)})
@@ -34,7 +34,3 @@ def ringed_device(polarity: str, w_um: float, l_um: float, fingers: int = 2, nam
     prim = s130.NMOS_5p5V_D10_STD if polarity == "n" else s130.PMOS_5p5V_D10_STD
     m.add(prim(p)(d=m.d, g=m.g, s=m.s, b=getattr(m, ring_net)), name="m0")
     return m, cell
-
-
-def _tag(v: float) -> str:
-    return f"{v:g}".replace(".", "p")
