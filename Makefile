@@ -1,4 +1,5 @@
-# BAOCEL: `make` builds the netlists and layouts of what exists, checks their geometry and signs them off;
+# BAOCEL: `make` writes the sizing report, builds the netlists and layouts of what exists, checks their
+# geometry and signs them off;
 # `make test` builds the layouts, runs the tests (some read the built GDS), then checks and signs off
 # as `make` does (what CI runs).
 SHELL := /bin/bash
@@ -7,9 +8,9 @@ PY := .venv/bin/python
 STEP := tools/step
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all setup netlists layout geometry signoff test pytest clean
+.PHONY: all setup size netlists layout geometry signoff test pytest clean
 
-all: setup netlists layout geometry signoff
+all: setup size netlists layout geometry signoff
 
 # .venv from the pinned requirements, remade when requirements.txt differs from the copy it was made from
 # (by content, not by time: a copied tree has new times); the tools that the build calls must answer.
@@ -24,6 +25,11 @@ setup:
 	@test -f "$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc" || \
 	  { echo "setup: the sky130A kit is not under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
+# Sizing report (committed): docs/sizing.md from baocel/sizing/ (structures, Table I, the paper's errata,
+# the 455 kHz design and its MIM unit counts, the AC proof in ngspice).
+size: setup
+	$(PY) -m baocel size
+
 # Schematic views (committed): netlists/CELL.spice from baocel/library.py.
 netlists: setup
 	$(PY) -m baocel netlist
@@ -37,7 +43,7 @@ geometry: setup
 	$(PY) -m baocel geometry
 
 # -v lists every item (each cell, row and fault) in the log
-signoff: setup netlists-now
+signoff: setup netlists-now size-now
 	@for c in $(CONFIGS); do $(STEP) "signoff $$c" signoff run $$c -v || exit 1; done
 
 pytest: setup
@@ -48,13 +54,18 @@ test:
 	@$(STEP) layout $(MAKE) --no-print-directory layout
 	@$(STEP) pytest $(MAKE) --no-print-directory pytest
 	@$(STEP) netlists-now $(MAKE) --no-print-directory netlists-now
+	@$(STEP) size-now $(MAKE) --no-print-directory size-now
 	@$(STEP) geometry $(MAKE) --no-print-directory geometry
 	@$(MAKE) --no-print-directory signoff
 
-# The schematic views as the generators write them now; signoff's [[rebuilt]] compares the committed ones.
-.PHONY: netlists-now
+# The schematic views and the sizing report as the generators write them now; signoff's [[rebuilt]]
+# compares the committed ones.
+.PHONY: netlists-now size-now
 netlists-now: setup
 	rm -rf build/netlists && $(PY) -m baocel netlist --out build/netlists
+
+size-now: setup
+	rm -f build/sizing/sizing.md && $(PY) -m baocel size --out build/sizing/sizing.md
 
 clean:
 	rm -rf build

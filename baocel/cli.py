@@ -1,4 +1,4 @@
-"""python -m baocel netlist|layout|geometry [CELL ...]"""
+"""python -m baocel netlist|layout|geometry [CELL ...], python -m baocel size"""
 
 from __future__ import annotations
 
@@ -60,6 +60,17 @@ def layout(names: list[str], build_dir: Path) -> None:
         print(f"build/gds/{name}.gds")
 
 
+def size(out: Path, workdir: Path) -> int:
+    from baocel.sizing.report import build
+
+    text, summary, ok = build(workdir)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print("\n".join(summary))
+    print(out)
+    return 0 if ok else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     from baocel.library import PRIMITIVES
 
@@ -72,7 +83,12 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("--out", type=Path, default=ROOT / "netlists", help="default: netlists/")
     g = sub.add_parser("geometry", help="centroid and ring checks of built GDS")
     g.add_argument("cells", nargs="*")
+    z = sub.add_parser("size", help="sizing report: structures, Table I, errata, 455 kHz design, AC proof")
+    z.add_argument("--out", type=Path, default=ROOT / "docs" / "sizing.md", help="default: docs/sizing.md")
+    z.add_argument("--workdir", type=Path, default=ROOT / "build" / "sizing", help="ngspice's run folder")
     args = ap.parse_args(argv)
+    if args.cmd == "size":
+        return size(args.out, args.workdir)
     names = args.cells or list(PRIMITIVES)
     if args.cmd == "netlist":
         netlist(names, args.out)

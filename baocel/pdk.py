@@ -96,3 +96,28 @@ RULE = {
 }
 
 GRID = 5  # nm, manufacturing grid
+
+
+# The kit's MIM capacitor model (combined library, continuous/models_capacitors.spice):
+# C = sw_cap_mim_ca * (w + dw) * (l + dw), w and l in um, with dw = sw_cap_mim_dw * 1e6. No perimeter term.
+MIM_PARAMETERS = PDK_ROOT / KIT / "libs.tech" / "combined" / "continuous" / "parameters_cap_{corner}.spice"
+
+
+def mim_area_model(corner: str = "nom") -> tuple[float, float]:
+    """(sw_cap_mim_ca in F/um2, sw_cap_mim_dw in um) of the kit's cap corner nom, low or high, read from
+    the kit: each value is written there as '{base+corner_factor*delta}'; the corner's base plus delta
+    is taken with corner_factor = 1, as the kit's corner files set it."""
+    import re
+
+    path = Path(str(MIM_PARAMETERS).format(corner=corner))
+    if not path.is_file():
+        raise FileNotFoundError(f"the kit's MIM parameters {path} are missing (PDK_ROOT?)")
+    text = path.read_text()
+    out = []
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        m = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}",
+                      text, re.M)
+        if not m:
+            raise ValueError(f"{path}: cannot read {name} as {{base+corner_factor*delta}}")
+        out.append(float(m.group(1)) + float(m.group(2)))
+    return out[0], out[1] * 1e6

@@ -6,22 +6,32 @@ is one Python function of its parameters that returns both views: an Hdl21 modul
 to `netlists/`) and a geometry that Magic paints and writes as GDS. The first block to come is a 455 kHz
 fourth-order Butterworth gm-C low-pass filter in leapfrog form, with its constant-gm bias and 5-bit trim.
 
-What exists now: the guard rings for 5 V devices (a p-tap ring, and an n-tap ring in an n-well), the ABBA
-common-centroid differential pair with end dummies (split or common source; the OTA's input pair is
-40/2 um a device), and the geometric check
-that reads the built GDS for centroid coincidence and guard-ring closure. `signoff/pending` lists every
-item of the specification that is not built or not met yet.
+What exists now:
+
+- the sizing (`baocel/sizing/`, release 1): the multiple-loop-feedback theory of the paper "Structure
+  Generation and Design of Multiple Loop Feedback OTA-Grounded Capacitor Filters" (Sun and Fidler) in
+  code. It enumerates every canonical structure, solves each for the Butterworth and reproduces Table I.
+  It lists the paper's printed formulas that disagree with the determinant, and gives the 455 kHz
+  design with its MIM unit counts. An AC proof runs ideal integrators in ngspice. Its report is
+  `docs/sizing.md`, written by `python -m baocel size`;
+- the guard rings for 5 V devices (a p-tap ring, and an n-tap ring in an n-well);
+- the ABBA common-centroid differential pair with end dummies, split or common source. The sizes signed
+  off, the OTA's input pair among them, are in `baocel/library.py`;
+- the geometric check, which reads the built GDS for centroid coincidence and guard-ring closure.
+
+`signoff/pending` lists every item of the specification that is not built or not met yet.
 
 ## Commands
 
 On a fresh machine, from the project's root:
 
-    make          # set-up, netlists, layouts, geometric check, sign-off of what exists
+    make          # set-up, sizing report, netlists, layouts, geometric check, sign-off of what exists
     make test     # the tests, then the same build and sign-off (what CI runs, through .ci/run)
 
 `make setup` (which both call) makes `.venv` from the pinned `requirements.txt` and stops with a message
-when a tool is missing. Other targets: `netlists` (rewrites the committed `netlists/*.spice`), `layout`,
-`geometry`, `signoff`, `clean`.
+when a tool is missing. Other targets: `size` (rewrites the committed `docs/sizing.md`), `netlists`
+(rewrites the committed `netlists/*.spice`), `layout`, `geometry`, `signoff`, `clean`. signoff's
+`[[rebuilt]]` fails a committed report or netlist that differs from the one the code writes now.
 
 ## Tools it needs
 
@@ -32,14 +42,20 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
 
 ## Layout of the repository
 
-    baocel/pdk.py            kit names, Magic and GDS layers, rule values with their rule names
+    baocel/sizing/           mlf.py (F, A(s), cofactors), butterworth.py, solve.py (coefficient matching),
+                             paper.py (the printed formulas, as printed), errata.py, design.py (455 kHz,
+                             MIM unit counts), sensitivity.py, ac_proof.py, report.py
+    baocel/pdk.py            kit names, Magic and GDS layers, rule values with their rule names, the MIM model
     baocel/layout/           geometry (integer nm) and the Magic Tcl writer
     baocel/primitives/       guard_ring.py, mos_row.py (the drawing of a finger row), pair_abba.py,
                              ringed_device.py (each ring around one device, as it is signed off)
     baocel/library.py        the cells signed off, with their sizes
     baocel/checks/           the geometric check (python -m baocel geometry)
     benches/                 ngspice decks of the project's own rows
+    tools/                   step (CI step timer), extract_paper.py (the paper's printed numbers to fixtures)
     netlists/                schematic views (generated; each header names its generator)
     signoff/                 configurations, the locked limits, pending
-    tests/                   pytest; cases/ (inputs the project wrote), faults/ (planted-bug patches)
-    docs/                    design-review.md (the review's findings and what answers them), misses.md
+    tests/                   pytest; cases/ (inputs the project wrote), fixtures/ (Table I and the 455 kHz
+                             design, extracted from the paper's text), faults/ (planted-bug patches)
+    docs/                    sizing.md (generated), design-review.md (the review's findings and what
+                             answers them), misses.md, calc/

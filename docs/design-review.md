@@ -1,14 +1,16 @@
 # Design review: findings and what answers them
 
-The plan's review (shared/design-review.md, findings R1 to R10) and the second review of the plan (issue
-"Cases from a second review of the plan", cases 1 and 2). A finding is closed only by the test or run named
-here. 'Open' means that the part it bears on is not built; the pending list names that part.
+The plan's review (shared/design-review.md: findings R1 to R10, and R11 to R16 found after the first
+landing), the second review of the plan (issue "Cases from a second review of the plan", cases 1 and 2,
+rows S1 and S2), and findings of the project's own work (rows D1 and on). A finding is closed only by the
+test or run named here. 'Open' means that the part it bears on is not built; the pending list names that
+part.
 
 | id | finding, in short | answered by | state |
 |---|---|---|---|
 | R1 | a linear 5-bit trim cannot meet the step or the range | the bias issue: trim characterisation at 7 corners | open: built in Release 3 (`unbuilt:cell:bias_cgm`) |
 | R2 | the successive approximation rounds one way | the filter bench issue: trim test on the ideal network | open: built in Release 3 (`unbuilt:trim:per_corner`) |
-| R3 | the deviation bench never evaluates 455 kHz | the filter bench issue | open: built in Release 3 (`filter:spec:deviation`) |
+| R3 | the deviation bench never evaluates 455 kHz | the filter bench issue. The sizing's ideal-network measure (`baocel.sizing.design.deviation_db`, 1 kHz to 455 kHz with 455 kHz a grid point) reads 0.56 dB with every tau scaled by 1/0.97, as the plan asks of the bench (tests/test_sizing.py) | open: the bench is built in Release 3 (`filter:spec:deviation`) |
 | R4 | the degenerated OTA needs a pair with two sources | `pair_abba_w60l2_split` (the OTA input pair), `_w20l2_split`, `_w120l2_split`: ports `sa`, `sb`; signoff's LVS matches them (`signoff run signoff/primitives.toml`); diffusion is shared only within one device (`mos_row.islands`, tests/test_primitives.py); the AB/AB fault is planted on the split pairs and caught by the geometric check (fault `pair_ab_ab`) | closed by the CI run of `signoff run signoff/primitives.toml` |
 | R5 | the offset budget had no room for the mean | the pair's own row `pair_offset_sigma` (40 samples at tt, at most 1.5 mV) and its hand calculation (tests/test_pair_offset_hand.py). The plan's 20/2 pair missed it: 1.866 mV over 40 samples on its extracted layout (`signoff run signoff/primitives.toml --only spec`, 2026-12-23 21:03 UTC), 1.834 mV by hand (11.6 mV um / sqrt(40 um2)). The review's "1.3 mV (pair)" is one device's sigma; the pair's difference is sqrt(2) larger. A 40/2 pair, 1.297 mV by hand, read 1.648 mV over the row's 40 samples and 1.374 mV over 300 (`signoff sim signoff/primitives.toml pair_offset --samples 300`, same day): a 40-sample sigma reads 11 % high at one standard error, so the pair is sized with that margin. The OTA pair is now 60/2 a device (six fingers of 10/2): 1.059 mV by hand, 1.227 mV over the 40 samples (`signoff run signoff/primitives.toml`, 2026-12-23 21:18 UTC). The OTA's offset table and Monte Carlo come with the OTA | input pair: met, the row in the CI run; the OTA's part open: built in Release 3 (`unbuilt:cell:ota_deg`) |
 | R6 | start-up tested only where it cannot fail | the bias issue | open: built in Release 3 (`unbuilt:cell:bias_cgm`) |
@@ -16,5 +18,12 @@ here. 'Open' means that the part it bears on is not built; the pending list name
 | R8 | the CI budget held only on 8 cores | every step of `make test` prints its wall time (`tools/step`); each primitive's sign-off time is in signoff's log lines | answered for Release 2's first cells; the 2-core release run is open |
 | R9 | a locked wildcard hides a met row that is missed again | `signoff/pending` names each open item, none with a `*` (`signoff lock` passes; tests/test_pending.py) | closed |
 | R10 | supply current at code 31 left no margin | the filter bench issue | open: built in Release 3 (`filter:spec:supply_current`) |
+| R11 | the OTA's excess phase had no budget | the OTA issue: its study and rows | open: built in Release 3 (`unbuilt:cell:ota_deg`) |
+| R12 | a simple mirror load cannot meet both the mean offset and the deviation row | the OTA issue | open: built in Release 3 (`unbuilt:cell:ota_deg`) |
+| R13 | the trim step bound of 2.5 % left no room for the span | the bias issue: trim sweep at seven corners | open: built in Release 3 (`unbuilt:cell:bias_cgm`) |
+| R14 | CI outgrew 60 minutes on 2 cores | every issue that adds rows states their core-minutes; the release run pinned to 2 cores | open until the release run |
+| R15 | the offset sigma budget was spent twice | the OTA and bias issues: their rows | open: built in Release 3 (`unbuilt:cell:ota_deg`, `unbuilt:cell:bias_cgm`) |
+| R16 | no legal trim switch works on an NMOS mirror node | the bias issue | open: built in Release 3 (`unbuilt:cell:bias_cgm`) |
 | S1 | the centroid check cannot see a badly placed mirror or capacitor array: a mirror's reference and output share one gate net, so grouping by gate net finds one group and passes; a MIM array has no gates | the check groups each gate by all its terminal nets (gate and both diffusions), leaves out dummies (all terminals on one net), and fails a matched set of fewer than two groups; tests/test_geometry.py has an AABB mirror case (fails) beside ABBA (passes). MIM units by top-plate net, and one planted misplaced mirror and one misplaced capacitor array, come with those parts | mirror grouping fixed; the MIM rule and both plants open: built with the mirror and MIM arrays (their rows `unbuilt:cell:mirror_array` and `unbuilt:cell:mim_array` in signoff/pending say so) |
-| S2 | `out` is an unbuffered 4 pF integrator node and no load is defined: 2 pF more at `out` raises tau4 from 0.383 to 0.572 and puts the gain at 364 kHz 0.66 dB below the Butterworth, while the -3 dB point does not move, so the trim cannot see it | held on the ideal LF network: `python docs/calc/output_load.py` (run 2026-12-23) gives a largest deviation from 1 kHz to 455 kHz of 0.331 dB at 1 pF and 0.657 dB at 2 pF, and -3.011 dB at fc in both. Rule for the filter: publish a load range for `out`, count its middle in C4's total, run the ac bench at both ends, and add a buffer if the range needs one | open: built in Release 3 (`filter:spec:deviation_loaded`) |
+| S2 | `out` is an unbuffered 4 pF integrator node and no load is defined: 2 pF more at `out` raises tau4 from 0.383 to 0.572 and puts the gain at 364 kHz 0.66 dB below the Butterworth, while the -3 dB point does not move, so the trim cannot see it | held on the ideal LF network: `.venv/bin/python docs/calc/output_load.py` (run 2026-12-23, on the design of `baocel.sizing.design`; the first run, on C1..C4 rounded to the paper's printed digits, read 0.331 dB and -3.011 dB) gives a largest deviation from 1 kHz to 455 kHz of 0.330 dB at 1 pF and 0.657 dB at 2 pF, and -3.010 dB at fc in both; tests/test_sizing.py holds the 1 pF figure. Rule for the filter: publish a load range for `out`, count its middle in C4's total, run the ac bench at both ends, and add a buffer if the range needs one | open: built in Release 3 (`unbuilt:bench:deviation_loaded`) |
+| D1 | the MIM unit counts that minimise the worst ratio error are not the ones that cost the least deviation: the worst ratio error weighs C1..C4 alike, the response does not | `python -m baocel size` (docs/sizing.md, section 4): the least worst ratio error within 200 sites, counts 40, 41, 28, 10 (0.505 %), costs 0.083 dB of deviation on the ideal network with the common scale out; counts 48, 49, 34, 12 (0.550 %, 195 sites) cost 0.042 dB. The plan leaves 0.10 dB for capacitor ratios, wiring and load | open: the MIM array issue chooses the counts it lays out, with the node parasitics that the OTA's extraction gives (`unbuilt:cell:mim_array`) |
