@@ -40,6 +40,7 @@ def test_every_structure_has_a1n_one_and_unit_constant_term(n):
     ([[0, 1], [0, 1], [0, 1]], "square"),
     ([[0.5, 0], [0, 1]], "holds only 0 and 1"),
     ([[True, False], [False, True]], "holds only 0 and 1"),
+    ([[0, 1.0], [0, 1]], "holds only 0 and 1"),
 ])
 def test_wrong_f_is_refused_with_its_reason(rows, says):
     with pytest.raises(ValueError, match=says):
@@ -49,7 +50,7 @@ def test_wrong_f_is_refused_with_its_reason(rows, says):
 def test_f_read_as_rows_or_as_the_papers_names():
     assert Structure.from_matrix([[0, 1, 0, 0], [0, 0, 1, 0], [0, 0, 0, 1], [0, 0, 0, 1]]) == LF
     assert LF.name == "f12 f23 f34 f44"
-    for bad in ("f12 f23 f34", "f12 f21 f34 f44", "g12 f23 f34 f44", "f12 f23 f34 f4x"):
+    for bad in ("f12 f23 f34", "f12 f21 f34 f44", "g12 f23 f34 f44", "f12 f23 f34 f4x", "f12 f13 f23 f33"):
         with pytest.raises(ValueError):
             Structure.parse(bad)
     with pytest.raises(ValueError, match="upper triangular"):
@@ -99,18 +100,22 @@ def test_circuit_1_has_two_solutions_the_sections_swapped():
 
 def test_every_solution_holds_equation_13_at_another_target():
     b = chebyshev(4, 0.5)
+    classes = []
     for st in structures(4):
         r = solve(st, b)   # solve() puts each solution back into (13) and raises if one misses
         assert not r.continuum
+        classes.append(r.klass)
+    assert classes.count(PRACTICAL) == 10 and classes.count(CASCADE) == 10
 
 
-@pytest.mark.parametrize("b", [
-    [1, 1, 0.5, 1, 1],      # B = B2 - B1 B4 / B3 < 0: tau3 would be negative
-    [1, 1, 1, 1, 1],        # B = 0: no finite solution at all
-])
-def test_a_target_without_positive_solution_is_reported(b):
-    r = solve(LF, b)
-    assert r.positive == [] and r.klass == NO_SOLUTION
+def test_a_target_without_positive_solution_is_reported():
+    # B = B2 - B1 B4 / B3 = -0.5 < 0: the one real solution has tau2 and tau3 negative
+    r = solve(LF, [1, 1, 0.5, 1, 1])
+    assert len(r.solutions) == 1 and r.positive == [] and r.klass == NO_SOLUTION
+    assert [float(mp.re(x)) for x in r.solutions[0]] == pytest.approx([3, -1 / 6, -2, 1])
+    # B = 0: tau3 = B3 / B has no finite value, so (13) has no solution at all
+    r = solve(LF, [1, 1, 1, 1, 1])
+    assert r.solutions == [] and r.klass == NO_SOLUTION
 
 
 @pytest.mark.parametrize("b, says", [
@@ -227,15 +232,41 @@ def test_a_corrected_formula_agrees_and_a_wrong_denominator_is_caught(monkeypatc
 
 # --- sensitivity ----------------------------------------------------------------------------------------
 
-def test_sensitivity_against_a_numerical_derivative():
-    """S_tau2 of (41) against a central difference of H computed by numpy (a second method)."""
-    tau = [float(x) for x in solve(LF, butterworth(4)).positive[0]]
+@pytest.mark.parametrize("structure", ["f12 f23 f34 f44", "f13 f22 f34 f44", "f14 f23 f33 f44"])
+@pytest.mark.parametrize("j", [0, 1, 2, 3])
+def test_sensitivity_against_a_numerical_derivative(structure, j):
+    """S_tau_j of (41) against a central difference of H computed by numpy (a second method), every j:
+    A_jn and A_nj differ for most j, so a swapped cofactor shows at j = 1 and 3 of the LF circuit."""
+    st = Structure.parse(structure)
+    tau = [float(x) for x in solve(st, butterworth(4)).positive[0]]
     sv, d = 0.8j, 1e-6
     up, dn = list(tau), list(tau)
-    up[1] *= 1 + d
-    dn[1] *= 1 - d
-    fd = (response(LF, up, sv) - response(LF, dn, sv)) / (2 * d * response(LF, tau, sv))
-    assert abs(complex(s_tau(LF, tau, 1, mp.mpc(0, 0.8))) - fd) < 1e-6 * abs(fd)
+    up[j] *= 1 + d
+    dn[j] *= 1 - d
+    fd = (response(st, up, sv) - response(st, dn, sv)) / (2 * d * response(st, tau, sv))
+    assert abs(complex(s_tau(st, tau, j, mp.mpc(0, 0.8))) - fd) < 1e-6 * abs(fd)
+
+
+def test_a_swapped_cofactor_is_caught(monkeypatch):
+    """Planted in the test: (41) written with A_nj in place of A_jn. S_tau1 of the LF circuit changes sign
+    (A_14 = 1, A_41 = -1), so the numpy central difference above no longer agrees with it."""
+    import baocel.sizing.sensitivity as sens
+    from baocel.sizing.mlf import cofactor, s as s_sym, taus
+
+    def swapped(structure):
+        t, a, n = taus(structure.n), structure.a, structure.n
+        det = structure.determinant.as_expr()
+        return [sp.lambdify((s_sym, *t), -s_sym * t[j] * cofactor(a, n - 1, j) * cofactor(a, 0, j) / det, "mpmath")
+                for j in range(n)]
+
+    monkeypatch.setattr(sens, "_functions", swapped)
+    tau = [float(x) for x in solve(LF, butterworth(4)).positive[0]]
+    d = 1e-6
+    up, dn = list(tau), list(tau)
+    up[0] *= 1 + d
+    dn[0] *= 1 - d
+    fd = (response(LF, up, 0.8j) - response(LF, dn, 0.8j)) / (2 * d * response(LF, tau, 0.8j))
+    assert abs(complex(sens.s_tau(LF, tau, 0, mp.mpc(0, 0.8))) - fd) > 0.5 * abs(fd)
 
 
 def test_schoeffler_at_high_frequency_is_n():
@@ -267,8 +298,10 @@ def test_mim_unit_against_the_hand_figure():
 def test_sites_with_the_ring():
     assert design.sites([40, 41, 28, 10]) == (11, 11, 169)
     assert design.sites([2, 2]) == (2, 2, 16)
-    r, c, total = design.sites([3, 2])   # one odd count: odd rows and columns, it takes the centre
-    assert r % 2 and c % 2 and total == (r + 2) * (c + 2)
+    assert design.sites([3, 2]) == (1, 5, 21)   # one odd count: odd rows and columns, it takes the centre
+    # 7 units: 2 x 4 with the ring is 24 sites, but an even row count leaves no centre for the odd count
+    assert design.sites([5, 2]) == (3, 3, 25)
+    assert design.sites([4, 2]) == (2, 3, 20)
     with pytest.raises(ValueError, match="at most one"):
         design.sites([3, 3])
 
@@ -305,7 +338,7 @@ def test_deviation_of_a_shifted_fc_is_the_reviews_figure():
     d = design.lf_design()
     assert abs(design.deviation_db([c / 0.97 for c in d.c]) - 0.56) < 0.01
     # second review, case 2 (docs/calc/output_load.py): 1 pF more on C4 gives 0.331 dB
-    assert abs(design.deviation_db([*d.c[:3], d.c[3] + 1e-12]) - 0.331) < 0.002
+    assert abs(design.deviation_db([*d.c[:3], d.c[3] + 1e-12]) - 0.3301) < 0.0005
     assert design.deviation_db(d.c) < 1e-9
 
 

@@ -27,11 +27,12 @@ def test_every_practical_network_is_one_over_the_determinant(proof):
 
 def test_sensitivity_by_central_difference(proof):
     nets, freqs, resp = proof
-    f, fd, eq41 = ac_proof.sensitivity_check(freqs, resp, nets)
-    assert abs(f - ac_proof.FC) < 1
-    assert abs(fd - eq41) <= ac_proof.FD_TOL * abs(eq41)
-    # a factor of 2 or a sign would be off by 1 or more
-    assert abs(2 * fd - eq41) > 0.5 * abs(eq41) and abs(-fd - eq41) > 0.5 * abs(eq41)
+    f, pairs = ac_proof.sensitivity_check(freqs, resp, nets)
+    assert abs(f - 455e3 * 10 ** -0.1) < 1 and len(pairs) == 4     # the grid point nearest 0.8 f_c
+    for fd, eq41 in pairs:
+        assert abs(fd - eq41) <= ac_proof.FD_TOL * abs(eq41)
+        # a factor of 2 or a sign would be off by 1 or more
+        assert abs(2 * fd - eq41) > 0.5 * abs(eq41) and abs(-fd - eq41) > 0.5 * abs(eq41)
 
 
 def test_a_wrong_network_is_caught(tmp_path):

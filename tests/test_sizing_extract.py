@@ -40,6 +40,7 @@ def test_excerpt_is_extracted(tmp_path):
     (lambda t: t.replace("Circuit 9:", "Circuit nine:"), "Circuits 1 to 10"),
     (lambda t: t.replace("$C_3=7.7$", "$C_2=7.7$"), "out of order"),
     (lambda t: t.replace("Identifying that", "Taking"), "Identifying"),
+    (lambda t: t.replace("C. Frequency Performance Simulation", "C. Simulation"), "section VI-C"),
 ])
 def test_garbled_excerpt_fails(tmp_path, edit, says):
     src = tmp_path / "paper.txt"

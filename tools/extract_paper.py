@@ -83,7 +83,10 @@ def design(text: str) -> list[list[str]]:
     if not m:
         fail("no 'Identifying that B_4 = ..., B_3 = B_1 = ..., and B_2 = ...' in section VI-A")
     out += [["B4", m.group(1), "-"], ["B3", m.group(2), "-"], ["B1", m.group(2), "-"], ["B2", m.group(3), "-"]]
-    vic = text[text.index("C. Frequency Performance Simulation"):]
+    at = text.find("C. Frequency Performance Simulation")
+    if at < 0:
+        fail("no section 'C. Frequency Performance Simulation' (section VI-C)")
+    vic = text[at:]
     gm = re.search(r"\$g_m=(\S+?)\\,\\mu\\text\{S\}\$", vic)
     fc = re.search(r"fourth-order (\d+) kHz unity gain Butterworth", vic)
     caps = re.findall(r"\$C_(\d)=(\S+?)(?:\\,\\mu\\text\{F\}|\\,)?\$", vic)

@@ -3,13 +3,16 @@
 Integrator j is a voltage-controlled current source g_m (V_(j-1) - V_fj) into its node and a grounded
 capacitor C_j = g_m tau_j / (2 pi f_c); V_fj is the output that row j of F names. Ideal elements stand
 here only: this deck is a proof of the algebra, not a block. One deck holds every solution of every
-practical fourth-order structure for the Butterworth at 455 kHz, and two copies of the LF circuit with C2
-moved by +-0.1 % for the sensitivity check; one ngspice run, one thread, 51 frequencies from 455 Hz to
-45.5 MHz (10 a decade, so 455 kHz is one of them).
+practical fourth-order structure for the Butterworth at 455 kHz, and two copies of the LF circuit for
+each capacitor, with it moved by +-0.1 %, for the sensitivity check; one ngspice run, one thread, 51
+frequencies from 455 Hz to 45.5 MHz (10 a decade, so 455 kHz is one of them).
 
 Checks: every network's complex response within 1e-6 relative of 1 / |A(j f / f_c)| at every frequency;
-the central difference (H(+0.1 %) - H(-0.1 %)) / (0.002 H) at 455 kHz against S_tau2 of equation (41),
-within 1e-4 relative (a factor of 2 or a sign is off by 1 or more).
+for each j, the central difference (H(+0.1 %) - H(-0.1 %)) / (0.002 H) against S_tau_j of equation (41),
+within 1e-4 relative, at the grid point nearest 0.8 f_c (361 kHz; at f_c itself S_tau4 of the Butterworth
+is zero, and a relative limit means nothing there) (a factor of 2 or a sign is off by 1 or more). Every j is checked:
+A_jn and A_nj differ for most j (for the LF circuit A_14 = 1 and A_41 = -1), and only S_tau2 would not
+see them swapped.
 """
 
 from __future__ import annotations
@@ -51,8 +54,9 @@ def networks() -> list[Network]:
         for k, sol in enumerate(solve(st, b).positive):
             out.append(Network(f"{st.name.replace(' ', '_')}_s{k + 1}", st, tuple(float(x) for x in sol)))
     lf = next(n for n in out if n.structure == LF)
-    out.append(Network("lf_c2_up", LF, lf.tau, (1, 1 + FD_STEP, 1, 1)))
-    out.append(Network("lf_c2_down", LF, lf.tau, (1, 1 - FD_STEP, 1, 1)))
+    for j in range(LF.n):
+        for name, step in (("up", FD_STEP), ("down", -FD_STEP)):
+            out.append(Network(f"lf_c{j + 1}_{name}", LF, lf.tau, tuple(1 + step * (k == j) for k in range(LF.n))))
     return out
 
 
@@ -130,11 +134,18 @@ def worst_errors(freqs, resp, nets: list[Network]) -> dict[str, float]:
     return out
 
 
-def sensitivity_check(freqs, resp, nets: list[Network]) -> tuple[float, complex, complex]:
-    """(f, S_tau2 by central difference of the ngspice runs, S_tau2 by equation (41)) at the point nearest f_c."""
+FD_AT = 0.8   # of f_c, where no S_tau_j of the LF Butterworth is zero
+
+
+def sensitivity_check(freqs, resp, nets: list[Network]) -> tuple[float, list[tuple[complex, complex]]]:
+    """(f, [(S_tau_j by central difference of the ngspice runs, S_tau_j by equation (41)) for each j]) at
+    the frequency point nearest FD_AT f_c."""
     lf = next(n for n in nets if n.structure == LF and not n.scale)
-    k = min(range(len(freqs)), key=lambda i: abs(freqs[i] - FC))
+    k = min(range(len(freqs)), key=lambda i: abs(freqs[i] - FD_AT * FC))
     f = freqs[k]
-    h0, hu, hd = resp[lf.label][k], resp["lf_c2_up"][k], resp["lf_c2_down"][k]
-    fd = (hu - hd) / (2 * FD_STEP * h0)
-    return f, fd, complex(s_tau(LF, lf.tau, 1, mp.mpc(0, f / FC)))
+    h0 = resp[lf.label][k]
+    out = []
+    for j in range(LF.n):
+        fd = (resp[f"lf_c{j + 1}_up"][k] - resp[f"lf_c{j + 1}_down"][k]) / (2 * FD_STEP * h0)
+        out.append((fd, complex(s_tau(LF, lf.tau, j, mp.mpc(0, f / FC)))))
+    return f, out

@@ -25,7 +25,8 @@ def _from_poles(poles) -> list:
             nxt[i] -= p * ci
         c = nxt
     for x in c:
-        assert abs(mp.im(x)) < mp.mpf(10) ** (-40) * max(1, abs(x)), "the poles are not in conjugate pairs"
+        if abs(mp.im(x)) >= mp.mpf(10) ** (-40) * max(1, abs(x)):
+            raise ValueError("the poles are not in conjugate pairs: the polynomial is not real")
     c = [mp.re(x) for x in c]
     return [x / c[0] for x in c]
 

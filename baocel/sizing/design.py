@@ -8,7 +8,7 @@ degeneration is sized to give it.
 
 Unit counts: one MIM array of one unit size holds C1..C4. The trim moves every g_m together, so a common
 scale of all four capacitors is absorbed and only their ratios shape the response. For each unit side on
-the kit's 5 nm grid, each count is the rounding of (C_j - P_j) / C_unit, P_j the parasitic capacitance
+the kit's 5 nm grid, each count is (C_j - P_j) / C_unit rounded down or up (every combination is tried), P_j the parasitic capacitance
 already at node j (the OTA's and the wiring's, from extraction when it exists); the worst ratio error is
 (r_max - r_min) / (r_max + r_min) of r_j = (n_j C_unit + P_j) / C_j, the error left once the best common
 scale is taken out. Kept: the least worst ratio error within the site budget, then the least scale error.
@@ -19,8 +19,10 @@ centroid), at most one count is odd, and then R and C are both odd (that capacit
 
 from __future__ import annotations
 
+import itertools
 import math
 from dataclasses import dataclass
+from functools import lru_cache
 
 import mpmath as mp
 
@@ -68,10 +70,14 @@ def mim_unit(side_um: float, corner: str = "nom") -> float:
 
 def sites(counts: list[int]) -> tuple[int, int, int]:
     """(R, C, sites with the dummy ring) of the smallest grid that holds the counts point-symmetrically."""
-    n = sum(counts)
     odd = sum(c % 2 for c in counts)
     if odd > 1:
         raise ValueError(f"counts {counts}: {odd} are odd; at most one can take the array's centre")
+    return _grid(sum(counts), odd == 1)
+
+
+@lru_cache(maxsize=None)
+def _grid(n: int, odd: bool) -> tuple[int, int, int]:
     best = None
     for r in range(1, n + 1):
         c = math.ceil(n / r)
@@ -113,16 +119,20 @@ def quantise(c_f: list[float], parasitic_f: list[float] | None = None, budget: i
     best = None
     for side_nm in range(side_range_nm[0], side_range_nm[1] + 1, step_nm):
         unit = mim_unit(side_nm / 1000)
-        counts = [max(1, round((c - p) / unit)) for c, p in zip(c_f, parasitic_f)]
-        if sum(n % 2 for n in counts) > 1:
-            continue
-        r, c, total = sites(counts)
-        if total > budget:
-            continue
-        err, scale = ratio_error(counts, unit, c_f, parasitic_f)
-        key = (round(err, 12), round(abs(scale - 1), 12), total)
-        if best is None or key < best[0]:
-            best = (key, Units(side_nm / 1000, unit, counts, err, scale, (r, c), total))
+        exact = [(c - p) / unit for c, p in zip(c_f, parasitic_f)]
+        # each count rounded down and up: the rounding to nearest may leave two counts odd where a
+        # neighbour keeps at most one odd
+        for counts in set(itertools.product(*[(max(1, math.floor(x)), max(1, math.ceil(x))) for x in exact])):
+            counts = list(counts)
+            if sum(n % 2 for n in counts) > 1:
+                continue
+            r, c, total = sites(counts)
+            if total > budget:
+                continue
+            err, scale = ratio_error(counts, unit, c_f, parasitic_f)
+            key = (round(err, 12), round(abs(scale - 1), 12), total, counts)
+            if best is None or key < best[0]:
+                best = (key, Units(side_nm / 1000, unit, counts, err, scale, (r, c), total))
     if best is None:
         raise ValueError(f"no unit side from {side_range_nm[0]} to {side_range_nm[1]} nm fits {budget} sites")
     return best[1]

@@ -182,6 +182,22 @@ def b_definition(table_rows=None) -> list[Finding]:
 
 # --- sensitivities ------------------------------------------------------------------------------------
 
+def general_third_order_sensitivities() -> list[Finding]:
+    """Section V-B's S_tau_h = -H(s) [bracket] for any F of order 3, against (41): the bracket must equal
+    s tau_h A_h3(s) A_1h(s), since H = 1 / |A|. A polynomial identity in the taus and the f_ij."""
+    from baocel.sizing.mlf import cofactor
+
+    a = system_matrix(general_matrix(3))
+    t = taus(3)
+    out = []
+    for h, printed in enumerate(paper.third_order_sensitivity_brackets()):
+        det = sp.expand(s * t[h] * cofactor(a, h, 2) * cofactor(a, 0, h))
+        ok = sp.expand(printed - det) == 0
+        out.append(Finding("sensitivity", "section V-B, third order, any F", f"S_tau{h + 1}", "any",
+                           str(sp.expand(printed)), "" if ok else str(det), ok))
+    return out
+
+
 def sensitivities(omegas=(0.5, 1.0, 2.0)) -> list[Finding]:
     """Section V-B against (41). The LF expressions are also evaluated with B = tau_1 tau_2 of the
     determinant's solution (the B that (20) itself defines): what still disagrees then is an error of the
@@ -263,4 +279,5 @@ def table1(rows=None) -> list[Finding]:
 
 
 def all_findings() -> list[Finding]:
-    return denominators() + iflf_cofactors() + design_formulas() + b_definition() + sensitivities() + table1()
+    return (denominators() + iflf_cofactors() + design_formulas() + b_definition() + sensitivities()
+            + general_third_order_sensitivities() + table1())

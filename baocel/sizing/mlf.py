@@ -14,6 +14,7 @@ from 1, as the paper writes them (f12 is row 1, column 2).
 from __future__ import annotations
 
 import itertools
+import numbers
 from dataclasses import dataclass
 from functools import cached_property
 
@@ -46,7 +47,7 @@ def cofactor(a: sp.Matrix, i: int, j: int) -> sp.Expr:
 def system_matrix(f: sp.Matrix) -> sp.Matrix:
     """A(s) = M(s) + F (equation 8) for any upper-triangular F, symbolic entries allowed.
 
-    Asserts the paper's A_1n(s) = 1 (section II-B), on which H(s) = 1 / |A(s)| rests."""
+    Checks the paper's A_1n(s) = 1 (section II-B), on which H(s) = 1 / |A(s)| rests, and raises if not."""
     n = f.rows
     if f.shape != (n, n):
         raise ValueError(f"F must be square; it is {f.rows} x {f.cols}")
@@ -55,7 +56,8 @@ def system_matrix(f: sp.Matrix) -> sp.Matrix:
             if f[i, j] != 0:
                 raise ValueError(f"F must be upper triangular: f{i + 1}{j + 1} = {f[i, j]} lies below the diagonal")
     a = m_matrix(n) + f
-    assert cofactor(a, 0, n - 1) == 1, "A_1n(s) is not 1 for an upper-triangular F"
+    if cofactor(a, 0, n - 1) != 1:
+        raise RuntimeError("A_1n(s) is not 1 for an upper-triangular F: H(s) = 1 / |A(s)| would not hold")
     return a
 
 
@@ -86,7 +88,7 @@ class Structure:
         units = []
         for i, r in enumerate(rows):
             for j, v in enumerate(r):
-                if isinstance(v, bool) or v not in (0, 1):
+                if isinstance(v, bool) or not isinstance(v, numbers.Integral) or v not in (0, 1):
                     raise ValueError(f"f{i + 1}{j + 1} = {v!r}: a canonical F holds only 0 and 1 "
                                      "(feedback by wire, section II-C)")
                 if v == 1 and j < i:
@@ -106,7 +108,10 @@ class Structure:
         for w in pairs:
             if len(w) != 3 or w[0] != "f" or not w[1:].isdigit():
                 raise ValueError(f"cannot read {w!r} as an element of F (f12, f44, ...)")
-            cells[int(w[1]) - 1] = int(w[2]) - 1
+            row = int(w[1]) - 1
+            if row in cells:
+                raise ValueError(f"{text!r} names row {row + 1} twice; a canonical F has one unit a row")
+            cells[row] = int(w[2]) - 1
         n = len(cells)
         if sorted(cells) != list(range(n)):
             raise ValueError(f"{text!r} does not name one unit in each of rows 1 to {n}")

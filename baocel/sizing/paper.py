@@ -205,6 +205,17 @@ def lf_sensitivity(b, sv, bb=None):
     ]
 
 
+def third_order_sensitivity_brackets():
+    """The brackets of section V-B's general third-order S_tau_h = -H(s) [ ... ], for any F, as printed."""
+    t1, t2, t3 = taus(3)
+    f = _f(3)
+    return [
+        t1 * t2 * t3 * s**3 + (t1 * t2 * f[3, 3] + t1 * t3 * f[2, 2]) * s**2 + t1 * (f[2, 2] * f[3, 3] + f[2, 3]) * s,
+        t1 * t2 * t3 * s**3 + (t1 * t2 * f[3, 3] + t2 * t3 * f[1, 1]) * s**2 + t2 * f[1, 1] * f[3, 3] * s,
+        t1 * t2 * t3 * s**3 + (t1 * t3 * f[2, 2] + t2 * t3 * f[1, 1]) * s**2 + t3 * (f[1, 1] * f[2, 2] + f[1, 2]) * s,
+    ]
+
+
 def fig3a_sensitivity(b, sv):
     """[S_tau1 .. S_tau3] of Fig. 3(a) at s = sv: -sum_(j=h..3) B_j s^j / (sum_(j=1..3) B_j s^j + 1)."""
     d = sum(b[j] * sv**j for j in range(1, 4)) + 1

@@ -26,6 +26,13 @@ PAPER_DESIGN = ROOT / "tests" / "fixtures" / "paper_design.csv"
 TITLE = ('"Structure Generation and Design of Multiple Loop Feedback OTA-Grounded Capacitor Filters" '
          "(Sun and Fidler)")
 PAPER_COUNTS = {4: {PRACTICAL: 10, CASCADE: 10, NO_SOLUTION: 4}}   # section III-B
+# Section III-A's account of the six third-order structures: (class here, sections). A cascade of a first-
+# and a second-order section realises the Butterworth, so it is practical here.
+THIRD_ORDER_ACCOUNT = {
+    "f13 f23 f33": (PRACTICAL, [3]), "f12 f23 f33": (PRACTICAL, [3]),
+    "f11 f23 f33": (PRACTICAL, [1, 2]), "f12 f22 f33": (PRACTICAL, [2, 1]),
+    "f11 f22 f33": (CASCADE, [1, 1, 1]), "f13 f22 f33": (NO_SOLUTION, [3]),
+}
 
 
 def read_paper_design(path: Path = PAPER_DESIGN) -> dict[str, str]:
@@ -73,9 +80,12 @@ def structures_section(lines: list[str]) -> dict:
             same = c == PAPER_COUNTS[n]
             lines.append(f"Section III-B gives 10 practical, 10 cascades, 4 without a solution: {_tick(same)}.")
         else:
-            lines.append("Section III-A: Fig. 3(a) and 3(b) practical; f11 f23 f33 and f12 f22 f33 cascade a "
-                         "first-order and a second-order section; the unit F cascades three first-order sections; "
-                         "f13 f22 f33 has no solution.")
+            got = {st.name: (solve(st, b).klass, st.sections()) for st in structures(n)}
+            same = all(got[k] == v for k, v in THIRD_ORDER_ACCOUNT.items())
+            lines.append("Section III-A: Fig. 3(a) (f13 f23 f33) and Fig. 3(b) (f12 f23 f33) practical; f11 f23 f33 "
+                         "and f12 f22 f33 cascade a first-order and a second-order section; the unit F cascades "
+                         "three first-order sections, real poles only; f13 f22 f33 has no solution: "
+                         f"{_tick(same)}.")
         lines.append("")
     return counts
 
@@ -116,11 +126,12 @@ def errata_section(lines: list[str], findings) -> list:
               "Checked (`baocel/sizing/errata.py`): the printed |A(s)| of (14), (19), (15), (17), each of the ten "
               "fourth-order circuits and (25) for n = 3, 4, 5; the IFLF cofactors (26) and (35) for n = 3, 4, 5; "
               "the design formulas (16), (18), (20), circuits 3 and 5 to 10 and (29); the B of (20); the "
-              "sensitivities of section V-B. Design formulas are evaluated at the Butterworth and at a 0.5 dB "
+              "sensitivities of section V-B for the LF circuit and Fig. 3(a), and its general third-order ones. "
+              "Not checked: (30), (31), (37) and (44). Design formulas are evaluated at the Butterworth and at a 0.5 dB "
               "Chebyshev (B1 differs from B3 there).", ""]
     kinds = {}
     for f in findings:
-        if f.kind == "table1":
+        if f.kind == "table1" or f.note == "no formula printed":
             continue
         k = kinds.setdefault(f.kind, [0, 0])
         k[0] += 1
@@ -143,22 +154,26 @@ def errata_section(lines: list[str], findings) -> list:
     return bad
 
 
-def design_section(lines: list[str]) -> design.Units:
+def design_section(lines: list[str]) -> tuple[design.Units, bool]:
     p = read_paper_design()
     d = design.lf_design()
     b = butterworth(4)
     lines += ["## 4. The 455 kHz design", "",
               f"Butterworth coefficients (section VI-A prints B4 = {p['B4']}, B3 = B1 = {p['B1']}, B2 = {p['B2']}):"]
+    ok_all = True
     for k in (1, 2, 3, 4):
-        lines.append(f"- B{k} = {mp.nstr(b[k], 9)}: {_tick(design.printed_digits(float(b[k]), p[f'B{k}']))} "
-                     f"with the printed {p[f'B{k}']}")
+        ok = design.printed_digits(float(b[k]), p[f"B{k}"])
+        ok_all = ok_all and ok
+        lines.append(f"- B{k} = {mp.nstr(b[k], 9)}: {_tick(ok)} with the printed {p[f'B{k}']}")
     lines += ["", f"Equal transconductance g_m = {d.gm * 1e6:.2f} uS (section VI-C prints {p['gm']} uS), "
               f"f_c = {d.fc / 1e3:.0f} kHz (printed {p['fc']} kHz); the LF circuit's solution of section 2.", "",
               "| j | tau_j | C_j normalised (uF) | printed | C_j (pF) | printed | |", "|---|---|---|---|---|---|---|"]
+    ok_all = ok_all and design.printed_digits(d.gm * 1e6, p["gm"]) and design.printed_digits(d.fc / 1e3, p["fc"])
     for j in range(4):
         cn, cp = d.c_normalised[j] * 1e6, d.c[j] * 1e12
         pn, pp = p[f"C{j + 1}_normalised"], p[f"C{j + 1}_pF"]
         ok = design.printed_digits(cn, pn) and design.printed_digits(cp, pp)
+        ok_all = ok_all and ok
         lines.append(f"| {j + 1} | {d.tau[j]:.6f} | {cn:.4f} | {pn} | {cp:.4f} | {pp} | {_tick(ok)} |")
     u = design.quantise(d.c)
     ca, dw = design.mim_area_model()
@@ -180,7 +195,7 @@ def design_section(lines: list[str]) -> design.Units:
         lines.append(f"| {', '.join(map(str, cnt))} | {total} | {err * 100:.3f} % | "
                      f"{design.deviation_db([n * 1.0 / scale for n in cnt]):.3f} |")
     lines += [""]
-    return u
+    return u, ok_all
 
 
 def alternatives(c_f) -> list:
@@ -202,8 +217,7 @@ def ac_section(lines: list[str], workdir: Path) -> tuple[float, bool]:
     nets = ac_proof.networks()
     freqs, resp = ac_proof.run(workdir, nets)
     worst = ac_proof.worst_errors(freqs, resp, nets)
-    f, fd, eq41 = ac_proof.sensitivity_check(freqs, resp, nets)
-    rel = abs(fd - eq41) / abs(eq41)
+    f, pairs = ac_proof.sensitivity_check(freqs, resp, nets)
     lines += ["## 5. AC proof in ngspice", "",
               f"Ideal integrators (G elements and capacitors) written from F, every solution of every practical "
               f"fourth-order structure at 455 kHz, one ngspice run (`baocel/sizing/ac_proof.py`), {len(freqs)} "
@@ -211,18 +225,24 @@ def ac_section(lines: list[str], workdir: Path) -> tuple[float, bool]:
               f"{ac_proof.REL_TOL:g} relative.", "", "| network | worst relative error | |", "|---|---|---|"]
     for k, v in worst.items():
         lines.append(f"| {k} | below {_bound(v)} | {_tick(v <= ac_proof.REL_TOL)} |")
-    fd_ok = rel <= ac_proof.FD_TOL
-    lines += ["", f"Sensitivity: S_tau2 of the LF circuit at {f / 1e3:.0f} kHz, central difference of C2 moved by "
-              f"+-{ac_proof.FD_STEP * 100:g} % in ngspice: {fd.real:.5f}{fd.imag:+.5f}j; equation (41): "
-              f"{eq41.real:.5f}{eq41.imag:+.5f}j; {_tick(fd_ok)} within {ac_proof.FD_TOL:g} relative.", ""]
+    lines += ["", f"Sensitivities of the LF circuit at {f / 1e3:.0f} kHz: each S_tau_j by a central difference of C_j "
+              f"moved by +-{ac_proof.FD_STEP * 100:g} % in ngspice, against equation (41), limit {ac_proof.FD_TOL:g} "
+              "relative.", "", "| j | central difference | equation (41) | |", "|---|---|---|---|"]
+    fd_ok = True
+    for j, (fd, eq41) in enumerate(pairs):
+        ok = abs(fd - eq41) <= ac_proof.FD_TOL * abs(eq41)
+        fd_ok = fd_ok and ok
+        lines.append(f"| {j + 1} | {fd.real:.5f}{fd.imag:+.5f}j | {eq41.real:.5f}{eq41.imag:+.5f}j | {_tick(ok)} |")
+    lines += [""]
     return max(worst.values()), fd_ok and all(v <= ac_proof.REL_TOL for v in worst.values())
 
 
 def schoeffler_section(lines: list[str]) -> None:
     d = design.lf_design()
-    lines += ["## 6. Schoeffler's measure of the LF circuit (Fig. 7)", "",
+    lines += ["## 6. Schoeffler's measure of the LF circuit", "",
               "Equation (45), the tau part (every f_ij is a wire); w normalised to the cut-off, 10 points a "
-              "decade. The Monte Carlo spread beside it comes with the filter (pending "
+              "decade. This is the curve of the paper's Fig. 7; the figure is not in the paper's text, so nothing "
+              "here is compared with it. The Monte Carlo spread beside it comes with the filter (pending "
               "`unbuilt:study:schoeffler_vs_mc`).", "", "| w / w_c | S |", "|---|---|"]
     for w, v in sensitivity.curve(design.LF, d.tau):
         lines.append(f"| {w:.4g} | {v:.4f} |")
@@ -239,7 +259,7 @@ def build(workdir: Path) -> tuple[str, list[str], bool]:
     t1 = [f for f in findings if f.kind == "table1"]
     table1_section(lines, t1)
     bad = errata_section(lines, findings)
-    units = design_section(lines)
+    units, design_ok = design_section(lines)
     worst, ac_ok = ac_section(lines, workdir)
     schoeffler_section(lines)
     summary = [f"structures, order 4: " + ", ".join(f"{k} {v}" for k, v in counts[4].items()),
@@ -254,5 +274,5 @@ def build(workdir: Path) -> tuple[str, list[str], bool]:
                 f"MIM units: {units.side_um:.3f} um, counts {units.counts}, {units.sites} sites, "
                 f"worst ratio error {units.ratio_error * 100:.3f} %",
                 f"AC proof: worst relative error below {_bound(worst)}; {'passes' if ac_ok else 'FAILS'}"]
-    ok = ac_ok and counts[4] == PAPER_COUNTS[4]
+    ok = ac_ok and design_ok and counts[4] == PAPER_COUNTS[4] and all(f.agrees for f in t1)
     return "\n".join(lines).rstrip() + "\n", summary, ok

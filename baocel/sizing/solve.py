@@ -3,8 +3,9 @@ OTA-Grounded Capacitor Filters", Sun and Fidler): g_k(tau) = B_k for k = 1 .. n,
 
 The system is polynomial in the taus. It is solved whole: a lexicographic Groebner basis over the
 rationals (each B_k taken to 40 digits) is triangular, its last polynomial in tau_n alone; its roots are
-found at 50 digits and carried back one variable at a time. Every complex solution is found, so "no
-positive real solution" is a finding, not a search that gave up. Each solution is put back into (13)
+found at 50 digits and carried back one variable at a time. The count of solutions found must equal the
+count that the basis holds (its standard monomials), so every complex solution is found and "no positive
+real solution" is a finding, not a search that gave up. Each solution is put back into (13)
 and must hold to 1e-30 of B_k.
 
 Classes (section III-B's account: 10 practical, 10 cascades, 4 without a solution for n = 4):
@@ -17,6 +18,7 @@ Classes (section III-B's account: 10 practical, 10 cascades, 4 without a solutio
 
 from __future__ import annotations
 
+import itertools
 from dataclasses import dataclass, field
 
 import mpmath as mp
@@ -67,27 +69,28 @@ def _check_b(structure: Structure, b) -> list:
     return b
 
 
-def _univariate_roots(polys, var) -> list:
-    """Common roots in var of univariate polynomials given by mpmath coefficients, highest power first."""
+def _univariate_roots(polys) -> list | None:
+    """Common roots of univariate polynomials, each given as (coefficients highest power first, and for each
+    coefficient the sum of the magnitudes of the terms that made it). A coefficient counts as zero when it is
+    below 1e-35 of that sum (the terms cancelled); None when every polynomial vanishes."""
     cleaned = []
-    for c in polys:
-        scale = max((abs(x) for x in c), default=0)
-        if scale == 0:
-            continue
-        while c and abs(c[0]) <= scale * mp.mpf(10) ** -40:
-            c = c[1:]
-        cleaned.append(c)
+    for c, mag in polys:
+        c = [x if abs(x) > m * mp.mpf(10) ** -35 else mp.mpc(0) for x, m in zip(c, mag)]
+        while c and c[0] == 0:
+            c, mag = c[1:], mag[1:]
+        if c:
+            cleaned.append((c, mag))
     if not cleaned:
-        return None  # every polynomial vanished: var is free here
-    if any(len(c) == 1 for c in cleaned):
+        return None
+    if any(len(c) == 1 for c, _ in cleaned):
         return []    # a nonzero constant: no solution on this branch
-    cleaned.sort(key=len)
-    roots = mp.polyroots(cleaned[0], maxsteps=400, extraprec=200)
+    cleaned.sort(key=lambda cm: len(cm[0]))
+    roots = mp.polyroots(cleaned[0][0], maxsteps=400, extraprec=200)
     out = []
     for r in roots:
         ok = True
-        for c in cleaned[1:]:
-            scale = sum(abs(x) * abs(r) ** (len(c) - 1 - i) for i, x in enumerate(c))
+        for c, mag in cleaned[1:]:
+            scale = sum(m * abs(r) ** (len(c) - 1 - i) for i, m in enumerate(mag))
             if abs(mp.polyval(c, r)) > scale * mp.mpf(10) ** -30:
                 ok = False
                 break
@@ -96,17 +99,35 @@ def _univariate_roots(polys, var) -> list:
     return out
 
 
-def _substitute(p: sp.Poly, k: int, known: dict) -> list:
-    """Coefficients (highest power first) of p in tau_(k+1) once the known taus are put in, at 50 digits."""
+def quotient_dimension(basis, gens) -> int:
+    """The number of solutions of a zero-dimensional ideal, counted with multiplicity: the monomials that no
+    leading monomial of its Groebner basis divides."""
+    leads = [sp.Poly(p, *gens).monoms(order="lex")[0] for p in basis.exprs]
+    bound = []
+    for i in range(len(gens)):
+        pure = [m[i] for m in leads if all(e == 0 for k, e in enumerate(m) if k != i)]
+        bound.append(min(pure))
+    count = 0
+    for mono in itertools.product(*[range(b) for b in bound]):
+        if not any(all(mono[k] >= m[k] for k in range(len(gens))) for m in leads):
+            count += 1
+    return count
+
+
+def _substitute(p: sp.Poly, k: int, known: dict) -> tuple[list, list]:
+    """Coefficients (highest power first) of p in tau_(k+1) once the known taus are put in, at 50 digits,
+    and for each the sum of its terms' magnitudes (the scale against which cancellation is judged)."""
     deg = p.degree(p.gens[k])
     c = [mp.mpc(0)] * (deg + 1)
+    mag = [mp.mpf(0)] * (deg + 1)
     for exps, coeff in p.terms():
         term = mp.mpf(coeff.p) / coeff.q
         for i, e in enumerate(exps):
             if e and i != k:
                 term *= known[i] ** e
         c[deg - exps[k]] += term
-    return c
+        mag[deg - exps[k]] += abs(term)
+    return c, mag
 
 
 def solve(structure: Structure, b) -> Result:
@@ -114,7 +135,8 @@ def solve(structure: Structure, b) -> Result:
     b = _check_b(structure, b)
     n = structure.n
     g = structure.coefficients()
-    assert g[0] == 1, f"{structure.name}: the constant term of |A(s)| is {g[0]}, not 1 (section III-A)"
+    if g[0] != 1:
+        raise RuntimeError(f"{structure.name}: the constant term of |A(s)| is {g[0]}, not 1 (section III-A)")
     t = taus(n)
     eqs = [g[k] - _rational(b[k]) for k in range(1, n + 1)]
     result = Result(structure, b)
@@ -131,12 +153,16 @@ def solve(structure: Structure, b) -> Result:
         nxt = []
         for known in partial:
             uni = [_substitute(p, k, known) for p in level]
-            roots = _univariate_roots(uni, t[k])
+            roots = _univariate_roots(uni)
             if roots is None:
                 raise RuntimeError(f"{structure.name}: tau{k + 1} is free on a zero-dimensional basis")
             for r in roots:
                 nxt.append({**known, k: r})
         partial = nxt
+    expected = quotient_dimension(basis, t)
+    if len(partial) != expected:
+        raise RuntimeError(f"{structure.name}: {len(partial)} solutions found where the Groebner basis holds "
+                           f"{expected} (a multiple root, or a root lost): the solution set is not complete")
     for sol in partial:
         tau = tuple(sol[i] for i in range(n))
         _check_residual(structure, g, t, tau, b)

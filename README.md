@@ -10,9 +10,9 @@ What exists now:
 
 - the sizing (`baocel/sizing/`, release 1): the multiple-loop-feedback theory of the paper "Structure
   Generation and Design of Multiple Loop Feedback OTA-Grounded Capacitor Filters" (Sun and Fidler) in
-  code. It enumerates every canonical structure, solves each for the Butterworth and reproduces Table I.
-  It lists the paper's printed formulas that disagree with the determinant, and gives the 455 kHz
-  design with its MIM unit counts. An AC proof runs ideal integrators in ngspice. Its report is
+  code. It enumerates every canonical structure of orders 3 and 4, solves each for the Butterworth and
+  reproduces Table I. It lists the paper's printed formulas that disagree with the determinant, and
+  gives the 455 kHz design with its MIM unit counts. An AC proof runs ideal integrators in ngspice. Its report is
   `docs/sizing.md`, written by `python -m baocel size`;
 - the guard rings for 5 V devices (a p-tap ring, and an n-tap ring in an n-well);
 - the ABBA common-centroid differential pair with end dummies, split or common source. The sizes signed

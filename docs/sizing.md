@@ -18,7 +18,7 @@ Order 3: 6 structures.
 | f13 f23 f33 | 3 | 1 | (2.0, 1.0, 0.5) | practical |
 
 Order 3 counts: practical 4, cascade 1, no solution 1.
-Section III-A: Fig. 3(a) and 3(b) practical; f11 f23 f33 and f12 f22 f33 cascade a first-order and a second-order section; the unit F cascades three first-order sections; f13 f22 f33 has no solution.
+Section III-A: Fig. 3(a) (f13 f23 f33) and Fig. 3(b) (f12 f23 f33) practical; f11 f23 f33 and f12 f22 f33 cascade a first-order and a second-order section; the unit F cascades three first-order sections, real poles only; f13 f22 f33 has no solution: agrees.
 
 Order 4: 24 structures.
 
@@ -107,14 +107,14 @@ Each printed value (tests/fixtures/table1.csv, extracted from the paper's text b
 
 ## 3. Printed formulas against the determinant
 
-Checked (`baocel/sizing/errata.py`): the printed |A(s)| of (14), (19), (15), (17), each of the ten fourth-order circuits and (25) for n = 3, 4, 5; the IFLF cofactors (26) and (35) for n = 3, 4, 5; the design formulas (16), (18), (20), circuits 3 and 5 to 10 and (29); the B of (20); the sensitivities of section V-B. Design formulas are evaluated at the Butterworth and at a 0.5 dB Chebyshev (B1 differs from B3 there).
+Checked (`baocel/sizing/errata.py`): the printed |A(s)| of (14), (19), (15), (17), each of the ten fourth-order circuits and (25) for n = 3, 4, 5; the IFLF cofactors (26) and (35) for n = 3, 4, 5; the design formulas (16), (18), (20), circuits 3 and 5 to 10 and (29); the B of (20); the sensitivities of section V-B for the LF circuit and Fig. 3(a), and its general third-order ones. Not checked: (30), (31), (37) and (44). Design formulas are evaluated at the Butterworth and at a 0.5 dB Chebyshev (B1 differs from B3 there).
 
 | kind | items checked | disagree |
 |---|---|---|
 | denominator | 38 | 0 |
-| design | 90 | 10 |
+| design | 88 | 10 |
 | b_definition | 3 | 3 |
-| sensitivity | 66 | 18 |
+| sensitivity | 69 | 18 |
 
 Disagreements, one row for each printed item, with the values at the first target (and frequency) where it disagrees:
 
@@ -187,11 +187,18 @@ Ideal integrators (G elements and capacitors) written from F, every solution of 
 | f14_f23_f34_f44_s1 | below 1e-14 | agrees |
 | f14_f24_f34_f44_s1 | below 1e-14 | agrees |
 
-Sensitivity: S_tau2 of the LF circuit at 455 kHz, central difference of C2 moved by +-0.1 % in ngspice: -0.99999-1.84776j; equation (41): -1.00000-1.84776j; agrees within 0.0001 relative.
+Sensitivities of the LF circuit at 361 kHz: each S_tau_j by a central difference of C_j moved by +-0.1 % in ngspice, against equation (41), limit 0.0001 relative.
 
-## 6. Schoeffler's measure of the LF circuit (Fig. 7)
+| j | central difference | equation (41) | |
+|---|---|---|---|
+| 1 | -0.91360-1.04956j | -0.91360-1.04956j | agrees |
+| 2 | 0.13161-1.59876j | 0.13161-1.59876j | agrees |
+| 3 | 0.38673-0.20321j | 0.38673-0.20321j | agrees |
+| 4 | -0.15198-0.15396j | -0.15198-0.15396j | agrees |
 
-Equation (45), the tau part (every f_ij is a wire); w normalised to the cut-off, 10 points a decade. The Monte Carlo spread beside it comes with the filter (pending `unbuilt:study:schoeffler_vs_mc`).
+## 6. Schoeffler's measure of the LF circuit
+
+Equation (45), the tau part (every f_ij is a wire); w normalised to the cut-off, 10 points a decade. This is the curve of the paper's Fig. 7; the figure is not in the paper's text, so nothing here is compared with it. The Monte Carlo spread beside it comes with the filter (pending `unbuilt:study:schoeffler_vs_mc`).
 
 | w / w_c | S |
 |---|---|
