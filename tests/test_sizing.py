@@ -281,10 +281,10 @@ def test_schoeffler_at_high_frequency_is_n():
 def test_design_455k_to_the_printed_digits():
     p = read_paper_design()
     d = design.lf_design()
-    assert design.printed_digits(d.gm * 1e6, p["gm"]) and design.printed_digits(d.fc / 1e3, p["fc"])
+    assert errata.within_printed_digits(d.gm * 1e6, p["gm"]) and errata.within_printed_digits(d.fc / 1e3, p["fc"])
     for j in range(4):
-        assert design.printed_digits(d.c_normalised[j] * 1e6, p[f"C{j + 1}_normalised"])
-        assert design.printed_digits(d.c[j] * 1e12, p[f"C{j + 1}_pF"])
+        assert errata.within_printed_digits(d.c_normalised[j] * 1e6, p[f"C{j + 1}_normalised"])
+        assert errata.within_printed_digits(d.c[j] * 1e12, p[f"C{j + 1}_pF"])
     # a hand figure: C1 = 30.14 uS x 1.530734 / (2 pi 455 kHz) = 16.138 pF
     assert abs(d.c[0] - 30.14e-6 * 1.530734 / (2 * math.pi * 455e3)) < 1e-17
 

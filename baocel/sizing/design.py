@@ -24,8 +24,6 @@ import math
 from dataclasses import dataclass
 from functools import lru_cache
 
-import mpmath as mp
-
 from baocel.pdk import mim_area_model
 from baocel.sizing.butterworth import butterworth
 from baocel.sizing.mlf import Structure, response
@@ -136,12 +134,6 @@ def quantise(c_f: list[float], parasitic_f: list[float] | None = None, budget: i
     if best is None:
         raise ValueError(f"no unit side from {side_range_nm[0]} to {side_range_nm[1]} nm fits {budget} sites")
     return best[1]
-
-
-def printed_digits(value: float, printed: str) -> bool:
-    """True when value rounds to the printed number (half a unit of its last digit)."""
-    decimals = len(printed.split(".")[1]) if "." in printed else 0
-    return abs(mp.mpf(value) - mp.mpf(printed)) <= mp.mpf(5) * mp.mpf(10) ** -(decimals + 1) * (1 + 1e-12)
 
 
 def deviation_db(c_f: list[float], gm: float = GM, fc: float = FC, points: int = 400) -> float:

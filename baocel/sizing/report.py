@@ -162,17 +162,17 @@ def design_section(lines: list[str]) -> tuple[design.Units, bool]:
               f"Butterworth coefficients (section VI-A prints B4 = {p['B4']}, B3 = B1 = {p['B1']}, B2 = {p['B2']}):"]
     ok_all = True
     for k in (1, 2, 3, 4):
-        ok = design.printed_digits(float(b[k]), p[f"B{k}"])
+        ok = errata.within_printed_digits(float(b[k]), p[f"B{k}"])
         ok_all = ok_all and ok
         lines.append(f"- B{k} = {mp.nstr(b[k], 9)}: {_tick(ok)} with the printed {p[f'B{k}']}")
     lines += ["", f"Equal transconductance g_m = {d.gm * 1e6:.2f} uS (section VI-C prints {p['gm']} uS), "
               f"f_c = {d.fc / 1e3:.0f} kHz (printed {p['fc']} kHz); the LF circuit's solution of section 2.", "",
               "| j | tau_j | C_j normalised (uF) | printed | C_j (pF) | printed | |", "|---|---|---|---|---|---|---|"]
-    ok_all = ok_all and design.printed_digits(d.gm * 1e6, p["gm"]) and design.printed_digits(d.fc / 1e3, p["fc"])
+    ok_all = ok_all and errata.within_printed_digits(d.gm * 1e6, p["gm"]) and errata.within_printed_digits(d.fc / 1e3, p["fc"])
     for j in range(4):
         cn, cp = d.c_normalised[j] * 1e6, d.c[j] * 1e12
         pn, pp = p[f"C{j + 1}_normalised"], p[f"C{j + 1}_pF"]
-        ok = design.printed_digits(cn, pn) and design.printed_digits(cp, pp)
+        ok = errata.within_printed_digits(cn, pn) and errata.within_printed_digits(cp, pp)
         ok_all = ok_all and ok
         lines.append(f"| {j + 1} | {d.tau[j]:.6f} | {cn:.4f} | {pn} | {cp:.4f} | {pp} | {_tick(ok)} |")
     u = design.quantise(d.c)
