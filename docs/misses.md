@@ -1,8 +1,8 @@
 # Listed misses
 
 Test cases that fail and stay in, each an expected failure with its reason. None fails CI.
-At the commit that adds this file, no test case of the project fails; `make test` ran 57 tests, all
-passing (clean-clone CI run of 2026-12-23).
+No test case of the project fails: at the sizing's landing `make test` ran 138 tests, all passing
+(clean-clone CI run of 2026-12-23, pinned to two cores). At the commit that added this file it ran 57.
 
 | test | what fails | why it stays |
 |---|---|---|
