@@ -25,7 +25,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 
 from baocel.pdk import mim_area_model
-from baocel.sizing.butterworth import butterworth
+from baocel.sizing.butterworth import butterworth, magnitude_db
 from baocel.sizing.mlf import Structure, response
 from baocel.sizing.solve import solve
 
@@ -141,10 +141,11 @@ def deviation_db(c_f: list[float], gm: float = GM, fc: float = FC, points: int =
     network with capacitors c_f on ideal integrators, H_B the Butterworth at f_c: the deviation row's
     measure on the ideal network (design review R3)."""
     tau = [c * 2 * math.pi * fc / gm for c in c_f]
+    b = butterworth(4)
     worst = 0.0
     for k in range(points + 1):
         f = 1e3 * (fc / 1e3) ** (k / points)
         h = response(LF, tau, 1j * f / fc)
-        ideal = -10 * math.log10(1 + (f / fc) ** 8)
+        ideal = magnitude_db(b, f / fc)
         worst = max(worst, abs(20 * math.log10(abs(h)) - ideal))
     return worst

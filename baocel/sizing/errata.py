@@ -121,7 +121,11 @@ def _symbolic_solution(structure: Structure):
     sol = sp.solve([g[k] - bs[k - 1] for k in range(1, n + 1)], taus(n), dict=True)
     if len(sol) != 1:
         return None
-    return {k: str(_short(v)).replace("**", "^") for k, v in sol[0].items()}
+    return {k: _short(v) for k, v in sol[0].items()}
+
+
+def _show(expr) -> str:
+    return str(expr).replace("**", "^")
 
 
 def _short(e):
@@ -149,7 +153,7 @@ def design_formulas() -> list[Finding]:
                     if symbolic is None:
                         symbolic = _symbolic_solution(st) or {}
                     expr = symbolic.get(taus(st.n)[j])
-                    note = f"the determinant gives tau{j + 1} = {expr}" if expr is not None else ""
+                    note = f"the determinant gives tau{j + 1} = {_show(expr)}" if expr is not None else ""
                 out.append(Finding("design", where, f"tau{j + 1}", tname, _fmt(x), _fmt(y),
                                    ok if x is not None else True, note if x is not None else "no formula printed"))
     return out
@@ -175,8 +179,7 @@ def b_definition(table_rows=None) -> list[Finding]:
     sym = _symbolic_solution(st)
     if sym is not None:
         t = taus(4)
-        prod = sp.expand(sp.simplify(sp.sympify(sym[t[0]].replace("^", "**")) * sp.sympify(sym[t[1]].replace("^", "**"))))
-        out[-1].note = f"the determinant gives tau1 tau2 = {str(prod).replace('**', '^')}"
+        out[-1].note = f"the determinant gives tau1 tau2 = {_show(sp.expand(sp.simplify(sym[t[0]] * sym[t[1]])))}"
     return out
 
 

@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from baocel.sizing.butterworth import butterworth, magnitude_db  # noqa: E402
 from baocel.sizing.design import FC, GM, LF, deviation_db, lf_design  # noqa: E402
 from baocel.sizing.mlf import response  # noqa: E402
 
@@ -22,7 +23,7 @@ def gain_db(f: float, caps: list[float]) -> float:
 
 
 def butterworth_db(f: float) -> float:
-    return -10 * math.log10(1 + (f / FC) ** 8)
+    return magnitude_db(butterworth(4), f / FC)
 
 
 if __name__ == "__main__":
