@@ -7,6 +7,7 @@ import io
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,6 +45,7 @@ def layout(names: list[str], build_dir: Path) -> None:
     for d in (tcl_dir, mag_dir, gds_dir):
         d.mkdir(parents=True, exist_ok=True)
     for name in names:
+        start = time.monotonic()
         _, cell = build(name)
         # a Magic script that loads an existing .mag paints over it: start from nothing
         for old in (mag_dir / f"{name}.mag", gds_dir / f"{name}.gds"):
@@ -57,7 +59,8 @@ def layout(names: list[str], build_dir: Path) -> None:
         gds = gds_dir / f"{name}.gds"
         if r.returncode != 0 or not gds.is_file():
             sys.exit(f"layout: magic failed on {name} (exit {r.returncode}); see {log}")
-        print(f"build/gds/{name}.gds")
+        # each cell's build time in CI's log (design review R8)
+        print(f"build/gds/{name}.gds ({time.monotonic() - start:.1f} s)")
 
 
 def size(out: Path, workdir: Path) -> int:
@@ -97,5 +100,11 @@ def main(argv: list[str] | None = None) -> int:
     elif args.cmd == "geometry":
         from baocel.checks.geometry import main as geometry_main
 
-        return geometry_main(names, ROOT / "build" / "gds")
+        # cell by cell, so that CI's log holds each cell's check time (design review R8)
+        failed = 0
+        for name in names:
+            start = time.monotonic()
+            failed += geometry_main([name], ROOT / "build" / "gds")
+            print(f"{name}: checked in {time.monotonic() - start:.1f} s")
+        return 1 if failed else 0
     return 0

@@ -2,10 +2,30 @@
 
 from __future__ import annotations
 
+from functools import lru_cache
 from typing import Callable
 
+from baocel.primitives.mim_array import mim_array
+from baocel.primitives.mirror_array import mirror_array
 from baocel.primitives.pair_abba import pair_abba
 from baocel.primitives.ringed_device import ringed_device
+
+@lru_cache(maxsize=None)
+def lf4_units():
+    """The MIM unit side and counts of C1..C4 of the 455 kHz design, as baocel.sizing.design gives them
+    (docs/sizing.md, section 4): no node parasitic is subtracted yet, since the OTA is not built."""
+    from baocel.sizing.design import lf_design, quantise
+
+    return quantise(lf_design().c)
+
+
+def _lf4_array():
+    units = lf4_units()
+    return mim_array(units.side_um, units.counts, name=LF4_MIM)
+
+
+# The filter's capacitor array is named by its sizes; a test holds the name to the sizing's counts.
+LF4_MIM = "mim_u14p09_40_41_28_10"
 
 # Primitives signed off in signoff/primitives.toml. The OTA input pair is 60/2 um a device, in six
 # fingers of 10/2, sized for the pair's 1.5 mV offset budget: 11.6 mV um / sqrt(120 um2) = 1.06 mV by
@@ -20,10 +40,24 @@ PRIMITIVES: dict[str, Callable] = {
     "pair_abba_w120l2_split": lambda: pair_abba(10, 2, 12, split=True),
     "ring_ptap_nfet_w20l2": lambda: ringed_device("n", 10, 2),
     "ring_ntap_pfet_w20l4": lambda: ringed_device("p", 10, 4),
+    # Mirrors. The OTA's PMOS load: 20/8 a device (160 um2, design review R5), four fingers of 5/8. The
+    # 40/4 that R5 and R11 assumed reads 2.0 % of current mismatch in the kit, over the 1.5 % that the
+    # offset budget leaves it; 20/8 reads 1.2 % but puts the mirror's pole at 15 fc, under the plan's
+    # 20 fc (design review D2, docs/calc/load_mirror.py). The OTA issue chooses its load with that
+    # trade in view. The tail array: one reference and eight outputs of two 6/8 fingers. The trim's
+    # binary set: outputs of 1, 2, 4, 8 and 16 fingers of 4/4 against a reference of 2.
+    "mirror_pfet_w5l8_4to4": lambda: mirror_array("p", 5, 8, 4, [4]),
+    "mirror_nfet_w6l8_2to8x2": lambda: mirror_array("n", 6, 8, 2, [2] * 8),
+    "mirror_pfet_w4l4_2to1_2_4_8_16": lambda: mirror_array("p", 4, 4, 2, [1, 2, 4, 8, 16]),
+    # MIM arrays: C1..C4 of the filter in one array, and a small array of two capacitors of the same
+    # unit (4 and 2 units), on which the unit's value is measured.
+    LF4_MIM: _lf4_array,
+    "mim_u14p09_4_2": lambda: mim_array(14.09, [4, 2]),
 }
 
 # What the geometric check expects of each cell's devices: "matched", a matched set whose groups share
-# one centroid; "single", one device (besides dummies), with no set to compare.
+# one centroid; "single", one device (besides dummies), with no set to compare; "mim", an array of MIM
+# units whose capacitors each have their centroid at the array's centre, inside a ring of dummies.
 DEVICES: dict[str, str] = {
     "pair_abba_w60l2_split": "matched",
     "pair_abba_w60l2_cs": "matched",
@@ -31,6 +65,11 @@ DEVICES: dict[str, str] = {
     "pair_abba_w120l2_split": "matched",
     "ring_ptap_nfet_w20l2": "single",
     "ring_ntap_pfet_w20l4": "single",
+    "mirror_pfet_w5l8_4to4": "matched",
+    "mirror_nfet_w6l8_2to8x2": "matched",
+    "mirror_pfet_w4l4_2to1_2_4_8_16": "matched",
+    LF4_MIM: "mim",
+    "mim_u14p09_4_2": "mim",
 }
 
 

@@ -15,7 +15,7 @@ MAGICRC = PDK_ROOT / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc"
 # Device models (thick-oxide, 5 V gate, 10.5 V drain; used at 3.3 V).
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
+MIM = "sky130_fd_pr__cap_mim_m3_1"       # bottom plate metal3, top plate through mimcc to metal4
 
 # Magic layer names of the sky130A technology file that the generators paint.
 MAG = {
@@ -37,6 +37,11 @@ MAG = {
     "m1": "metal1",
     "via1": "via1",
     "m2": "metal2",
+    "m3": "metal3",
+    "via3": "via3",           # metal3 to metal4 contact
+    "m4": "metal4",
+    "mimcap": "mimcap",       # cap_mim_m3_1's dielectric and top plate, over its metal3 bottom plate
+    "mimcc": "mimcc",         # top plate to metal4 contact
 }
 
 # GDS layers (layer, datatype) as Magic's sky130A output style writes them; the geometric check reads these.
@@ -54,6 +59,13 @@ GDS = {
     "via1": (68, 44),
     "m2": (69, 20),
     "m2_label": (69, 5),
+    "via2": (69, 44),
+    "m3": (70, 20),
+    "m3_label": (70, 5),
+    "via3": (70, 44),         # both the metal3-metal4 via and, inside capm, the top plate's contact
+    "m4": (71, 20),
+    "m4_label": (71, 5),
+    "capm": (89, 44),         # the MIM capacitor's top plate
     "hvi": (75, 20),          # thick-oxide marker, grown by Magic
 }
 
@@ -93,6 +105,19 @@ RULE = {
     "via.1a+2via.4a": 260,  # Magic's via1 area (cut plus its enclosure)
     "met2.1": 140,       # metal2 width
     "met2.2": 140,       # metal2 spacing
+    "met3.1": 300,       # metal3 width
+    "met3.2": 300,       # metal3 spacing
+    "met3.3d": 400,      # metal3 spacing to metal3 wider than 3 um
+    "met4.1": 300,       # metal4 width
+    "met4.2": 300,       # metal4 spacing
+    "met4.5b": 400,      # metal4 spacing to metal4 wider than 3 um
+    "via3": 320,         # Magic's via3 area (cut plus its enclosure)
+    "capm.1": 1000,      # MIM width
+    "capm.2a": 840,      # MIM spacing
+    "capm.3": 140,       # metal3 beyond the MIM
+    "capm.4": 80,        # MIM beyond its contact (mimcc)
+    "capm.5": 80,        # MIM to via3
+    "capm.11": 1340,     # MIM to metal3 that is not its bottom plate
 }
 
 GRID = 5  # nm, manufacturing grid
@@ -121,3 +146,17 @@ def mim_area_model(corner: str = "nom") -> tuple[float, float]:
             raise ValueError(f"{path}: cannot read {name} as {{base+corner_factor*delta}}")
         out.append(float(m.group(1)) + float(m.group(2)))
     return out[0], out[1] * 1e6
+
+
+def logical_lines(text: str) -> list[str]:
+    """SPICE lines with '+' continuations joined and comments dropped, as the kit's model files are read."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out

@@ -201,3 +201,111 @@ def test_unknown_device_kind_is_refused(cases):
 def test_cell_outside_the_library_fails(capsys):
     assert geometry.main(["nokit_cell"], BUILT) == 1
     assert "nokit_cell: FAIL centroid" in capsys.readouterr().out
+
+
+# MIM arrays (baocel/checks/mim.py): the cases are drawn in tests/cases/make_cases.py, units 2000 nm
+# squares at a 4000 nm pitch; a 5 x 5 array's centre stands at (9, 9) um.
+
+def mim_findings(cases: Path, name: str) -> dict[str, geometry.Finding]:
+    centroid_f, dummies_f = geometry.check_cell(name, cases, "mim")
+    assert centroid_f.text.startswith("centroid") and dummies_f.text.startswith("dummies"), (centroid_f, dummies_f)
+    return {"centroid": centroid_f, "dummies": dummies_f}
+
+
+def test_mim_array_passes(cases):
+    """c1 (5 units) and c2 (4 units) point-symmetric inside 16 dummies. Counted as capacitors, their top
+    plates are not on the bottom plates' net: the via3 over capm does not reach the metal3 under it."""
+    f = mim_findings(cases, "mim_pass")
+    assert f["centroid"].ok and "c1 5 units (9.0000 um, 9.0000 um)" in f["centroid"].text, f["centroid"].text
+    assert "c2 4 units" in f["centroid"].text and "offset 0.0 nm" in f["centroid"].text, f["centroid"].text
+    assert f["dummies"].ok, f["dummies"].text
+    assert f["dummies"].text.startswith("dummies ok: 16 dummies on the edges of a 5 x 5 array"), f["dummies"].text
+
+
+@pytest.mark.parametrize("name, ok, offset", [("mim_offset_6nm", False, "6.0"), ("mim_offset_4nm", True, "4.0"),
+                                              ("mim_offset_3x_4y", True, "5.0"), ("mim_offset_4x_4y", False, "5.7")])
+def test_mim_offset(cases, name, ok, offset):
+    """One of c2's 4 units moved by d moves c2's centroid d/4; (3, 4) nm is 5.0 nm, (4, 4) nm is 5.7 nm."""
+    f = mim_findings(cases, name)
+    assert f["centroid"].ok is ok and f"c2 offset {offset} nm" in f["centroid"].text, f["centroid"].text
+    assert f["dummies"].ok, f["dummies"].text
+
+
+@pytest.mark.parametrize("name, worst", [("mim_worst_first", "c1"), ("mim_worst_last", "c3")])
+def test_mim_worst_of_three_capacitors(cases, name, worst):
+    """Offsets (6, 2, 0) nm and (2, 0, 6) nm: the worst capacitor is the first in one case, the last in the other."""
+    f = mim_findings(cases, name)["centroid"]
+    assert not f.ok and f.text.startswith(f"centroid: {worst} offset 6.0 nm"), f.text
+    assert all(f"c{k} 2 units" in f.text for k in (1, 2, 3)), f.text
+
+
+def test_mim_hand_calculation(cases):
+    """Case `mim_hand`: a 3 x 5 array, rows at y = 0, 4000, 8000 nm and columns at x = 0, 4000 ... 16000 nm;
+    the units' bounding box is x 0..18000, y 0..10000 nm, centre (9000, 5000) nm.
+
+    c1: unit 1 is 2000 x 2000 nm at (4000, 4000), area 4.0e6 nm2, centre (5000, 5000) nm;
+        unit 2 is 2000 x 1500 nm at (12000, 4000), area 3.0e6 nm2, centre (13000, 4750) nm.
+        x = (4.0e6 * 5000 + 3.0e6 * 13000) / 7.0e6 = 59e9 / 7e6 = 8428.571 nm
+        y = (4.0e6 * 5000 + 3.0e6 * 4750) / 7.0e6 = 34.25e9 / 7e6 = 4892.857 nm
+        dx = -571.429, dy = -107.143; offset = sqrt(326530.6 + 11479.6) = sqrt(338010.2) = 581.386 nm
+    c2: one 2000 x 2000 nm unit at (8000, 4000), centre (9000, 5000) nm: offset 0.
+    """
+    from baocel.checks import mim
+
+    found, problems = mim.units(geometry.read_cell("mim_hand", cases / "mim_hand.gds"))
+    assert not problems and len(found) == 15 and sum(u.dummy for u in found) == 12
+    caps = {c.net: c for c in mim.capacitors(found)}
+    assert caps["c1"].area_nm2 == 7_000_000 and caps["c2"].area_nm2 == 4_000_000
+    assert abs(float(caps["c1"].x_nm) - 8428.571) < 0.001 and abs(float(caps["c1"].y_nm) - 4892.857) < 0.001
+    assert caps["c2"].x_nm == 9000 and caps["c2"].y_nm == 5000
+    f = mim_findings(cases, "mim_hand")
+    assert not f["centroid"].ok and "c1 offset 581.4 nm" in f["centroid"].text, f["centroid"].text
+    assert f["dummies"].ok and "12 dummies on the edges of a 3 x 5 array" in f["dummies"].text, f["dummies"].text
+
+
+@pytest.mark.parametrize("name, check, says", [
+    ("mim_edge_empty", "dummies", "ring incomplete: no unit at the edge site in row 1 from the bottom, column 3"),
+    ("mim_edge_capacitor", "dummies", "capacitor c1 unit at (9.0000 um, 1.0000 um) on the edge of the 5 x 5 array"),
+    ("mim_small", "dummies", "a 2 x 2 array has no capacitor site"),
+])
+def test_mim_dummy_ring_fails(cases, name, check, says):
+    """The centroids still coincide (c1 on the middle of the top and bottom edges is point-symmetric):
+    only the ring of dummies fails."""
+    f = mim_findings(cases, name)
+    assert f["centroid"].ok, f["centroid"].text
+    assert not f[check].ok and says in f[check].text, f[check].text
+
+
+@pytest.mark.parametrize("name, says", [
+    ("mim_unlabelled_top", "unit at (9.0000 um, 9.0000 um): top plate on net $"),
+    ("mim_no_m3", "unit at (9.0000 um, 13.0000 um): no metal3 (70/20) under it"),
+    ("mim_two_m3", "unit at (5.0000 um, 9.0000 um): 2 metal3 nets under it (vdd, vss)"),
+    ("mim_dummy_unjoined", "unit at (1.0000 um, 17.0000 um): top and bottom plate both labelled vss, but the "
+                           "layout does not join them"),
+    ("mim_no_capm", "no capm 89/44"),
+    ("mim_with_gate", "a MIM array holds 1 gates"),
+])
+def test_mim_faulty_unit_fails_both(cases, name, says):
+    f = mim_findings(cases, name)
+    for check in ("centroid", "dummies"):
+        assert not f[check].ok and f[check].text.startswith(f"{check}: {says}"), f[check].text
+
+
+@pytest.mark.parametrize("name", ["no_such_cell", "empty", "garbled"])
+def test_mim_unreadable_cell_fails(cases, name):
+    found = geometry.check_cell(name, cases, "mim")
+    assert [f.text.split(":")[0] for f in found] == ["centroid", "dummies"], found
+    assert not any(f.ok for f in found) and all(": not checked: " in f.text for f in found), found
+
+
+def test_mim_library_cell_prints_two_findings(capsys):
+    """geometry.main prints what check_cell returns, two findings for a MIM array, three for the others."""
+    assert geometry.main(["mim_u14p09_4_2"], BUILT) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert [line.split(": ")[1].split()[0] for line in out] == ["centroid", "dummies"], out
+
+
+def test_via2_joins_metal2_to_metal3(cases):
+    cell = geometry.read_cell("via2_stack", cases / "via2_stack.gds")
+    (net,) = [n for n in cell.nets if n.name == "x"]
+    assert not cell.l2n.shapes_of_net(net, cell.l2n.layer_by_name("m2"), True).is_empty()

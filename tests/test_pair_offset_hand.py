@@ -39,6 +39,8 @@ import statistics
 import subprocess
 from pathlib import Path
 
+from baocel.pdk import logical_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 KIT = PDK / "libs.tech" / "combined"
@@ -50,27 +52,13 @@ SEED = 7
 VCM = 1.65
 
 
-def _logical_lines(text):
-    """SPICE lines with '+' continuations joined and comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
 def kit_mismatch():
     """The device's mismatch terms, read from the kit: (coefficient in V um, area expression)."""
     fet = (KIT / "continuous" / "models_fet.spice").read_text()
     start = re.search(rf"^\.subckt\s+{DEVICE}\s", fet, re.M | re.I)
     assert start, f"{DEVICE} not found in {KIT}/continuous/models_fet.spice"
     end = re.search(r"^\.(model|ends)\b", fet[start.end():], re.M | re.I)
-    body = _logical_lines(fet[start.start(): start.end() + end.start()])
+    body = logical_lines(fet[start.start(): start.end() + end.start()])
     active = " ".join(body)
     # Every mismatch term must be the Vth term below; a second one (mobility, oxide) would add a
     # current-factor term to the hand figure, so the test stops rather than leave it out.
@@ -94,7 +82,7 @@ def kit_mismatch():
 def schematic_devices():
     """w, l, mult and m of the cell's two instances, read from its schematic."""
     devices = {}
-    for line in _logical_lines(SCHEMATIC.read_text()):
+    for line in logical_lines(SCHEMATIC.read_text()):
         if line.lower().startswith("xm"):
             params = dict(re.findall(r"(\w+)='([^']*)'", line))
             assert DEVICE in line.split()
@@ -116,7 +104,7 @@ def hand_sigma_mv(coef, dev):
 def fingers_subckt():
     """The cell with each instance of m fingers split into m instances of m='1', as Magic extracts it."""
     out = []
-    for line in _logical_lines(SCHEMATIC.read_text()):
+    for line in logical_lines(SCHEMATIC.read_text()):
         low = line.lower()
         if low.startswith(".subckt"):
             out.append(line.replace(CELL, "pair_fingers"))

@@ -106,3 +106,114 @@ def test_every_library_cell_is_named_by_its_key():
         assert module.name == cell.name == name
     with pytest.raises(KeyError):
         build("nokit_cell")
+
+
+# Mirror arrays (baocel/primitives/mirror_array.py)
+
+from fractions import Fraction  # noqa: E402
+
+from baocel.library import LF4_MIM, lf4_units  # noqa: E402
+from baocel.primitives.mim_array import SPARE, full_grid, mim_array, placement  # noqa: E402
+from baocel.primitives.mirror_array import centroid_order, mirror_array, ratio_tag  # noqa: E402
+
+
+def _finger_centroids(order: str) -> dict[str, Fraction]:
+    """Each letter's mean finger position, by index."""
+    places: dict[str, list[int]] = {}
+    for k, letter in enumerate(order):
+        places.setdefault(letter, []).append(k)
+    return {letter: Fraction(sum(ks), len(ks)) for letter, ks in places.items()}
+
+
+@pytest.mark.parametrize("counts", [{"A": 4, "R": 4}, {"A": 2, "B": 2, "R": 2}, {"A": 1, "B": 2, "C": 4, "R": 2},
+                                    {"A": 16, "B": 8, "C": 4, "E": 2, "F": 1, "R": 2}, {"A": 3, "R": 2}])
+def test_centroid_order_is_a_palindrome_with_every_count(counts):
+    order = centroid_order(counts)
+    assert order == order[::-1]
+    assert {letter: order.count(letter) for letter in counts} == counts
+    centre = Fraction(len(order) - 1, 2)
+    assert all(c == centre for c in _finger_centroids(order).values())
+
+
+def test_centroid_order_puts_the_reference_nearest_the_centre_and_the_odd_device_on_it():
+    assert centroid_order({"A": 2, "R": 2}) == "ARRA"
+    assert centroid_order({"A": 1, "R": 2}) == "RAR"
+
+
+def test_centroid_order_refuses_two_odd_counts_and_bad_letters():
+    with pytest.raises(ValueError, match="odd"):
+        centroid_order({"A": 1, "B": 3, "R": 2})
+    with pytest.raises(ValueError, match="D"):
+        centroid_order({"D": 2, "R": 2})
+    with pytest.raises(ValueError, match="whole number"):
+        centroid_order({"A": 0, "R": 2})
+    with pytest.raises(ValueError):
+        centroid_order({})
+
+
+def test_ratio_tag():
+    assert ratio_tag(4, [4]) == "4to4"
+    assert ratio_tag(2, [2] * 8) == "2to8x2"
+    assert ratio_tag(2, [1, 2, 4, 8, 16]) == "2to1_2_4_8_16"
+
+
+def test_mirror_ports_and_fingers():
+    m, cell = mirror_array("n", 6, 8, 2, [2] * 8)
+    assert list(m.ports) == ["g", "s", "dr"] + [f"d{k}" for k in range(1, 9)] + ["vss"]
+    gates = [r for r in cell.rects if r.layer == MAG["nfet"]]
+    assert len(gates) == 2 + 8 * 2 + 2          # reference, outputs, two end dummies
+    m, _ = mirror_array("p", 5, 8, 4, [4])
+    assert list(m.ports) == ["g", "s", "dr", "d1", "vdd"]
+    with pytest.raises(ValueError, match="polarity"):
+        mirror_array("x", 5, 8, 4, [4])
+    with pytest.raises(ValueError, match="output"):
+        mirror_array("n", 5, 8, 4, [])
+
+
+# MIM arrays (baocel/primitives/mim_array.py)
+
+@pytest.mark.parametrize("counts, rows, cols", [([40, 41, 28, 10], 11, 11), ([4, 2], 3, 2), ([4, 2], 2, 3),
+                                                ([3, 2], 3, 3), ([1], 1, 1), ([5, 4, 4], 5, 3)])
+def test_placement_is_point_symmetric_and_holds_every_count(counts, rows, cols):
+    grid = placement(counts, rows, cols)
+    assert len(grid) == rows and all(len(row) == cols for row in grid)
+    flat = [v for row in grid for v in row]
+    assert flat == flat[::-1]                   # site s and its mirror through the centre hold one group
+    assert [flat.count(k) for k in range(len(counts))] == counts
+    assert flat.count(SPARE) == rows * cols - sum(counts)
+
+
+def test_placement_refuses_what_cannot_be_symmetric():
+    with pytest.raises(ValueError, match="odd"):
+        placement([3, 2], 2, 3)                 # no centre site for the odd count
+    with pytest.raises(ValueError, match="odd"):
+        placement([3, 3], 3, 3)                 # two odd groups, one centre
+    with pytest.raises(ValueError, match="fit"):
+        placement([8, 2], 3, 3)
+    with pytest.raises(ValueError, match="whole number"):
+        placement([4, 0], 3, 3)
+
+
+def test_full_grid_has_a_ring_of_spare_sites():
+    grid = full_grid([4, 2])
+    assert all(v == SPARE for v in grid[0] + grid[-1] + [row[0] for row in grid] + [row[-1] for row in grid])
+    inner = [v for row in grid[1:-1] for v in row[1:-1]]
+    assert inner.count(0) == 4 and inner.count(1) == 2
+
+
+def test_filter_array_is_named_by_the_sizing_counts():
+    units = lf4_units()
+    assert LF4_MIM == f"mim_u{f'{units.side_um:g}'.replace('.', 'p')}_{'_'.join(map(str, units.counts))}"
+
+
+def test_mim_array_ports_units_and_refusals():
+    m, cell = mim_array(14.09, [4, 2])
+    assert list(m.ports) == ["c1", "c2", "vss"]
+    rows, cols = len(full_grid([4, 2])), len(full_grid([4, 2])[0])
+    mims = [r for r in cell.rects if r.layer == MAG["mimcap"]]
+    assert len(mims) == rows * cols and all(r.width == r.height == 14090 for r in mims)
+    assert set(cell.ports()) == {"c1", "c2", "vss"}
+    with pytest.raises(ValueError, match="grid"):
+        mim_array(14.091, [4, 2])
+    with pytest.raises(ValueError, match="capm.1"):
+        mim_array(0.5, [4, 2])

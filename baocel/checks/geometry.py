@@ -1,9 +1,13 @@
-"""The geometric check of built GDS: common centroid of matched devices, and the guard ring around them.
+"""The geometric check of built GDS: common centroid of matched devices, and the guard ring around them;
+for a MIM array, the centroid of each capacitor and the ring of dummy units (baocel.checks.mim).
 
 It reads what Magic wrote, with klayout.db, and never the generator's intent. Nets come from the
-layout's own connectivity (diff/tap -licon- li -mcon- m1 -via1- m2, poly -licon- li) and from the texts
-on 67/5, 68/5 and 69/5 that name them. A cell that cannot be read, holds no shapes or lacks what a check
-needs fails that check; nothing is passed by default.
+layout's own connectivity (diff/tap -licon- li -mcon- m1 -via1- m2 -via2- m3 -via3- m4, poly -licon- li,
+capm -via3- m4) and from the texts on 67/5, 68/5, 69/5, 70/5 and 71/5 that name them. Magic writes the
+MIM's contact (mimcc) as via3 over capm: via3 over capm joins the top plate (capm) to metal4, via3
+elsewhere joins metal3 to metal4. capm and the metal3 under it are the two plates and stay apart. A cell
+that cannot be read, holds no shapes or lacks what a check needs fails that check; nothing is passed by
+default.
 """
 
 from __future__ import annotations
@@ -41,6 +45,8 @@ class CellGeometry:
     gates: db.Region       # poly AND diff: every gate, thick or thin oxide
     thick_gates: db.Region  # gates AND hvi: 5 V devices
     nets: list[db.Net]
+    m3: db.Region          # metal3: a MIM's bottom plate, and wiring
+    capm: db.Region        # 89/44: a MIM's top plate, a conductor of its own
 
     def net_name(self, net: db.Net) -> str:
         """A label's name; an unlabelled net is known by KLayout's "$n" name, unique in the cell."""
@@ -68,47 +74,68 @@ def read_cell(name: str, gds: Path) -> CellGeometry:
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layer = {key: l2n.make_polygon_layer(index[key], key) for key in
-             ("diff", "tap", "poly", "licon", "li", "mcon", "m1", "via1", "m2", "hvi")}
-    text = {key: l2n.make_text_layer(index[key], key) for key in ("li_label", "m1_label", "m2_label")}
+             ("diff", "tap", "poly", "licon", "li", "mcon", "m1", "via1", "m2", "hvi",
+              "via2", "m3", "via3", "m4", "capm")}
+    text = {key: l2n.make_text_layer(index[key], key) for key in
+            ("li_label", "m1_label", "m2_label", "m3_label", "m4_label")}
     diff, poly = layer["diff"], layer["poly"]
     sd = diff - poly
     gates = diff & poly
     thick_gates = gates & layer["hvi"]
     l2n.register(sd, "sd")
+    # a via3 cut over capm is the MIM's contact to its top plate; one elsewhere lands on metal3. A cut
+    # that straddles the capm edge is split, each part touching what lies under it.
+    capm_cut = layer["via3"] & layer["capm"]
+    m3_cut = layer["via3"] - layer["capm"]
+    l2n.register(capm_cut, "via3_capm")
+    l2n.register(m3_cut, "via3_m3")
     # the gate is not a conductor here: poly carries the gate net, sd the diffusion nets, and the two
     # must not join through the gate area
     for conductor in (sd, layer["tap"], poly, layer["licon"], layer["li"], layer["mcon"], layer["m1"],
-                      layer["via1"], layer["m2"]):
+                      layer["via1"], layer["m2"], layer["via2"], layer["m3"], m3_cut, layer["m4"], capm_cut,
+                      layer["capm"]):
         l2n.connect(conductor)
-    for lower, cut in ((sd, "licon"), (layer["tap"], "licon"), (poly, "licon"), (layer["li"], "licon"),
-                       (layer["li"], "mcon"), (layer["m1"], "mcon"), (layer["m1"], "via1"),
-                       (layer["m2"], "via1")):
-        l2n.connect(lower, layer[cut])
-    for metal, label in (("li", "li_label"), ("m1", "m1_label"), ("m2", "m2_label")):
+    # capm is never connected to metal3: the metal3 under it is the other plate
+    for lower, cut in ((sd, layer["licon"]), (layer["tap"], layer["licon"]), (poly, layer["licon"]),
+                       (layer["li"], layer["licon"]), (layer["li"], layer["mcon"]), (layer["m1"], layer["mcon"]),
+                       (layer["m1"], layer["via1"]), (layer["m2"], layer["via1"]), (layer["m2"], layer["via2"]),
+                       (layer["m3"], layer["via2"]), (layer["m3"], m3_cut), (layer["m4"], m3_cut),
+                       (layer["capm"], capm_cut), (layer["m4"], capm_cut)):
+        l2n.connect(lower, cut)
+    for metal, label in (("li", "li_label"), ("m1", "m1_label"), ("m2", "m2_label"), ("m3", "m3_label"),
+                         ("m4", "m4_label")):
         l2n.connect(layer[metal], text[label])
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(top.name)
     nets = list(circuit.each_net()) if circuit is not None else []
-    return CellGeometry(name, l2n, poly, layer["tap"], layer["licon"], sd, gates, thick_gates, nets)
+    return CellGeometry(name, l2n, poly, layer["tap"], layer["licon"], sd, gates, thick_gates, nets,
+                        layer["m3"], layer["capm"])
 
 
-DEVICE_KINDS = ("none", "single", "matched")
+DEVICE_KINDS = ("none", "single", "matched", "mim")
 
 
 def check_cell(name: str, gds_dir: Path, devices: str) -> list[Finding]:
-    """The centroid, ring and ring-contact findings of <gds_dir>/<name>.gds, in that order.
+    """The centroid, ring and ring-contact findings of <gds_dir>/<name>.gds, in that order; for a MIM
+    array, the centroid and dummies findings of baocel.checks.mim.
 
     `devices` says what the cell is meant to hold: "none" (a ring alone), "single" (one device besides
-    dummies) or "matched" (a matched set of two or more devices that share one centroid).
+    dummies), "matched" (a matched set of two or more devices that share one centroid) or "mim" (an
+    array of MIM units). A MIM array has no guard ring, so no ring is checked for it; its ring is one of
+    dummy units.
     """
-    from baocel.checks import centroid, ring
+    # imported here: the check modules import Finding from this module
+    from baocel.checks import centroid, mim, ring
 
     if devices not in DEVICE_KINDS:
         raise ValueError(f"devices must be one of {DEVICE_KINDS}, not {devices!r}")
+    checks = ("centroid", "dummies") if devices == "mim" else ("centroid", "ring", "ring contacts")
     try:
         cell = read_cell(name, gds_dir / f"{name}.gds")
     except UnreadableCell as err:
-        return [Finding(False, f"{check}: not checked: {err}") for check in ("centroid", "ring", "ring contacts")]
+        return [Finding(False, f"{check}: not checked: {err}") for check in checks]
+    if devices == "mim":
+        return mim.check(cell)
     return [centroid.check(cell, devices), *ring.check(cell)]
 
 

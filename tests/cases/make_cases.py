@@ -6,6 +6,12 @@ Each case is one flat cell named as its file. A finger stands on its own diffusi
 in 400 nm of diffusion each side, each terminal brought by one licon to a li pad that carries the net's
 label on 67/5. Islands stand at a 1700 nm pitch. A p-tap ring (tap 410 nm wide, licon squares every
 340 nm along its centre line, corners included) stands 1000 nm clear of the row.
+
+A MIM case is an array of units at a 4000 nm pitch in x and y. A unit is a 2000 nm capm square (89/44)
+over its own metal3 bottom plate, 300 nm larger each side and labelled vss on 70/5, with a 200 nm via3
+at its centre up to a metal4 pad that carries the top net's label on 71/5. A dummy's pad also reaches
+past the capm's left edge to a second via3 onto the bottom plate, which joins its plates. The array is
+drawn as a picture, top row first: A, B, C are units of c1, c2, c3, D a dummy, "." an empty site.
 """
 
 from __future__ import annotations
@@ -116,6 +122,101 @@ class Case:
         self.layout.write(str(out / f"{self.name}.gds"))
 
 
+MIM_SIDE = 2000   # capm square, nm
+MIM_PITCH = 4000
+M3_ENC = 300      # bottom plate beyond the capm
+CUT = 200         # via3 square
+MIM_NETS = {"A": "c1", "B": "c2", "C": "c3", "D": "vss"}
+# two capacitors, each point-symmetric about the centre site: c1 5 units, c2 4, both centroids at the centre
+MIM_PASS = ["DDDDD", "DABAD", "DBABD", "DABAD", "DDDDD"]
+# three capacitors of 2 units each, each pair of units point-symmetric about the centre site
+MIM_THREE = ["DDDDD", "DACBD", "DDDDD", "DBCAD", "DDDDD"]
+
+
+def mim_unit(case: Case, x0: int, y0: int, top: str | None, dummy: bool, w: int = MIM_SIDE, h: int = MIM_SIDE,
+             capm: bool = True, m3: str = "plate", joined: bool = True) -> None:
+    """One unit whose capm's lower-left corner is (x0, y0). top: the pad's label (None: no label).
+    dummy: its plates are joined, unless joined is False (a dummy whose plates only share a label).
+    m3: "plate" (one bottom plate labelled vss), "none" (no metal3 under it) or "split" (the plate in two
+    halves 400 nm apart, labelled vss and vdd, both under the capm)."""
+    xc, yc = x0 + w // 2, y0 + h // 2
+    if capm:
+        case.box("capm", x0, y0, x0 + w, y0 + h)
+    if m3 == "plate":
+        case.box("m3", x0 - M3_ENC, y0 - M3_ENC, x0 + w + M3_ENC, y0 + h + M3_ENC)
+        case.text("m3_label", "vss", x0 - M3_ENC // 2, yc)
+    elif m3 == "split":
+        case.box("m3", x0 - M3_ENC, y0 - M3_ENC, xc - 200, y0 + h + M3_ENC)
+        case.text("m3_label", "vss", x0 - M3_ENC // 2, yc)
+        case.box("m3", xc + 200, y0 - M3_ENC, x0 + w + M3_ENC, y0 + h + M3_ENC)
+        case.text("m3_label", "vdd", x0 + w + M3_ENC // 2, yc)
+    case.box("via3", xc - CUT // 2, yc - CUT // 2, xc + CUT // 2, yc + CUT // 2)
+    case.box("m4", x0 + 100, y0 + 100, x0 + w - 100, y0 + h - 100)
+    if top is not None:
+        case.text("m4_label", top, xc, yc)
+    if dummy and joined:
+        # the cut stands on the bottom plate between its edge (x0 - 300) and the capm (x0)
+        case.box("via3", x0 - 250, yc - CUT // 2, x0 - 50, yc + CUT // 2)
+        case.box("m4", x0 - 290, yc - 150, x0 + 200, yc + 150)
+
+
+def mim(name: str, picture: list[str], shift: dict[tuple[int, int], tuple[int, int]] | None = None,
+        size: dict[tuple[int, int], tuple[int, int]] | None = None, unlabelled: frozenset = frozenset(),
+        m3: dict[tuple[int, int], str] | None = None, capm: bool = True, unjoined: frozenset = frozenset()) -> Case:
+    """An array from its picture, top row first; site (r, c) counts rows from the top. shift moves a
+    whole unit (nm), size makes its capm w x h (nm, from its lower-left corner), unlabelled leaves its
+    top plate without a label, m3 sets its bottom plate (see mim_unit), unjoined leaves a dummy's plates
+    apart."""
+    shift, size, m3 = shift or {}, size or {}, m3 or {}
+    case = Case(name)
+    for r, line in enumerate(picture):
+        for c, kind in enumerate(line):
+            if kind == ".":
+                continue
+            dx, dy = shift.get((r, c), (0, 0))
+            w, h = size.get((r, c), (MIM_SIDE, MIM_SIDE))
+            mim_unit(case, c * MIM_PITCH + dx, (len(picture) - 1 - r) * MIM_PITCH + dy,
+                     None if (r, c) in unlabelled else MIM_NETS[kind], kind == "D", w, h, capm,
+                     m3.get((r, c), "plate"), (r, c) not in unjoined)
+    return case
+
+
+def mim_cases() -> list[Case]:
+    out = [
+        mim("mim_pass", MIM_PASS),
+        # c2 has 4 equal units: moving one of them by d moves c2's centroid d/4, so 24 nm makes 6 nm,
+        # 16 nm makes 4 nm; (12, 16) nm makes (3, 4) nm, a distance of 5.0 nm; (16, 16) makes 5.7 nm. The
+        # unit moved is inside the ring, so the array's bounding box stays.
+        mim("mim_offset_6nm", MIM_PASS, shift={(1, 2): (24, 0)}),
+        mim("mim_offset_4nm", MIM_PASS, shift={(1, 2): (16, 0)}),
+        mim("mim_offset_3x_4y", MIM_PASS, shift={(1, 2): (12, 16)}),
+        mim("mim_offset_4x_4y", MIM_PASS, shift={(1, 2): (16, 16)}),
+        # each of c1, c2, c3 has 2 units: moving one by d moves its centroid d/2. Offsets of c1, c2, c3:
+        # (6, 2, 0) nm, worst the first; (2, 0, 6) nm, worst the last
+        mim("mim_worst_first", MIM_THREE, shift={(1, 1): (12, 0), (1, 3): (4, 0)}),
+        mim("mim_worst_last", MIM_THREE, shift={(1, 1): (4, 0), (1, 2): (12, 0)}),
+        # the bottom edge's middle site empty: the ring of dummies is open there
+        mim("mim_edge_empty", [*MIM_PASS[:4], "DD.DD"]),
+        # c1 on the middle sites of the top and bottom edges, point-symmetric, so only the dummies fail
+        mim("mim_edge_capacitor", ["DDADD", *MIM_PASS[1:4], "DDADD"]),
+        mim("mim_small", ["AB", "BA"]),
+        mim("mim_unlabelled_top", MIM_PASS, unlabelled=frozenset({(2, 2)})),
+        mim("mim_no_m3", MIM_PASS, m3={(1, 2): "none"}),
+        mim("mim_two_m3", MIM_PASS, m3={(2, 1): "split"}),
+        mim("mim_no_capm", MIM_PASS, capm=False),
+        # a dummy whose plates are both labelled vss, with no via3 between them: the label claims a join
+        # that the layout does not make
+        mim("mim_dummy_unjoined", MIM_PASS, unjoined=frozenset({(0, 0)})),
+        # tests/test_geometry.py holds the hand calculation: c1's second unit is 2000 x 1500 nm
+        mim("mim_hand", ["DDDDD", "DABAD", "DDDDD"], size={(1, 3): (2000, 1500)}),
+    ]
+    # a passing array with one MOS finger beside it
+    with_gate = mim("mim_with_gate", MIM_PASS)
+    with_gate.finger(PAIR["A"], 6 * MIM_PITCH, 0, W)
+    out.append(with_gate)
+    return out
+
+
 def pair(name: str, order: str, devices: dict[str, Device] = PAIR, **row) -> Case:
     case = Case(name)
     case.ring(case.row(order, devices, **row))
@@ -160,7 +261,13 @@ def cases() -> list[Case]:
     outside.ring(outside.row("DABBAD", PAIR))
     outside.finger(PAIR["D"], -RING_CLEAR - 3 * PITCH_X, 0, W)
     outside.box("hvi", -RING_CLEAR - 3 * PITCH_X - 100, -300, -RING_CLEAR - 2 * PITCH_X, W + 800)
-    out += [ring_gate, outside, Case("empty")]
+    # metal2 -via2- metal3, the label on metal3 only: the metal2 must take the metal3's net
+    via2 = Case("via2_stack")
+    via2.box("m2", 0, 0, 2000, 600)
+    via2.box("via2", 1600, 150, 1900, 450)
+    via2.box("m3", 1500, 0, 4000, 600)
+    via2.text("m3_label", "x", 3500, 300)
+    out += [ring_gate, outside, Case("empty"), via2, *mim_cases()]
     return out
 
 

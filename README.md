@@ -15,9 +15,19 @@ What exists now:
   gives the 455 kHz design with its MIM unit counts. An AC proof runs ideal integrators in ngspice. Its report is
   `docs/sizing.md`, written by `python -m baocel size`;
 - the guard rings for 5 V devices (a p-tap ring, and an n-tap ring in an n-well);
-- the ABBA common-centroid differential pair with end dummies, split or common source. The sizes signed
-  off, the OTA's input pair among them, are in `baocel/library.py`;
-- the geometric check, which reads the built GDS for centroid coincidence and guard-ring closure.
+- the ABBA common-centroid differential pair with end dummies, split or common source;
+- ratioed current-mirror arrays, NMOS and PMOS: a reference and N outputs of whole numbers of unit
+  fingers in one common-centroid row with end dummies, inside a guard ring;
+- the MIM unit-capacitor array: several capacitors of one unit size in one grid, each point-symmetric
+  about the centre, a ring of dummy units, bottom plates on ground and shielded top-plate tracks;
+- the geometric check, which reads the built GDS for centroid coincidence (of a pair's or a mirror's
+  devices, and of each capacitor of a MIM array against the array's centre), dummies on every edge of
+  a MIM array, and guard-ring closure.
+
+The sizes signed off (the OTA's input pair, its PMOS load, the tail array, the trim's binary mirror set,
+the filter's capacitor array and a small one) are in `baocel/library.py`, each with its reason; the
+project's own rows on them (offset, gm, mirror mismatch and ratio error, the MIM unit's value) are in
+`signoff/primitives.toml`.
 
 `signoff/pending` lists every item of the specification that is not built or not met yet.
 
@@ -48,9 +58,10 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
     baocel/pdk.py            kit names, Magic and GDS layers, rule values with their rule names, the MIM model
     baocel/layout/           geometry (integer nm) and the Magic Tcl writer
     baocel/primitives/       guard_ring.py, mos_row.py (the drawing of a finger row), pair_abba.py,
-                             ringed_device.py (each ring around one device, as it is signed off)
+                             mirror_array.py, mim_array.py, ringed_device.py (each ring around one
+                             device, as it is signed off)
     baocel/library.py        the cells signed off, with their sizes
-    baocel/checks/           the geometric check (python -m baocel geometry)
+    baocel/checks/           the geometric check (python -m baocel geometry): centroid.py, ring.py, mim.py
     benches/                 ngspice decks of the project's own rows
     tools/                   step (CI step timer), extract_paper.py (the paper's printed numbers to fixtures)
     netlists/                schematic views (generated; each header names its generator)

@@ -12,10 +12,10 @@ part.
 | R2 | the successive approximation rounds one way | the filter bench issue: trim test on the ideal network | open: built in Release 3 (`unbuilt:trim:per_corner`) |
 | R3 | the deviation bench never evaluates 455 kHz | the filter bench issue. The sizing's ideal-network measure (`baocel.sizing.design.deviation_db`, 1 kHz to 455 kHz with 455 kHz a grid point) reads 0.56 dB with every tau scaled by 1/0.97, as the plan asks of the bench (tests/test_sizing.py) | open: the bench is built in Release 3 (`filter:spec:deviation`) |
 | R4 | the degenerated OTA needs a pair with two sources | `pair_abba_w60l2_split` (the OTA input pair), `_w20l2_split`, `_w120l2_split`: ports `sa`, `sb`; signoff's LVS matches them (`signoff run signoff/primitives.toml`); diffusion is shared only within one device (`mos_row.islands`, tests/test_primitives.py); the AB/AB fault is planted on the split pairs and caught by the geometric check (fault `pair_ab_ab`) | closed by the CI run of `signoff run signoff/primitives.toml` |
-| R5 | the offset budget had no room for the mean | the pair's own row `pair_offset_sigma` (40 samples at tt, at most 1.5 mV) and its hand calculation (tests/test_pair_offset_hand.py). The plan's 20/2 pair missed it: 1.866 mV over 40 samples on its extracted layout (`signoff run signoff/primitives.toml --only spec`, 2026-12-23 21:03 UTC), 1.834 mV by hand (11.6 mV um / sqrt(40 um2)). The review's "1.3 mV (pair)" is one device's sigma; the pair's difference is sqrt(2) larger. A 40/2 pair, 1.297 mV by hand, read 1.648 mV over the row's 40 samples and 1.374 mV over 300 (`signoff sim signoff/primitives.toml pair_offset --samples 300`, same day): a 40-sample sigma reads 11 % high at one standard error, so the pair is sized with that margin. The OTA pair is now 60/2 a device (six fingers of 10/2): 1.059 mV by hand, 1.227 mV over the 40 samples (`signoff run signoff/primitives.toml`, 2026-12-23 21:18 UTC). The OTA's offset table and Monte Carlo come with the OTA | input pair: met, the row in the CI run; the OTA's part open: built in Release 3 (`unbuilt:cell:ota_deg`) |
+| R5 | the offset budget had no room for the mean | the pair's own row `pair_offset_sigma` (40 samples at tt, at most 1.5 mV) and its hand calculation (tests/test_pair_offset_hand.py). The plan's 20/2 pair missed it: 1.866 mV over 40 samples on its extracted layout (`signoff run signoff/primitives.toml --only spec`, 2026-12-23 21:03 UTC), 1.834 mV by hand (11.6 mV um / sqrt(40 um2)). The review's "1.3 mV (pair)" is one device's sigma; the pair's difference is sqrt(2) larger. A 40/2 pair, 1.297 mV by hand, read 1.648 mV over the row's 40 samples and 1.374 mV over 300 (`signoff sim signoff/primitives.toml pair_offset --samples 300`, same day): a 40-sample sigma reads 11 % high at one standard error, so the pair is sized with that margin. The OTA pair is now 60/2 a device (six fingers of 10/2): 1.059 mV by hand, 1.227 mV over the 40 samples (`signoff run signoff/primitives.toml`, 2026-12-23 21:18 UTC). The OTA's load and tails have rows of their own on their mirror arrays, each budget derived in the row's `about`: `mirror_load_mismatch` (the PMOS load, 20/8 a device, at most 1.5 %: the 1.25 mV left to the load beside the pair's 1.227 mV, over I/gm_eff = 83 mV) read 1.43 % over 40 samples on the extracted layout (`signoff run signoff/primitives.toml --only drc,lvs,pex,spec`, 2026-12-23 23:31 UTC) and 1.17 % over 300 (`signoff sim signoff/primitives.toml mirror_load --samples 300`, same hour); `mirror_tail_pair_ratio` (two outputs of the tail array, at most 2.0 %: R15's 0.70 mV over I_t R/2 = 34.9 mV) read 1.11 % over 40 and 1.20 % over 300 (same runs). The OTA's offset table and Monte Carlo come with the OTA | input pair, load and tail mirrors: met, their rows in the CI run; the OTA's part open: built in Release 3 (`unbuilt:cell:ota_deg`) |
 | R6 | start-up tested only where it cannot fail | the bias issue | open: built in Release 3 (`unbuilt:cell:bias_cgm`) |
 | R7 | the C2 fault was mispredicted | the filter fault issue | open: built in Release 3 (`unbuilt:fault:c2_half_units`) |
-| R8 | the CI budget held only on 8 cores | every step of `make test` prints its wall time (`tools/step`); each primitive's sign-off time is in signoff's log lines | answered for Release 2's first cells; the 2-core release run is open |
+| R8 | the CI budget held only on 8 cores | every step of `make test` prints its wall time (`tools/step`). Each cell's own times stand in CI's log: `python -m baocel layout` prints each cell's build time and `python -m baocel geometry` each cell's check time. signoff times its checks, not its cells: its DRC runs on one placement of all eleven primitives, its LVS, extraction and rows on all of them together, and the log gives each check's time (DRC 20 s, LVS 4 s, extraction 4 s, rows 7 s, faults 28 s for the eleven cells, `make test` on 8 cores, 2026-12-23 23:40 UTC). The 2-core times are in the closing note of each issue | answered for Release 2's cells; the 2-core release run is open |
 | R9 | a locked wildcard hides a met row that is missed again | `signoff/pending` names each open item, none with a `*` (`signoff lock` passes; tests/test_pending.py) | closed |
 | R10 | supply current at code 31 left no margin | the filter bench issue | open: built in Release 3 (`filter:spec:supply_current`) |
 | R11 | the OTA's excess phase had no budget | the OTA issue: its study and rows | open: built in Release 3 (`unbuilt:cell:ota_deg`) |
@@ -24,6 +24,7 @@ part.
 | R14 | CI outgrew 60 minutes on 2 cores | every issue that adds rows states their core-minutes; the release run pinned to 2 cores | open until the release run |
 | R15 | the offset sigma budget was spent twice | the OTA and bias issues: their rows | open: built in Release 3 (`unbuilt:cell:ota_deg`, `unbuilt:cell:bias_cgm`) |
 | R16 | no legal trim switch works on an NMOS mirror node | the bias issue | open: built in Release 3 (`unbuilt:cell:bias_cgm`) |
-| S1 | the centroid check cannot see a badly placed mirror or capacitor array: a mirror's reference and output share one gate net, so grouping by gate net finds one group and passes; a MIM array has no gates | the check groups each gate by all its terminal nets (gate and both diffusions), leaves out dummies (all terminals on one net), and fails a matched set of fewer than two groups; tests/test_geometry.py has an AABB mirror case (fails) beside ABBA (passes). MIM units by top-plate net, and one planted misplaced mirror and one misplaced capacitor array, come with those parts | mirror grouping fixed; the MIM rule and both plants open: built with the mirror and MIM arrays (their rows `unbuilt:cell:mirror_array` and `unbuilt:cell:mim_array` in signoff/pending say so) |
+| S1 | the centroid check cannot see a badly placed mirror or capacitor array: a mirror's reference and output share one gate net, so grouping by gate net finds one group and passes; a MIM array has no gates | the check groups each gate by all its terminal nets (gate and both diffusions), leaves out dummies (all terminals on one net), and fails a matched set of fewer than two groups; tests/test_geometry.py has an AABB mirror case (fails) beside ABBA (passes). A MIM array's units are grouped by top-plate net (baocel/checks/mim.py): each capacitor's area-weighted centroid against the array's centre within 5 nm, and dummies on every edge; its cases in tests/test_geometry.py. Two planted faults: `mirror_aabb` (every mirror's fingers grouped AABB) and `mim_off_centre` (a unit of the first capacitor and one of the last trade sites), each caught by `make geometry` in signoff's fault run | closed by the CI run of `signoff run signoff/primitives.toml` |
 | S2 | `out` is an unbuffered 4 pF integrator node and no load is defined: 2 pF more at `out` raises tau4 from 0.383 to 0.572 and puts the gain at 364 kHz 0.66 dB below the Butterworth, while the -3 dB point does not move, so the trim cannot see it | held on the ideal LF network: `.venv/bin/python docs/calc/output_load.py` (run 2026-12-23, on the design of `baocel.sizing.design`; the first run, on C1..C4 rounded to the paper's printed digits, read 0.331 dB and -3.011 dB) gives a largest deviation from 1 kHz to 455 kHz of 0.330 dB at 1 pF and 0.657 dB at 2 pF, and -3.010 dB at fc in both; tests/test_sizing.py holds the 1 pF figure. Rule for the filter: publish a load range for `out`, count its middle in C4's total, run the ac bench at both ends, and add a buffer if the range needs one | open: built in Release 3 (`unbuilt:bench:deviation_loaded`) |
-| D1 | the MIM unit counts that minimise the worst ratio error are not the ones that cost the least deviation: the worst ratio error weighs C1..C4 alike, the response does not | `python -m baocel size` (docs/sizing.md, section 4): the least worst ratio error within 200 sites, counts 40, 41, 28, 10 (0.505 %), costs 0.083 dB of deviation on the ideal network with the common scale out; counts 48, 49, 34, 12 (0.550 %, 195 sites) cost 0.042 dB. The plan leaves 0.10 dB for capacitor ratios, wiring and load | open: the MIM array issue chooses the counts it lays out, with the node parasitics that the OTA's extraction gives (`unbuilt:cell:mim_array`) |
+| D1 | the MIM unit counts that minimise the worst ratio error are not the ones that cost the least deviation: the worst ratio error weighs C1..C4 alike, the response does not | `python -m baocel size` (docs/sizing.md, section 4): counts 40, 41, 28, 10 (0.505 %) cost 0.083 dB on the ideal network with the sizing's common scale (r_max + r_min)/2, counts 48, 49, 34, 12 cost 0.042 dB. That scale is not the trim's: trimmed so that \|H\| is -3.01 dB at 455 kHz, both sets cost 0.042 and 0.043 dB (docs/calc/mim_parasitics.py). The array is laid out with 40, 41, 28, 10. Its extraction (`signoff run signoff/primitives.toml --only drc,lvs,pex,spec`, 2026-12-23 23:32 UTC; `.venv/bin/python docs/calc/mim_parasitics.py`, same hour) adds 26 to 35 fF a unit of wiring to ground and couplings between the capacitors' nets of 7 to 45 fF; with all of it the trimmed deviation is 0.026 dB (0.176 dB with the sizing's scale), within the 0.10 dB that the plan leaves for capacitor ratios, wiring and load. The first drawing ran the four capacitors' tracks side by side: couplings of 84 to 180 fF, 0.036 dB trimmed (0.192 dB with the sizing's scale; same calc on that drawing's extraction of 2026-12-23 23:31 UTC). A vss track now stands between any two capacitors' tracks (baocel/primitives/mim_array.py), for 8 % more area (56,341 to 61,054 um2) | array: answered; the OTA's node parasitics are still to be subtracted from the counts in Release 3 (`unbuilt:cell:ota_deg`) |
+| D2 | the 40/4 PMOS load that R5 and R11 assume (160 um2) reads 2.0 % of current mismatch in the kit, over the 1.5 % that the offset budget leaves the load; at 160 um2 a longer device meets it but lowers the mirror's pole, which R11's excess-phase budget wants far above fc | `.venv/bin/python docs/calc/load_mirror.py` (2026-12-23 23:35 UTC; 100 Monte Carlo copies a size at tt, seed 11, beside a hand figure from the kit's 12 mV um): 40/4 2.01 % and 28.3 fc; 27/6 (three 9/6) 1.31 % and 20.6 fc; 20/8 1.22 % and 15.1 fc; 10/16 0.47 % and 6.5 fc. The plan's study costs a pole pair at 20 fc 0.33 dB of deviation. The mirror is not one pole: its phase at fc is 21 to 26 % more than one pole at its -3 dB frequency gives. The primitive signed off is 20/8 (its row `mirror_load_mismatch`); only 27/6 meets both 1.5 % and 20 fc, narrowly on both, as R12 foresaw | open: the OTA issue chooses its load (`unbuilt:cell:ota_deg`) |
