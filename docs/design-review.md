@@ -15,7 +15,7 @@ part.
 | R5 | the offset budget had no room for the mean | the pair's own row `pair_offset_sigma` (40 samples at tt, at most 1.5 mV) and its hand calculation (tests/test_pair_offset_hand.py). The plan's 20/2 pair missed it: 1.866 mV over 40 samples on its extracted layout (`signoff run signoff/primitives.toml --only spec`, 2026-12-23 21:03 UTC), 1.834 mV by hand (11.6 mV um / sqrt(40 um2)). The review's "1.3 mV (pair)" is one device's sigma; the pair's difference is sqrt(2) larger. A 40/2 pair, 1.297 mV by hand, read 1.648 mV over the row's 40 samples and 1.374 mV over 300 (`signoff sim signoff/primitives.toml pair_offset --samples 300`, same day): a 40-sample sigma reads 11 % high at one standard error, so the pair is sized with that margin. The OTA pair is now 60/2 a device (six fingers of 10/2): 1.059 mV by hand, 1.227 mV over the 40 samples (`signoff run signoff/primitives.toml`, 2026-12-23 21:18 UTC). The OTA's load and tails have rows of their own on their mirror arrays, each budget derived in the row's `about`: `mirror_load_mismatch` (the PMOS load, 20/8 a device, at most 1.5 %: the 1.25 mV left to the load beside the pair's 1.227 mV, over I/gm_eff = 83 mV) read 1.43 % over 40 samples on the extracted layout (`signoff run signoff/primitives.toml --only drc,lvs,pex,spec`, 2026-12-23 23:31 UTC) and 1.17 % over 300 (`signoff sim signoff/primitives.toml mirror_load --samples 300`, same hour); `mirror_tail_pair_ratio` (two outputs of the tail array, at most 2.0 %: R15's 0.70 mV over I_t R/2 = 34.9 mV) read 1.11 % over 40 and 1.20 % over 300 (same runs). The OTA's offset table and Monte Carlo come with the OTA | input pair, load and tail mirrors: met, their rows in the CI run; the OTA's part open: built in Release 3 (`unbuilt:cell:ota_deg`) |
 | R6 | start-up tested only where it cannot fail | the bias issue | open: built in Release 3 (`unbuilt:cell:bias_cgm`) |
 | R7 | the C2 fault was mispredicted | the filter fault issue | open: built in Release 3 (`unbuilt:fault:c2_half_units`) |
-| R8 | the CI budget held only on 8 cores | every step of `make test` prints its wall time (`tools/step`). Each cell's own times stand in CI's log: `python -m baocel layout` prints each cell's build time and `python -m baocel geometry` each cell's check time. signoff times its checks, not its cells: its DRC runs on one placement of all eleven primitives, its LVS, extraction and rows on all of them together, and the log gives each check's time (DRC 20 s, LVS 4 s, extraction 4 s, rows 7 s, faults 28 s for the eleven cells, `make test` on 8 cores, 2026-12-23 23:36 UTC). The 2-core times are in the closing note of each issue | answered for Release 2's cells; the 2-core release run is open |
+| R8 | the CI budget held only on 8 cores | every step of `make test` prints its wall time (`tools/step`). Each cell's own times stand in CI's log: `python -m baocel layout` prints each cell's build time and `python -m baocel geometry` each cell's check time. signoff times its checks, not its cells: its DRC runs on one placement of all eleven primitives, its LVS, extraction and rows on all of them together, and the log gives each check's time (for the eleven cells on two cores, clean-clone `.ci/run` pinned with `taskset -c 0,1`, 2026-12-23 23:44 UTC: DRC 21 s, LVS 10 s, extraction 10 s, rows 30 s, faults 43 s; signoff 73.5 s and `make test` 203.3 s in all, against 25.6 s and 156.0 s for the six cells before, same pinning and day) | answered for Release 2's cells; the 2-core release run is open |
 | R9 | a locked wildcard hides a met row that is missed again | `signoff/pending` names each open item, none with a `*` (`signoff lock` passes; tests/test_pending.py) | closed |
 | R10 | supply current at code 31 left no margin | the filter bench issue | open: built in Release 3 (`filter:spec:supply_current`) |
 | R11 | the OTA's excess phase had no budget | the OTA issue: its study and rows | open: built in Release 3 (`unbuilt:cell:ota_deg`) |
