@@ -60,6 +60,21 @@ def polygon_moments(polygon: db.Polygon) -> tuple[int, int, int]:
     return a2, mx6, my6
 
 
+def centroids(shapes) -> list[tuple]:
+    """(key, count, area nm2, x nm, y nm) of each key of (key, polygon) pairs, sorted by key: the exact
+    area-weighted centroid of the key's polygons. Shared by the devices' and the MIM capacitors' checks."""
+    sums: dict = {}
+    for key, polygon in shapes:
+        a2, mx6, my6 = polygon_moments(polygon)
+        acc = sums.setdefault(key, [0, 0, 0, 0])
+        acc[0] += 1
+        acc[1] += a2
+        acc[2] += mx6
+        acc[3] += my6
+    return [(key, n, Fraction(a2, 2), Fraction(mx6, 3 * a2), Fraction(my6, 3 * a2))
+            for key, (n, a2, mx6, my6) in sorted(sums.items())]
+
+
 def _um(v: Fraction | int) -> str:
     return f"{float(v) / 1000:.4f} um"
 
@@ -74,7 +89,7 @@ def groups(cell: CellGeometry) -> tuple[list[Group], int, list[str]]:
     problems: list[str] = []
     poly_of = [(n, cell.l2n.shapes_of_net(n, cell.poly, True)) for n in cell.nets]
     sd_of = [(n, cell.l2n.shapes_of_net(n, cell.sd, True)) for n in cell.nets]
-    sums: dict[tuple[str, tuple[str, ...]], list[int]] = {}
+    devices: list[tuple[tuple[str, tuple[str, ...]], db.Polygon]] = []
     dummies = 0
     for gate in cell.thick_gates.merged().each():
         alone = db.Region(gate)
@@ -95,14 +110,8 @@ def groups(cell: CellGeometry) -> tuple[list[Group], int, list[str]]:
         if set(sd_nets) == {name}:
             dummies += 1
             continue
-        a2, mx6, my6 = polygon_moments(gate)
-        acc = sums.setdefault((name, sd_nets), [0, 0, 0, 0])
-        acc[0] += 1
-        acc[1] += a2
-        acc[2] += mx6
-        acc[3] += my6
-    found = [Group(g, sd, n, Fraction(a2, 2), Fraction(mx6, 3 * a2), Fraction(my6, 3 * a2))
-             for (g, sd), (n, a2, mx6, my6) in sorted(sums.items())]
+        devices.append(((name, sd_nets), gate))
+    found = [Group(g, sd, n, area, x, y) for (g, sd), n, area, x, y in centroids(devices)]
     return found, dummies, problems
 
 

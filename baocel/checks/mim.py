@@ -26,7 +26,7 @@ from typing import TYPE_CHECKING
 
 import klayout.db as db
 
-from baocel.checks.centroid import TOLERANCE_NM, polygon_moments
+from baocel.checks.centroid import TOLERANCE_NM, centroids
 from baocel.checks.geometry import Finding
 
 if TYPE_CHECKING:
@@ -117,18 +117,8 @@ def units(cell: CellGeometry) -> tuple[list[Unit], list[str]]:
 
 def capacitors(found: list[Unit]) -> list[Capacitor]:
     """The capacitors of the non-dummy units, by top net, each with its exact area-weighted centroid."""
-    sums: dict[str, list[int]] = {}
-    for u in found:
-        if u.dummy:
-            continue
-        a2, mx6, my6 = polygon_moments(u.polygon)
-        acc = sums.setdefault(u.top, [0, 0, 0, 0])
-        acc[0] += 1
-        acc[1] += a2
-        acc[2] += mx6
-        acc[3] += my6
-    return [Capacitor(net, n, Fraction(a2, 2), Fraction(mx6, 3 * a2), Fraction(my6, 3 * a2))
-            for net, (n, a2, mx6, my6) in sorted(sums.items())]
+    return [Capacitor(net, n, area, x, y)
+            for net, n, area, x, y in centroids((u.top, u.polygon) for u in found if not u.dummy)]
 
 
 def _centroid(found: list[Unit]) -> Finding:
