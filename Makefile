@@ -12,13 +12,25 @@ CONFIGS := signoff/primitives.toml
 
 all: setup size netlists layout geometry signoff
 
-# .venv from the pinned requirements, remade when requirements.txt differs from the copy it was made from
-# (by content, not by time: a copied tree has new times); the tools that the build calls must answer.
+# The project's Python is 3.11, called by name: a PATH's first `python3` may be another version (hdl21
+# 7.0.0 needs a Python below 3.13). `make PYTHON=/path/to/python3.11 ...` names another 3.11.
+PYTHON ?= python3.11
+PYTHON_WANTED := 3.11
+
+# .venv from PYTHON and the pinned requirements, remade when requirements.txt differs from the copy it
+# was made from (by content, not by time: a copied tree has new times) or when its interpreter is not
+# PYTHON's version; the tools that the build calls must answer.
 setup:
-	@cmp -s requirements.txt .venv/requirements.txt || { \
-	  rm -rf .venv && python3 -m venv .venv && \
+	@command -v $(PYTHON) >/dev/null || { echo "setup: $(PYTHON) is not on PATH; BAOCEL needs Python $(PYTHON_WANTED) (make PYTHON=/path/to/python$(PYTHON_WANTED))"; exit 1; }
+	@v=$$($(PYTHON) -c 'import sys; print("%d.%d" % sys.version_info[:2])') && [ "$$v" = "$(PYTHON_WANTED)" ] || \
+	  { echo "setup: $(PYTHON) is Python $$v; BAOCEL needs Python $(PYTHON_WANTED) (make PYTHON=/path/to/python$(PYTHON_WANTED))"; exit 1; }
+	@want=$$($(PYTHON) -c 'import sys; print(sys.version)'); \
+	have=$$(test -x $(PY) && $(PY) -c 'import sys; print(sys.version)'); \
+	if ! cmp -s requirements.txt .venv/requirements.txt || [ "$$want" != "$$have" ]; then \
+	  rm -rf .venv && $(PYTHON) -m venv .venv && \
 	  $(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt && \
-	  cp requirements.txt .venv/requirements.txt; }
+	  cp requirements.txt .venv/requirements.txt || exit 1; \
+	fi
 	@for t in magic netgen ngspice klayout signoff; do \
 	  command -v $$t >/dev/null || { echo "setup: '$$t' is not on PATH; BAOCEL needs it (see README.md)"; exit 1; }; \
 	done

@@ -15,10 +15,10 @@ from typing import TYPE_CHECKING
 
 import klayout.db as db
 
-from baocel.checks.geometry import Finding
+from baocel.checks.cell import Finding
 
 if TYPE_CHECKING:
-    from baocel.checks.geometry import CellGeometry
+    from baocel.checks.cell import CellGeometry
 
 TOLERANCE_NM = 5   # the plan's rule: groups of one matched set coincide within 5 nm
 

@@ -1,116 +1,19 @@
 """The geometric check of built GDS: common centroid of matched devices, and the guard ring around them;
 for a MIM array, the centroid of each capacitor and the ring of dummy units (baocel.checks.mim).
 
-It reads what Magic wrote, with klayout.db, and never the generator's intent. Nets come from the
-layout's own connectivity (diff/tap -licon- li -mcon- m1 -via1- m2 -via2- m3 -via3- m4, poly -licon- li,
-capm -via3- m4) and from the texts on 67/5, 68/5, 69/5, 70/5 and 71/5 that name them. Magic writes the
-MIM's contact (mimcc) as via3 over capm: via3 over capm joins the top plate (capm) to metal4, via3
-elsewhere joins metal3 to metal4. capm and the metal3 under it are the two plates and stay apart. A cell
-that cannot be read, holds no shapes or lacks what a check needs fails that check; nothing is passed by
-default.
+It reads the GDS that Magic wrote (baocel.checks.cell), runs the checks that the cell's kind asks for
+(centroid.py and ring.py on a device cell, mim.py on a MIM array) and prints their findings. A cell
+that cannot be read fails every check it was meant to pass.
 """
 
 from __future__ import annotations
 
-from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
+from baocel.checks import centroid, mim, ring
+from baocel.checks.cell import CellGeometry, Finding, UnreadableCell, read_cell
 
-from baocel.pdk import GDS
-
-
-@dataclass(frozen=True)
-class Finding:
-    """One check's outcome on one cell; `text` starts with the check's name."""
-
-    ok: bool
-    text: str
-
-
-class UnreadableCell(Exception):
-    """The GDS is missing, is not GDS, or holds nothing to check."""
-
-
-@dataclass
-class CellGeometry:
-    """The layers of one built cell and the nets that its own connectivity and labels make."""
-
-    name: str
-    l2n: db.LayoutToNetlist
-    poly: db.Region
-    tap: db.Region
-    licon: db.Region
-    sd: db.Region          # diff NOT poly: the sources and drains
-    gates: db.Region       # poly AND diff: every gate, thick or thin oxide
-    thick_gates: db.Region  # gates AND hvi: 5 V devices
-    nets: list[db.Net]
-    m3: db.Region          # metal3: a MIM's bottom plate, and wiring
-    capm: db.Region        # 89/44: a MIM's top plate, a conductor of its own
-
-    def net_name(self, net: db.Net) -> str:
-        """A label's name; an unlabelled net is known by KLayout's "$n" name, unique in the cell."""
-        return net.expanded_name()
-
-
-def read_cell(name: str, gds: Path) -> CellGeometry:
-    if not gds.is_file():
-        raise UnreadableCell(f"no GDS at {gds}")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as err:
-        raise UnreadableCell(f"{gds.name} is not readable GDS: {str(err).splitlines()[0]}") from None
-    # coordinates are read as integer nm: a different database unit would scale every figure
-    if abs(layout.dbu - 0.001) > 1e-12:
-        raise UnreadableCell(f"{gds.name} has a database unit of {layout.dbu} um, not 0.001 um")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise UnreadableCell(f"{gds.name} holds {len(tops)} top cells, not one")
-    top = tops[0]
-    if top.bbox().empty():
-        raise UnreadableCell(f"{gds.name}: cell {top.name} holds no shapes")
-    index = {key: layout.layer(*gds_layer) for key, gds_layer in GDS.items()}   # an absent layer is empty
-
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layer = {key: l2n.make_polygon_layer(index[key], key) for key in
-             ("diff", "tap", "poly", "licon", "li", "mcon", "m1", "via1", "m2", "hvi",
-              "via2", "m3", "via3", "m4", "capm")}
-    text = {key: l2n.make_text_layer(index[key], key) for key in
-            ("li_label", "m1_label", "m2_label", "m3_label", "m4_label")}
-    diff, poly = layer["diff"], layer["poly"]
-    sd = diff - poly
-    gates = diff & poly
-    thick_gates = gates & layer["hvi"]
-    l2n.register(sd, "sd")
-    # a via3 cut over capm is the MIM's contact to its top plate; one elsewhere lands on metal3. A cut
-    # that straddles the capm edge is split, each part touching what lies under it.
-    capm_cut = layer["via3"] & layer["capm"]
-    m3_cut = layer["via3"] - layer["capm"]
-    l2n.register(capm_cut, "via3_capm")
-    l2n.register(m3_cut, "via3_m3")
-    # the gate is not a conductor here: poly carries the gate net, sd the diffusion nets, and the two
-    # must not join through the gate area
-    for conductor in (sd, layer["tap"], poly, layer["licon"], layer["li"], layer["mcon"], layer["m1"],
-                      layer["via1"], layer["m2"], layer["via2"], layer["m3"], m3_cut, layer["m4"], capm_cut,
-                      layer["capm"]):
-        l2n.connect(conductor)
-    # capm is never connected to metal3: the metal3 under it is the other plate
-    for lower, cut in ((sd, layer["licon"]), (layer["tap"], layer["licon"]), (poly, layer["licon"]),
-                       (layer["li"], layer["licon"]), (layer["li"], layer["mcon"]), (layer["m1"], layer["mcon"]),
-                       (layer["m1"], layer["via1"]), (layer["m2"], layer["via1"]), (layer["m2"], layer["via2"]),
-                       (layer["m3"], layer["via2"]), (layer["m3"], m3_cut), (layer["m4"], m3_cut),
-                       (layer["capm"], capm_cut), (layer["m4"], capm_cut)):
-        l2n.connect(lower, cut)
-    for metal, label in (("li", "li_label"), ("m1", "m1_label"), ("m2", "m2_label"), ("m3", "m3_label"),
-                         ("m4", "m4_label")):
-        l2n.connect(layer[metal], text[label])
-    l2n.extract_netlist()
-    circuit = l2n.netlist().circuit_by_name(top.name)
-    nets = list(circuit.each_net()) if circuit is not None else []
-    return CellGeometry(name, l2n, poly, layer["tap"], layer["licon"], sd, gates, thick_gates, nets,
-                        layer["m3"], layer["capm"])
-
+__all__ = ["CellGeometry", "Finding", "UnreadableCell", "check_cell", "main", "read_cell"]
 
 DEVICE_KINDS = ("none", "single", "matched", "mim")
 
@@ -124,9 +27,6 @@ def check_cell(name: str, gds_dir: Path, devices: str) -> list[Finding]:
     array of MIM units). A MIM array has no guard ring, so no ring is checked for it; its ring is one of
     dummy units.
     """
-    # imported here: the check modules import Finding from this module
-    from baocel.checks import centroid, mim, ring
-
     if devices not in DEVICE_KINDS:
         raise ValueError(f"devices must be one of {DEVICE_KINDS}, not {devices!r}")
     checks = ("centroid", "dummies") if devices == "mim" else ("centroid", "ring", "ring contacts")

@@ -27,10 +27,10 @@ from typing import TYPE_CHECKING
 import klayout.db as db
 
 from baocel.checks.centroid import TOLERANCE_NM, centroids
-from baocel.checks.geometry import Finding
+from baocel.checks.cell import Finding
 
 if TYPE_CHECKING:
-    from baocel.checks.geometry import CellGeometry
+    from baocel.checks.cell import CellGeometry
 
 
 @dataclass(frozen=True)

@@ -12,11 +12,11 @@ from typing import TYPE_CHECKING
 
 import klayout.db as db
 
-from baocel.checks.geometry import Finding
+from baocel.checks.cell import Finding
 from baocel.pdk import RULE
 
 if TYPE_CHECKING:
-    from baocel.checks.geometry import CellGeometry
+    from baocel.checks.cell import CellGeometry
 
 # 340 nm: the generator's contact pitch along a ring, one licon (licon.1, 170 nm) plus one contact
 # spacing (licon.2, 170 nm), corner to corner with no gap left out

@@ -38,10 +38,12 @@ On a fresh machine, from the project's root:
     make          # set-up, sizing report, netlists, layouts, geometric check, sign-off of what exists
     make test     # the tests, then the same build and sign-off (what CI runs, through .ci/run)
 
-`make setup` (which both call) makes `.venv` from the pinned `requirements.txt` and stops with a message
-when a tool is missing. Other targets: `size` (rewrites the committed `docs/sizing.md`), `netlists`
-(rewrites the committed `netlists/*.spice`), `layout`, `geometry`, `signoff`, `clean`. signoff's
-`[[rebuilt]]` fails a committed report or netlist that differs from the one the code writes now.
+`make setup` (which both call) makes `.venv` with Python 3.11, called by name (`python3.11`; `make
+PYTHON=/path/to/python3.11` names another), from the pinned `requirements.txt`. It remakes `.venv` when
+either the requirements or the interpreter's version differ from what it was made with, and stops with
+one line when Python 3.11 or a tool is missing. Other targets: `size` (rewrites the committed
+`docs/sizing.md`), `netlists` (rewrites the committed `netlists/*.spice`), `layout`, `geometry`,
+`signoff`, `clean`. signoff's `[[rebuilt]]` fails a committed report or netlist that differs from the one the code writes now.
 
 ## Tools it needs
 
@@ -61,7 +63,8 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
                              mirror_array.py, mim_array.py, ringed_device.py (each ring around one
                              device, as it is signed off)
     baocel/library.py        the cells signed off, with their sizes
-    baocel/checks/           the geometric check (python -m baocel geometry): centroid.py, ring.py, mim.py
+    baocel/checks/           the geometric check (python -m baocel geometry): cell.py (the reading of a
+                             built GDS), centroid.py, ring.py, mim.py, geometry.py (the driver)
     benches/                 ngspice decks of the project's own rows
     tools/                   step (CI step timer), extract_paper.py (the paper's printed numbers to fixtures)
     netlists/                schematic views (generated; each header names its generator)
