@@ -309,3 +309,48 @@ def test_via2_joins_metal2_to_metal3(cases):
     cell = geometry.read_cell("via2_stack", cases / "via2_stack.gds")
     (net,) = [n for n in cell.nets if n.name == "x"]
     assert not cell.l2n.shapes_of_net(net, cell.l2n.layer_by_name("m2"), True).is_empty()
+
+
+# The three weaknesses named when the check was first built (docs/design-review.md, G1), each a case in
+# tests/cases/make_cases.py.
+
+def test_open_under_one_label_fails(cases):
+    """The first A finger's source keeps its label sa but no metal joins it to the other sa: grouping by
+    the label's name would join the two pieces across the open."""
+    f = findings(cases, "open_same_label")["centroid"]
+    assert not f.ok and f.text.startswith("centroid: label sa names 2 unconnected nets"), f.text
+
+
+def test_mim_open_under_one_label_fails(cases):
+    """One of c2's four units keeps its label but not its wire."""
+    f = mim_findings(cases, "mim_open_top")
+    for check in ("centroid", "dummies"):
+        assert not f[check].ok and f[check].text.startswith(f"{check}: label c2 names 2 unconnected nets"), f[check].text
+
+
+def test_unlabelled_diffusion_fails(cases):
+    """B's drain is one wired net that no label names; an unlabelled gate net already failed."""
+    f = findings(cases, "unlabelled_diffusion")["centroid"]
+    assert not f.ok and f.text.startswith("centroid: diffusion beside the gate at ("), f.text
+    assert "which no label names" in f.text, f.text
+
+
+def test_ring_of_one_wide_side_reads_the_pitch(cases):
+    """Left side 1090 nm wide, the others 410 nm, every contact at 340 nm along each side's own middle."""
+    f = findings(cases, "ring_wide_side")["contacts"]
+    assert f.ok and "84 on the ring, largest gap 340 nm" in f.text, f.text
+
+
+def test_ring_of_one_wide_side_missing_contact_fails(cases):
+    """The contact beside the wide side's corner left out: 680 nm between its neighbours. Measured along a
+    centre line half the narrowest width from the hole, the corner contact read as if 340 nm nearer."""
+    f = findings(cases, "ring_wide_side_missing")["contacts"]
+    assert not f.ok and f.text.startswith("ring contacts: gap of 680 nm"), f.text
+
+
+def test_ring_that_is_not_a_rectangular_frame_is_not_checked(cases):
+    """A tab on the bottom side: no rectangle through the middle of each side describes the ring."""
+    f = findings(cases, "ring_tab")
+    assert f["ring"].ok, f["ring"].text
+    assert not f["contacts"].ok and f["contacts"].text.startswith("ring contacts: not checked: the ring is not "
+                                                                  "a rectangular frame"), f["contacts"].text

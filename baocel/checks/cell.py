@@ -6,7 +6,8 @@ It reads what Magic wrote, with klayout.db, and never the generator's intent. Ne
 layout's own connectivity (diff/tap -licon- li -mcon- m1 -via1- m2 -via2- m3 -via3- m4, poly -licon- li,
 capm -via3- m4) and from the texts on 67/5, 68/5, 69/5, 70/5 and 71/5 that name them. Magic writes the
 MIM's contact (mimcc) as via3 over capm: via3 over capm joins the top plate (capm) to metal4, via3
-elsewhere joins metal3 to metal4. capm and the metal3 under it are the two plates and stay apart. A cell
+elsewhere joins metal3 to metal4. capm and the metal3 under it are the two plates and stay apart. Two
+pieces that carry one label's name are two nets unless metal joins them (`opens` lists such names). A cell
 that cannot be read, holds no shapes or lacks what a check needs fails that check; nothing is passed by
 default.
 """
@@ -111,3 +112,14 @@ def read_cell(name: str, gds: Path) -> CellGeometry:
     nets = list(circuit.each_net()) if circuit is not None else []
     return CellGeometry(name, l2n, poly, layer["tap"], layer["licon"], sd, gates, thick_gates, nets,
                         layer["m3"], layer["capm"])
+
+
+def opens(cell: CellGeometry) -> list[str]:
+    """Each label name that stands on two or more nets that the layout does not join: an open that a
+    grouping by name would hide. Sorted by name."""
+    count: dict[str, int] = {}
+    for net in cell.nets:
+        if net.name:
+            count[net.name] = count.get(net.name, 0) + 1
+    return [f"label {name} names {n} unconnected nets (an open: only the name joins them)"
+            for name, n in sorted(count.items()) if n > 1]

@@ -2,7 +2,9 @@
 
 A device is known by its terminals' nets: the gate's net and the nets of the diffusion pieces beside it.
 Grouping by the gate net alone would let two devices that share a gate (a mirror) pass as one group.
-A gate whose terminals are all one net is a dummy and stays out of the groups.
+A gate whose terminals are all one net is a dummy and stays out of the groups. Every terminal's net must
+carry a label, and a label must name one net: a name on two unconnected pieces is an open
+(cell.opens), which a grouping by name would join.
 """
 
 from __future__ import annotations
@@ -15,7 +17,7 @@ from typing import TYPE_CHECKING
 
 import klayout.db as db
 
-from baocel.checks.cell import Finding
+from baocel.checks.cell import Finding, opens
 
 if TYPE_CHECKING:
     from baocel.checks.cell import CellGeometry
@@ -107,6 +109,11 @@ def groups(cell: CellGeometry) -> tuple[list[Group], int, list[str]]:
         if not sd_nets:
             problems.append(f"gate at {_where(gate)} has no diffusion beside it")
             continue
+        unnamed = sorted(cell.net_name(n) for n, shapes in sd_of
+                         if not n.name and not alone.interacting(shapes).is_empty())
+        if unnamed:
+            problems.append(f"diffusion beside the gate at {_where(gate)} is on net {unnamed[0]}, which no label names")
+            continue
         if set(sd_nets) == {name}:
             dummies += 1
             continue
@@ -135,6 +142,7 @@ def check(cell: CellGeometry, devices: str) -> Finding:
         return Finding(False, f"centroid: gates outside hvi 75/20 (not 5 V devices): {thin.merged().count()}, "
                               f"one at {_where(first)}")
     found, dummies, problems = groups(cell)
+    problems += opens(cell)
     if problems:
         return Finding(False, f"centroid: {problems[0]}" + (f" (and {len(problems) - 1} more)" if problems[1:] else ""))
     listed = " ".join(f"{g.label} ({_um(g.x_nm)}, {_um(g.y_nm)})" for g in found)

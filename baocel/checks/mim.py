@@ -4,8 +4,8 @@ A unit is one merged capm (89/44) polygon. Its top net is the net of its capm, w
 joins to metal4; its bottom net is the net of the metal3 under it. Both must carry a label, and exactly
 one metal3 net must lie under a unit. A unit whose top net is its bottom net is a dummy: its plates are
 joined in the layout itself, so it stores no charge. Two nets that only share a label's name are not
-one net: a unit whose plates are joined by a name alone fails. The other units group by top net, one
-capacitor a net.
+one net: a unit whose plates are joined by a name alone fails, and so does any label that names two
+unconnected nets (cell.opens). The other units group by top net, one capacitor a net.
 
 centroid: each capacitor's area-weighted centroid stands within centroid.TOLERANCE_NM (5 nm, a distance)
 of the centre of the bounding box of all units, dummies included.
@@ -27,7 +27,7 @@ from typing import TYPE_CHECKING
 import klayout.db as db
 
 from baocel.checks.centroid import TOLERANCE_NM, centroids
-from baocel.checks.cell import Finding
+from baocel.checks.cell import Finding, opens
 
 if TYPE_CHECKING:
     from baocel.checks.cell import CellGeometry
@@ -208,6 +208,7 @@ def check(cell: CellGeometry) -> list[Finding]:
         return [Finding(False, "centroid: no capm 89/44 in the cell, so no MIM unit"),
                 Finding(False, "dummies: no capm 89/44 in the cell, so no MIM unit")]
     found, problems = units(cell)
+    problems += opens(cell)
     if not cell.gates.is_empty():
         # a MOS device has no place in a capacitor array; LVS would see it too, the check must not pass it
         problems.insert(0, f"a MIM array holds {cell.gates.merged().count()} gates (poly over diff), one at "

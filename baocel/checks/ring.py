@@ -2,7 +2,9 @@
 
 A cut in the tap leaves it without a hole: that is "ring open". Contacts are the licon squares on the
 ring's tap; measured along the ring's centre line, neighbours stand no further apart than the pitch that
-the generator uses, plus 1 nm for rounding.
+the generator uses, plus 1 nm for rounding. The centre line is the rectangle through the middle of each
+side, whatever each side's width, so the ring must be a rectangular frame (its outline and its hole each
+a box); the contacts of any other ring are not checked, which fails.
 """
 
 from __future__ import annotations
@@ -28,15 +30,20 @@ def _um(v: float) -> str:
     return f"{v / 1000:.3f} um"
 
 
-def _centre_line(ring: db.Polygon) -> list[db.Point]:
-    """The contour half a ring width outside the hole: for a ring of even width, its centre line."""
-    hull, hole = ring.bbox(), db.Polygon(list(ring.each_point_hole(0)))
-    width = min(hole.bbox().left - hull.left, hull.right - hole.bbox().right,
-                hole.bbox().bottom - hull.bottom, hull.top - hole.bbox().top)
-    return list(hole.sized(width // 2).each_point_hull())
+def _centre_line(ring: db.Polygon) -> list[db.DPoint] | None:
+    """The rectangle through the middle of each side of a rectangular frame, anticlockwise from its
+    lower-left corner; None when the outline or the hole is not a box."""
+    hull = db.Polygon(list(ring.each_point_hull()))
+    hole = db.Polygon(list(ring.each_point_hole(0)))
+    if not (hull.is_box() and hole.is_box()):
+        return None
+    o, i = hull.bbox(), hole.bbox()
+    x0, x1 = (o.left + i.left) / 2, (o.right + i.right) / 2
+    y0, y1 = (o.bottom + i.bottom) / 2, (o.top + i.top) / 2
+    return [db.DPoint(x0, y0), db.DPoint(x1, y0), db.DPoint(x1, y1), db.DPoint(x0, y1)]
 
 
-def _along(line: list[db.Point], p: db.Point) -> float:
+def _along(line: list[db.DPoint], p: db.Point) -> float:
     """Distance along the closed contour `line` to the point of it nearest to p."""
     best, at, start = math.inf, 0.0, 0.0
     for a, b in zip(line, line[1:] + line[:1]):
@@ -50,7 +57,7 @@ def _along(line: list[db.Point], p: db.Point) -> float:
     return at
 
 
-def _perimeter(line: list[db.Point]) -> float:
+def _perimeter(line: list[db.DPoint]) -> float:
     return sum(math.hypot(b.x - a.x, b.y - a.y) for a, b in zip(line, line[1:] + line[:1]))
 
 
@@ -82,6 +89,10 @@ def check(cell: CellGeometry) -> list[Finding]:
     if not contacts:
         return [ring_finding, Finding(False, "ring contacts: no licon on the ring's tap")]
     line = _centre_line(ring)
+    if line is None:
+        return [ring_finding, Finding(False, f"ring contacts: not checked: the ring is not a rectangular frame "
+                                             f"(outline of {ring.num_points_hull()} points, hole of "
+                                             f"{ring.num_points_hole(0)}), so it has no centre line to measure along")]
     perimeter = _perimeter(line)
     placed = sorted((_along(line, c), c) for c in contacts)
     gaps = [(b[0] - a[0], a[1], b[1]) for a, b in zip(placed, placed[1:])]

@@ -4,12 +4,20 @@ The tests call write_cases(tmp_path). To look at the cases: .venv/bin/python tes
 
 Each case is one flat cell named as its file. A finger stands on its own diffusion island: a 500 nm gate
 in 400 nm of diffusion each side, each terminal brought by one licon to a li pad that carries the net's
-label on 67/5. Islands stand at a 1700 nm pitch. A p-tap ring (tap 410 nm wide, licon squares every
+label on 67/5. Islands stand at a 1700 nm pitch.
+
+Wiring. The pieces of one net are joined by metal, as in a built cell, never by a label's name alone
+(the check fails a label that names two unconnected pieces: an open). Every labelled contact is a port;
+at write time each net of two or more ports gets a metal2 bus above the cell, and each port a metal1
+stub up to it (through a via stack from li, metal3 or metal4). A case may leave one port off its bus
+(an open under one label) or wire a net whose contacts carry no label. A p-tap ring (tap 410 nm wide, licon squares every
 340 nm along its centre line, corners included) stands 1000 nm clear of the row.
 
 A MIM case is an array of units at a 4000 nm pitch in x and y. A unit is a 2000 nm capm square (89/44)
 over its own metal3 bottom plate, 300 nm larger each side and labelled vss on 70/5, with a 200 nm via3
-at its centre up to a metal4 pad that carries the top net's label on 71/5. A dummy's pad also reaches
+at its centre up to a metal4 pad that carries the top net's label on 71/5. A capacitor unit's pad
+reaches right by a metal4 stub into the channel between columns, to its net's port there (one place a
+net, clear of the plates); each bottom plate has a vss port in its left margin. A dummy's pad also reaches
 past the capm's left edge to a second via3 onto the bottom plate, which joins its plates. The array is
 drawn as a picture, top row first: A, B, C are units of c1, c2, c3, D a dummy, "." an empty site.
 """
@@ -50,11 +58,53 @@ MIRROR = {"M": Device("g", "s", "d1"), "N": Device("g", "s", "d2"), "D": Device(
 
 
 class Case:
-    def __init__(self, name: str):
+    def __init__(self, name: str, hidden: frozenset[str] = frozenset(), off_bus: tuple[str, int] | None = None):
+        """hidden: nets whose contacts are wired but carry no label. off_bus: (net, k) leaves the net's
+        k-th port (in the order drawn) off the net's bus: the label stays, the metal does not join it."""
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.name = name
+        self.hidden = hidden
+        self.off_bus = off_bus
+        self.ports: list[tuple[str, int, int, str]] = []   # (net, x, y, the metal it lands on)
+
+    def port(self, net: str, x: int, y: int, metal: str) -> None:
+        self.ports.append((net, x, y, metal))
+
+    def _stack_to_m1(self, x: int, y: int, metal: str) -> None:
+        """Vias and landing pads from `metal` at (x, y) down to metal1."""
+        if metal == "li":
+            self.box("mcon", x - 85, y - 85, x + 85, y + 85)
+            return
+        if metal == "m4":
+            self.box("via3", x - 100, y - 100, x + 100, y + 100)
+            self.box("m3", x - 200, y - 200, x + 200, y + 200)
+        self.box("via2", x - 100, y - 100, x + 100, y + 100)
+        self.box("m2", x - 200, y - 200, x + 200, y + 200)
+        self.box("via1", x - 75, y - 75, x + 75, y + 75)
+
+    def wire(self) -> None:
+        """Each net of two or more ports: a metal2 bus above the cell, a metal1 stub from each port up to it."""
+        nets: dict[str, list[tuple[int, int, str]]] = {}
+        for net, x, y, metal in self.ports:
+            nets.setdefault(net, []).append((x, y, metal))
+        top = self.cell.bbox().top
+        buses = 0
+        for net in sorted(nets):
+            ports = nets[net]
+            if len(ports) < 2:
+                continue
+            if self.off_bus and self.off_bus[0] == net:
+                ports = ports[:self.off_bus[1]] + ports[self.off_bus[1] + 1:]
+            y_bus = top + 1000 + 700 * buses
+            buses += 1
+            for x, y, metal in ports:
+                self._stack_to_m1(x, y, metal)
+                self.box("m1", x - 115, y - 115, x + 115, y_bus + 115)
+                self.box("via1", x - 75, y_bus - 75, x + 75, y_bus + 75)
+            xs = [x for x, _, _ in ports]
+            self.box("m2", min(xs) - 150, y_bus - 150, max(xs) + 150, y_bus + 150)
 
     def box(self, key: str, x0: int, y0: int, x1: int, y1: int) -> None:
         self.cell.shapes(self.layout.layer(*GDS[key])).insert(db.Box(x0, y0, x1, y1))
@@ -63,12 +113,15 @@ class Case:
         self.cell.shapes(self.layout.layer(*GDS[key])).insert(db.Text(name, db.Trans(x, y)))
 
     def contact(self, net: str | None, x: int, y: int) -> None:
-        """A licon at (x, y) under a li pad, with the net's label on the pad."""
+        """A licon at (x, y) under a li pad, with the net's label on the pad (none for a hidden net), and
+        a port there; None: no label and no port."""
         c = CONTACT // 2
         self.box("licon", x - c, y - c, x + c, y + c)
         self.box("li", x - c - 80, y - c - 80, x + c + 80, y + c + 80)
         if net is not None:
-            self.text("li_label", net, x, y)
+            if net not in self.hidden:
+                self.text("li_label", net, x, y)
+            self.port(net, x, y, "li")
 
     def finger(self, dev: Device, x0: int, y0: int, w: int) -> None:
         gx = x0 + SD
@@ -91,22 +144,32 @@ class Case:
         return box
 
     def ring(self, inner: db.Box, cut: int | None = None, missing: frozenset[int] = frozenset(),
-             contacts: bool = True) -> None:
+             contacts: bool = True, wide_left: int = 0, tab: bool = False) -> None:
         """A tap ring whose inner edge encloses `inner`. Contacts are numbered from the lower-left corner
-        anticlockwise; `missing` leaves some out, `cut` removes the tap (and contact) over one pitch there."""
+        anticlockwise; `missing` leaves some out, `cut` removes the tap (and contact) over one pitch there.
+        wide_left (a multiple of 680 nm) widens the left side outwards by that much, its contacts on its own
+        centre line, which stands wide_left/2 further left; tab adds a 1000 x 500 nm piece of tap below
+        the bottom side's middle, so that the ring is no longer a rectangular frame."""
         half = TAP_W // 2
         cx0, cy0 = inner.left - RING_CLEAR - half, inner.bottom - RING_CLEAR - half
         cw = -(-(inner.width() + 2 * RING_CLEAR + TAP_W) // RING_PITCH) * RING_PITCH
         ch = -(-(inner.height() + 2 * RING_CLEAR + TAP_W) // RING_PITCH) * RING_PITCH
         cx1, cy1 = cx0 + cw, cy0 + ch
+        if wide_left:
+            assert wide_left % (2 * RING_PITCH) == 0, "the widened side's centre line must stay on the pitch"
+            cx0 -= wide_left // 2
+            cw = cx1 - cx0
         nx, ny = cw // RING_PITCH, ch // RING_PITCH
         centres = ([(cx0 + k * RING_PITCH, cy0) for k in range(nx)] + [(cx1, cy0 + k * RING_PITCH) for k in range(ny)]
                    + [(cx1 - k * RING_PITCH, cy1) for k in range(nx)] + [(cx0, cy1 - k * RING_PITCH) for k in range(ny)])
         tap = db.Region()
-        tap.insert(db.Box(cx0 - half, cy0 - half, cx1 + half, cy0 + half))
-        tap.insert(db.Box(cx0 - half, cy1 - half, cx1 + half, cy1 + half))
-        tap.insert(db.Box(cx0 - half, cy0 - half, cx0 + half, cy1 + half))
+        tap.insert(db.Box(cx0 - half - wide_left // 2, cy0 - half, cx1 + half, cy0 + half))
+        tap.insert(db.Box(cx0 - half - wide_left // 2, cy1 - half, cx1 + half, cy1 + half))
+        tap.insert(db.Box(cx0 - half - wide_left // 2, cy0 - half, cx0 + half + wide_left // 2, cy1 + half))
         tap.insert(db.Box(cx1 - half, cy0 - half, cx1 + half, cy1 + half))
+        if tab:
+            xm = (cx0 + cx1) // 2
+            tap.insert(db.Box(xm - 500, cy0 - half - 500, xm + 500, cy0 - half))
         if cut is not None:
             x, y = centres[cut]
             tap -= db.Region(db.Box(x - RING_PITCH // 2, y - TAP_W, x + RING_PITCH // 2, y + TAP_W))
@@ -119,6 +182,7 @@ class Case:
                     self.box("licon", x - c, y - c, x + c, y + c)
 
     def write(self, out: Path) -> None:
+        self.wire()
         self.layout.write(str(out / f"{self.name}.gds"))
 
 
@@ -127,6 +191,10 @@ MIM_PITCH = 4000
 M3_ENC = 300      # bottom plate beyond the capm
 CUT = 200         # via3 square
 MIM_NETS = {"A": "c1", "B": "c2", "C": "c3", "D": "vss"}
+# a capacitor's port in the channel right of its unit: 550 nm past the capm (250 past the bottom plate,
+# whose edge the port's 400 nm metal3 pad clears by 50), then 300 nm a net
+CHANNEL_FIRST, CHANNEL_STEP = 550, 300
+CHANNEL_SLOT = {"c1": 0, "c2": 1, "c3": 2}
 # two capacitors, each point-symmetric about the centre site: c1 5 units, c2 4, both centroids at the centre
 MIM_PASS = ["DDDDD", "DABAD", "DBABD", "DABAD", "DDDDD"]
 # three capacitors of 2 units each, each pair of units point-symmetric about the centre site
@@ -145,15 +213,22 @@ def mim_unit(case: Case, x0: int, y0: int, top: str | None, dummy: bool, w: int 
     if m3 == "plate":
         case.box("m3", x0 - M3_ENC, y0 - M3_ENC, x0 + w + M3_ENC, y0 + h + M3_ENC)
         case.text("m3_label", "vss", x0 - M3_ENC // 2, yc)
+        case.port("vss", x0 - M3_ENC // 2, yc - 600, "m3")
     elif m3 == "split":
         case.box("m3", x0 - M3_ENC, y0 - M3_ENC, xc - 200, y0 + h + M3_ENC)
         case.text("m3_label", "vss", x0 - M3_ENC // 2, yc)
+        case.port("vss", x0 - M3_ENC // 2, yc - 600, "m3")
         case.box("m3", xc + 200, y0 - M3_ENC, x0 + w + M3_ENC, y0 + h + M3_ENC)
         case.text("m3_label", "vdd", x0 + w + M3_ENC // 2, yc)
     case.box("via3", xc - CUT // 2, yc - CUT // 2, xc + CUT // 2, yc + CUT // 2)
     case.box("m4", x0 + 100, y0 + 100, x0 + w - 100, y0 + h - 100)
     if top is not None:
         case.text("m4_label", top, xc, yc)
+        if not dummy:
+            # a metal4 stub right into the channel, to the net's own place there, clear of both plates
+            x_port = x0 + w + CHANNEL_FIRST + CHANNEL_STEP * CHANNEL_SLOT.get(top, 0)
+            case.box("m4", x0 + w - 100, yc - 150, x_port + 150, yc + 150)
+            case.port(top, x_port, yc, "m4")
     if dummy and joined:
         # the cut stands on the bottom plate between its edge (x0 - 300) and the capm (x0)
         case.box("via3", x0 - 250, yc - CUT // 2, x0 - 50, yc + CUT // 2)
@@ -162,13 +237,14 @@ def mim_unit(case: Case, x0: int, y0: int, top: str | None, dummy: bool, w: int 
 
 def mim(name: str, picture: list[str], shift: dict[tuple[int, int], tuple[int, int]] | None = None,
         size: dict[tuple[int, int], tuple[int, int]] | None = None, unlabelled: frozenset = frozenset(),
-        m3: dict[tuple[int, int], str] | None = None, capm: bool = True, unjoined: frozenset = frozenset()) -> Case:
+        m3: dict[tuple[int, int], str] | None = None, capm: bool = True, unjoined: frozenset = frozenset(),
+        off_bus: tuple[str, int] | None = None) -> Case:
     """An array from its picture, top row first; site (r, c) counts rows from the top. shift moves a
     whole unit (nm), size makes its capm w x h (nm, from its lower-left corner), unlabelled leaves its
     top plate without a label, m3 sets its bottom plate (see mim_unit), unjoined leaves a dummy's plates
-    apart."""
+    apart, off_bus leaves one port off its net's bus (see Case)."""
     shift, size, m3 = shift or {}, size or {}, m3 or {}
-    case = Case(name)
+    case = Case(name, off_bus=off_bus)
     for r, line in enumerate(picture):
         for c, kind in enumerate(line):
             if kind == ".":
@@ -209,6 +285,8 @@ def mim_cases() -> list[Case]:
         mim("mim_dummy_unjoined", MIM_PASS, unjoined=frozenset({(0, 0)})),
         # tests/test_geometry.py holds the hand calculation: c1's second unit is 2000 x 1500 nm
         mim("mim_hand", ["DDDDD", "DABAD", "DDDDD"], size={(1, 3): (2000, 1500)}),
+        # c2's first unit (top row first, left to right) keeps its label but not its wire: an open
+        mim("mim_open_top", MIM_PASS, off_bus=("c2", 0)),
     ]
     # a passing array with one MOS finger beside it
     with_gate = mim("mim_with_gate", MIM_PASS)
@@ -217,8 +295,9 @@ def mim_cases() -> list[Case]:
     return out
 
 
-def pair(name: str, order: str, devices: dict[str, Device] = PAIR, **row) -> Case:
-    case = Case(name)
+def pair(name: str, order: str, devices: dict[str, Device] = PAIR, hidden: frozenset[str] = frozenset(),
+         off_bus: tuple[str, int] | None = None, **row) -> Case:
+    case = Case(name, hidden, off_bus)
     case.ring(case.row(order, devices, **row))
     return case
 
@@ -254,6 +333,16 @@ def cases() -> list[Case]:
         bare_ring("ring_missing_wrap_worst", missing=frozenset({0, 1, 30})),
         bare_ring("ring_missing_mid_worst", missing=frozenset({0, 30, 31})),
         bare_ring("ring_no_licon", contacts=False),
+        # The weaknesses named when the check was first built, as cases (tests/test_geometry.py):
+        # the first A finger's source keeps its label sa but is not wired to the other sa: an open
+        pair("open_same_label", "DABBAD", off_bus=("sa", 0)),
+        # B's drain is wired as one net, but no label names it
+        pair("unlabelled_diffusion", "DABBAD", hidden=frozenset({"db"})),
+        # the left side 1090 nm wide, the others 410: every contact in place, then contact 1 (the second
+        # on the bottom side, beside the wide side's corner) left out, a real gap of 680 nm
+        bare_ring("ring_wide_side", wide_left=2 * RING_PITCH),
+        bare_ring("ring_wide_side_missing", wide_left=2 * RING_PITCH, missing=frozenset({1})),
+        bare_ring("ring_tab", tab=True),
     ]
     ring_gate = Case("ring_gate")
     ring_gate.ring(ring_gate.row("A", PAIR))

@@ -22,7 +22,9 @@ What exists now:
   about the centre, a ring of dummy units, bottom plates on ground and shielded top-plate tracks;
 - the geometric check, which reads the built GDS for centroid coincidence (of a pair's or a mirror's
   devices, and of each capacitor of a MIM array against the array's centre), dummies on every edge of
-  a MIM array, and guard-ring closure.
+  a MIM array, guard-ring closure and the contacts along the ring. Nets come from the layout's own
+  metal: a label that names two unconnected pieces is an open and fails, as does an unlabelled net on
+  a device's gate or diffusion.
 
 The sizes signed off (the OTA's input pair, its PMOS load, the tail array, the trim's binary mirror set,
 the filter's capacitor array and a small one) are in `baocel/library.py`, each with its reason; the
