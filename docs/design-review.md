@@ -29,4 +29,4 @@ part.
 | S2 | `out` is an unbuffered 4 pF integrator node and no load is defined: 2 pF more at `out` raises tau4 from 0.383 to 0.572 and puts the gain at 364 kHz 0.66 dB below the Butterworth, while the -3 dB point does not move, so the trim cannot see it | held on the ideal LF network: `.venv/bin/python docs/calc/output_load.py` (run 2026-12-23, on the design of `baocel.sizing.design`; the first run, on C1..C4 rounded to the paper's printed digits, read 0.331 dB and -3.011 dB) gives a largest deviation from 1 kHz to 455 kHz of 0.330 dB at 1 pF and 0.657 dB at 2 pF, and -3.010 dB at fc in both; tests/test_sizing.py holds the 1 pF figure. Rule for the filter: publish a load range for `out`, count its middle in C4's total, run the ac bench at both ends, and add a buffer if the range needs one | open: built in Release 3 (`unbuilt:bench:deviation_loaded`) |
 | D1 | the MIM unit counts that minimise the worst ratio error are not the ones that cost the least deviation: the worst ratio error weighs C1..C4 alike, the response does not | `python -m baocel size` (docs/sizing.md, section 4): counts 40, 41, 28, 10 (0.505 %) cost 0.083 dB on the ideal network with the sizing's common scale (r_max + r_min)/2, counts 48, 49, 34, 12 cost 0.042 dB. That scale is not the trim's: trimmed so that \|H\| is -3.01 dB at 455 kHz, both sets cost 0.042 and 0.043 dB (docs/calc/mim_parasitics.py). The array is laid out with 40, 41, 28, 10. Its extraction (`signoff run signoff/primitives.toml --only drc,lvs,pex,spec`, 2026-12-23 23:32 UTC; `.venv/bin/python docs/calc/mim_parasitics.py`, same hour) adds 26 to 35 fF a unit of wiring to ground and couplings between the capacitors' nets of 7 to 45 fF; with all of it the trimmed deviation is 0.026 dB (0.176 dB with the sizing's scale), within the 0.10 dB that the plan leaves for capacitor ratios, wiring and load. The first drawing ran the four capacitors' tracks side by side: couplings of 84 to 180 fF, 0.036 dB trimmed (0.192 dB with the sizing's scale; same calc on that drawing's extraction of 2026-12-23 23:31 UTC). A vss track now stands between any two capacitors' tracks (baocel/primitives/mim_array.py), for 8 % more area (56,341 to 61,054 um2) | array: answered; the OTA's node parasitics are still to be subtracted from the counts in Release 3 (`unbuilt:cell:ota_deg`) |
 | D2 | the 40/4 PMOS load that R5 and R11 assume (160 um2) reads 2.0 % of current mismatch in the kit, over the 1.5 % that the offset budget leaves the load; at 160 um2 a longer device meets it but lowers the mirror's pole, which R11's excess-phase budget wants far above fc | `.venv/bin/python docs/calc/load_mirror.py` (2026-12-23 23:35 UTC; 100 Monte Carlo copies a size at tt, seed 11, beside a hand figure from the kit's 12 mV um): 40/4 2.01 % and 28.3 fc; 27/6 (three 9/6) 1.31 % and 20.6 fc; 20/8 1.22 % and 15.1 fc; 10/16 0.47 % and 6.5 fc. The plan's study costs a pole pair at 20 fc 0.33 dB of deviation. The mirror is not one pole: its phase at fc is 21 to 26 % more than one pole at its -3 dB frequency gives. The primitive signed off is 20/8 (its row `mirror_load_mismatch`); only 27/6 meets both 1.5 % and 20 fc, narrowly on both, as R12 foresaw | open: the OTA issue chooses its load (`unbuilt:cell:ota_deg`) |
-| G1 | the geometric check's three weaknesses named when it was first built: (1) two unconnected pieces of metal that carry one label were grouped as one net, so a device group or a capacitor could be formed across an open; (2) a diffusion net that no label names was not reported (only an unlabelled gate net was); (3) the ring's contact gaps were measured along a line half the narrowest side's width from the hole, so on a ring with one wider side a missing contact beside that side's corner read as a 340 nm gap, not 680 nm | each is a case (tests/cases/make_cases.py) and a test (tests/test_geometry.py), and each test failed before the check was mended and passes after it: (1) `test_open_under_one_label_fails` (`open_same_label`) and `test_mim_open_under_one_label_fails` (`mim_open_top`): `baocel.checks.cell.opens` fails any label that names two or more unconnected nets, in the centroid check and the MIM check. The cases had relied on the name joining a net's pieces; they are now wired in metal (a metal2 bus a net, metal1 stubs), as a built cell is; (2) `test_unlabelled_diffusion_fails` (`unlabelled_diffusion`, B's drain wired but unlabelled): the centroid check fails a gate whose diffusion net carries no label; (3) `test_ring_of_one_wide_side_missing_contact_fails` (`ring_wide_side_missing`, 680 nm) beside `test_ring_of_one_wide_side_reads_the_pitch` (`ring_wide_side`, 340 nm): the centre line is the rectangle through the middle of each side. A ring that is not a rectangular frame has no such line and its contacts are not checked, which fails (`test_ring_that_is_not_a_rectangular_frame_is_not_checked`, `ring_tab`); every built ring is a rectangular frame. All eleven built cells still pass (`make geometry`), and none of their labels names two nets | closed by the CI run of `make test` |
+| G1 | the geometric check's three weaknesses named when it was first built: (1) two unconnected pieces of metal that carry one label were grouped as one net, so a device group or a capacitor could be formed across an open; (2) a diffusion net that no label names was not reported (only an unlabelled gate net was); (3) the ring's contact gaps were measured along a line half the narrowest side's width from the hole, so on a ring with one wider side a missing contact beside that side's corner read as a 340 nm gap, not 680 nm | each is a case (tests/cases/make_cases.py) and a test (tests/test_geometry.py), and each test passes now; all but `test_ring_of_one_wide_side_reads_the_pitch`, which passed before too, failed before the check was mended: (1) `test_open_under_one_label_fails` (`open_same_label`) and `test_mim_open_under_one_label_fails` (`mim_open_top`): `baocel.checks.cell.opens` fails any label that names two or more unconnected nets, in the centroid check and the MIM check. The cases had relied on the name joining a net's pieces; they are now wired in metal (a metal2 bus a net, metal1 stubs), as a built cell is; (2) `test_unlabelled_diffusion_fails` (`unlabelled_diffusion`, B's drain wired but unlabelled): the centroid check fails a gate whose diffusion net carries no label; (3) `test_ring_of_one_wide_side_missing_contact_fails` (`ring_wide_side_missing`, 680 nm) beside `test_ring_of_one_wide_side_reads_the_pitch` (`ring_wide_side`, 340 nm): the centre line is the rectangle through the middle of each side. A ring that is not a rectangular frame has no such line and its contacts are not checked, which fails (`test_ring_that_is_not_a_rectangular_frame_is_not_checked`, `ring_tab`); every built ring is a rectangular frame. All eleven built cells still pass (`make geometry`), and none of their labels names two nets | closed by the CI run of `make test` |
