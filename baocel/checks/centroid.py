@@ -104,13 +104,13 @@ def groups(cell: CellGeometry) -> tuple[list[Group], int, list[str]]:
             problems.append(f"gate at {_where(gate)} is on net {cell.net_name(gate_net)}, which no label names")
             continue
         # a diffusion piece beside the gate touches it along the gate's edge: `interacting` counts touching
-        sd_nets = tuple(sorted({cell.net_name(n) for n, shapes in sd_of if not alone.interacting(shapes).is_empty()}))
+        beside = [n for n, shapes in sd_of if not alone.interacting(shapes).is_empty()]
+        sd_nets = tuple(sorted({cell.net_name(n) for n in beside}))
         name = cell.net_name(gate_net)
         if not sd_nets:
             problems.append(f"gate at {_where(gate)} has no diffusion beside it")
             continue
-        unnamed = sorted(cell.net_name(n) for n, shapes in sd_of
-                         if not n.name and not alone.interacting(shapes).is_empty())
+        unnamed = sorted(cell.net_name(n) for n in beside if not n.name)
         if unnamed:
             problems.append(f"diffusion beside the gate at {_where(gate)} is on net {unnamed[0]}, which no label names")
             continue
