@@ -10,6 +10,7 @@ from baocel.primitives.mirror_array import mirror_array
 from baocel.primitives.pair_abba import pair_abba
 from baocel.primitives.ringed_device import ringed_device
 
+
 @lru_cache(maxsize=None)
 def lf4_units():
     """The MIM unit side and counts of C1..C4 of the 455 kHz design, as baocel.sizing.design gives them
@@ -19,18 +20,28 @@ def lf4_units():
     return quantise(lf_design().c)
 
 
-def _lf4_array():
-    units = lf4_units()
-    return mim_array(units.side_um, units.counts, name=LF4_MIM)
-
-
 # The filter's capacitor array is named by its sizes; a test holds the name to the sizing's counts.
 LF4_MIM = "mim_u14p09_40_41_28_10"
+
+# MIM arrays: the unit side (um) and the unit counts of c1, c2, ... Both views are built from these, and
+# the geometric check holds the layout's capacitors to them. The second array holds 4 and 2 units of
+# the filter's unit; the unit's value is measured on it.
+MIM_ARRAYS: dict[str, Callable[[], tuple[float, list[int]]]] = {
+    LF4_MIM: lambda: (lf4_units().side_um, lf4_units().counts),
+    "mim_u14p09_4_2": lambda: (14.09, [4, 2]),
+}
+
+
+def capacitors(name: str) -> dict[str, int]:
+    """The unit count of each capacitor of a MIM array, by its top-plate net."""
+    _, counts = MIM_ARRAYS[name]()
+    return {f"c{k}": n for k, n in enumerate(counts, 1)}
+
 
 # Primitives signed off in signoff/primitives.toml. The OTA input pair is 60/2 um a device, in six
 # fingers of 10/2, sized for the pair's 1.5 mV offset budget: 11.6 mV um / sqrt(120 um2) = 1.06 mV by
 # hand, so that a 40-sample sigma, which reads 11 % high at one standard error, still meets it. The plan's
-# 20/2 read 1.87 mV and 40/2 read 1.65 mV over the row's 40 samples (docs/design-review.md, R5). One
+# 20/2 read 1.87 mV and 40/2 read 1.65 mV over the row's 40 samples (doc/design_review.rst, R5). One
 # smaller (20/2) and one larger (120/2) pair beside it. Each ring is
 # signed off around one device; the pfet's finger is the OTA load's 10/4 (architecture section 7.1).
 PRIMITIVES: dict[str, Callable] = {
@@ -49,10 +60,8 @@ PRIMITIVES: dict[str, Callable] = {
     "mirror_pfet_w5l8_4to4": lambda: mirror_array("p", 5, 8, 4, [4]),
     "mirror_nfet_w6l8_2to8x2": lambda: mirror_array("n", 6, 8, 2, [2] * 8),
     "mirror_pfet_w4l4_2to1_2_4_8_16": lambda: mirror_array("p", 4, 4, 2, [1, 2, 4, 8, 16]),
-    # MIM arrays: C1..C4 of the filter in one array, and a small array of two capacitors of the same
-    # unit (4 and 2 units), on which the unit's value is measured.
-    LF4_MIM: _lf4_array,
-    "mim_u14p09_4_2": lambda: mim_array(14.09, [4, 2]),
+    LF4_MIM: lambda: mim_array(*MIM_ARRAYS[LF4_MIM](), name=LF4_MIM),
+    "mim_u14p09_4_2": lambda: mim_array(*MIM_ARRAYS["mim_u14p09_4_2"]()),
 }
 
 # What the geometric check expects of each cell's devices: "matched", a matched set whose groups share

@@ -27,9 +27,14 @@ def _load_make_cases():
     return module
 
 
+MAKE = _load_make_cases()
+# the capacitors that each MIM case declares, as the library declares them for a built array
+DECLARED = {case.name: case.capacitors for case in MAKE.cases() if case.capacitors}
+
+
 @pytest.fixture(scope="session")
 def cases(tmp_path_factory) -> Path:
-    return _load_make_cases().write_cases(tmp_path_factory.mktemp("cases"))
+    return MAKE.write_cases(tmp_path_factory.mktemp("cases"))
 
 
 def findings(cases: Path, name: str, devices: str | None = None) -> dict[str, geometry.Finding]:
@@ -206,10 +211,11 @@ def test_cell_outside_the_library_fails(capsys):
 # MIM arrays (baocel/checks/mim.py): the cases are drawn in tests/cases/make_cases.py, units 2000 nm
 # squares at a 4000 nm pitch; a 5 x 5 array's centre stands at (9, 9) um.
 
-def mim_findings(cases: Path, name: str) -> dict[str, geometry.Finding]:
-    centroid_f, dummies_f = geometry.check_cell(name, cases, "mim")
-    assert centroid_f.text.startswith("centroid") and dummies_f.text.startswith("dummies"), (centroid_f, dummies_f)
-    return {"centroid": centroid_f, "dummies": dummies_f}
+def mim_findings(cases: Path, name: str, declared: dict[str, int] | None = None) -> dict[str, geometry.Finding]:
+    found = geometry.check_cell(name, cases, "mim", declared or DECLARED.get(name, {"c1": 1}))
+    checks = ("capacitors", "centroid", "dummies")
+    assert [f.text.split(":")[0].split(" ok")[0] for f in found] == list(checks), found
+    return dict(zip(checks, found))
 
 
 def test_mim_array_passes(cases):
@@ -219,7 +225,8 @@ def test_mim_array_passes(cases):
     assert f["centroid"].ok and "c1 5 units (9.0000 um, 9.0000 um)" in f["centroid"].text, f["centroid"].text
     assert "c2 4 units" in f["centroid"].text and "offset 0.0 nm" in f["centroid"].text, f["centroid"].text
     assert f["dummies"].ok, f["dummies"].text
-    assert f["dummies"].text.startswith("dummies ok: 16 dummies on the edges of a 5 x 5 array"), f["dummies"].text
+    assert f["dummies"].text.startswith("dummies ok: 16 dummies on the edges of a 5 x 5 array, every site filled")
+    assert f["capacitors"].ok and f["capacitors"].text == "capacitors ok: units c1 5, c2 4, as the library declares"
 
 
 @pytest.mark.parametrize("name, ok, offset", [("mim_offset_6nm", False, "6.0"), ("mim_offset_4nm", True, "4.0"),
@@ -285,24 +292,33 @@ def test_mim_dummy_ring_fails(cases, name, check, says):
     ("mim_no_capm", "no capm 89/44"),
     ("mim_with_gate", "a MIM array holds 1 gates"),
 ])
-def test_mim_faulty_unit_fails_both(cases, name, says):
+def test_mim_faulty_unit_fails_all_three(cases, name, says):
     f = mim_findings(cases, name)
-    for check in ("centroid", "dummies"):
+    for check in ("capacitors", "centroid", "dummies"):
         assert not f[check].ok and f[check].text.startswith(f"{check}: {says}"), f[check].text
 
 
 @pytest.mark.parametrize("name", ["no_such_cell", "empty", "garbled"])
 def test_mim_unreadable_cell_fails(cases, name):
-    found = geometry.check_cell(name, cases, "mim")
-    assert [f.text.split(":")[0] for f in found] == ["centroid", "dummies"], found
+    found = geometry.check_cell(name, cases, "mim", {"c1": 1})
+    assert [f.text.split(":")[0] for f in found] == ["capacitors", "centroid", "dummies"], found
     assert not any(f.ok for f in found) and all(": not checked: " in f.text for f in found), found
 
 
-def test_mim_library_cell_prints_two_findings(capsys):
-    """geometry.main prints what check_cell returns, two findings for a MIM array, three for the others."""
+@pytest.mark.parametrize("devices, declared", [("mim", None), ("mim", {}), ("matched", {"c1": 1})])
+def test_mim_declaration_goes_with_the_kind(cases, devices, declared):
+    """A MIM array is not checked without the capacitors it should hold, and a device cell holds none."""
+    with pytest.raises(ValueError):
+        geometry.check_cell("mim_pass", cases, devices, declared)
+
+
+def test_mim_library_cell_prints_three_findings(capsys):
+    """geometry.main prints what check_cell returns: the capacitors, centroid and dummies findings of a
+    MIM array, held to the library's counts."""
     assert geometry.main(["mim_u14p09_4_2"], BUILT) == 0
     out = capsys.readouterr().out.splitlines()
-    assert [line.split(": ")[1].split()[0] for line in out] == ["centroid", "dummies"], out
+    assert [line.split(": ")[1].split()[0] for line in out] == ["capacitors", "centroid", "dummies"], out
+    assert out[0] == "mim_u14p09_4_2: capacitors ok: units c1 4, c2 2, as the library declares", out
 
 
 def test_via2_joins_metal2_to_metal3(cases):
@@ -311,7 +327,7 @@ def test_via2_joins_metal2_to_metal3(cases):
     assert not cell.l2n.shapes_of_net(net, cell.l2n.layer_by_name("m2"), True).is_empty()
 
 
-# The three weaknesses named when the check was first built (docs/design-review.md, G1), each a case in
+# The three weaknesses named when the check was first built (doc/design_review.rst, G1), each a case in
 # tests/cases/make_cases.py.
 
 def test_open_under_one_label_fails(cases):
@@ -354,3 +370,146 @@ def test_ring_that_is_not_a_rectangular_frame_is_not_checked(cases):
     assert f["ring"].ok, f["ring"].text
     assert not f["contacts"].ok and f["contacts"].text.startswith("ring contacts: not checked: the ring is not "
                                                                   "a rectangular frame"), f["contacts"].text
+
+
+# The weaknesses of doc/design_review.rst, G2, each a case in
+# tests/cases/make_cases.py, and the mutations of the built filter array that found them.
+
+def test_mim_short_of_a_top_plate_to_vss_fails(cases):
+    """One of c2's units has no capm, so its via3 lands on the bottom plate: c2 and vss are one net.
+    Every unit of c2 then read as a dummy, and the array passed without c2."""
+    f = mim_findings(cases, "mim_short_top")
+    for check in ("capacitors", "centroid", "dummies"):
+        assert not f[check].ok and f[check].text.startswith(f"{check}: labels c2 and vss name one net (a short)"), \
+            f[check].text
+
+
+def test_gate_strap_is_a_short(cases):
+    """A's and B's gate contacts joined by li: one net under the labels ga and gb."""
+    f = findings(cases, "gate_strap")
+    assert not f["centroid"].ok and f["centroid"].text.startswith("centroid: labels ga and gb name one net (a short)"), \
+        f["centroid"].text
+    assert f["ring"].ok, f["ring"].text
+
+
+def test_ring_joined_to_a_drain_is_a_short(cases):
+    f = findings(cases, "pair_ring_on_drain")
+    assert not f["centroid"].ok and f["centroid"].text.startswith("centroid: labels da and vss name one net"), \
+        f["centroid"].text
+    assert not f["ring"].ok and f["ring"].text == "ring: the ring's tap is on a short: labels da and vss name one net", \
+        f["ring"].text
+
+
+def test_ring_on_vss_alone_passes(cases):
+    """The ring's tap wired to the dummies' vss: one name on one net."""
+    f = findings(cases, "pair_ring_on_vss")
+    assert all(x.ok for x in f.values()), f
+
+
+def test_bare_ring_of_two_names_fails(cases):
+    f = findings(cases, "ring_short")
+    assert not f["ring"].ok and "labels vdd and vss name one net" in f["ring"].text, f["ring"].text
+    assert f["contacts"].ok, f["contacts"].text
+
+
+@pytest.mark.parametrize("declared, says", [
+    ({"c1": 5, "c2": 4, "c3": 2}, "capacitors: c3 is missing: the library declares 2 units; units found: c1 5, c2 4"),
+    ({"c1": 6, "c2": 4}, "capacitors: c1 has 5 units, the library declares 6; "),
+    ({"c1": 4, "c2": 4}, "capacitors: c1 has 5 units, the library declares 4; "),
+    ({"c1": 5, "c2": 5}, "capacitors: c2 has 4 units, the library declares 5; "),
+    ({"c1": 5, "c2": 3}, "capacitors: c2 has 4 units, the library declares 3; "),
+    ({"c1": 5}, "capacitors: c2 (4 units) is not a capacitor that the library declares; "),
+    ({"c1": 6, "c2": 3}, "capacitors: c1 has 5 units, the library declares 6 (and 1 more); "),
+])
+def test_mim_units_held_to_the_declaration(cases, declared, says):
+    """The passing array (c1 5 units, c2 4) against declarations a unit off either way, on either
+    capacitor, with a capacitor missing or one too many. Only the capacitors finding fails."""
+    f = mim_findings(cases, "mim_pass", declared)
+    assert not f["capacitors"].ok and f["capacitors"].text.startswith(says), f["capacitors"].text
+    assert f["centroid"].ok and f["dummies"].ok
+
+
+def test_mim_inner_dummy_passes(cases):
+    f = mim_findings(cases, "mim_inner_dummy")
+    assert all(x.ok for x in f.values()), f
+    assert "17 dummies in all, 8 capacitor units inside" in f["dummies"].text, f["dummies"].text
+
+
+@pytest.mark.parametrize("name, says", [
+    ("mim_inner_hole", "dummies: hole in the array: no unit at the inner site in row 3 from the bottom, column 3 "
+                       "from the left, near (9.0000 um, 9.0000 um); 1 of 25 sites empty"),
+    ("mim_row_empty", "dummies: ring incomplete: no unit at the edge site in row 3 from the bottom, column 1 from the "
+                      "left, near (1.0000 um, 9.0000 um) (and 4 more); 5 of 25 sites empty"),
+    ("mim_column_empty", "dummies: ring incomplete: no unit at the edge site in row 1 from the bottom, column 3 from "
+                         "the left, near (9.0000 um, 1.0000 um) (and 4 more); 5 of 25 sites empty"),
+])
+def test_mim_empty_site_fails(cases, name, says):
+    """Centroids and counts still hold; an empty site inside the ring, or a whole row or column of them,
+    fails the dummies finding and says where."""
+    f = mim_findings(cases, name)
+    assert f["capacitors"].ok and f["centroid"].ok, f
+    assert not f["dummies"].ok and f["dummies"].text.startswith(says), f["dummies"].text
+
+
+def test_mim_rows_off_pitch_fail(cases):
+    f = mim_findings(cases, "mim_row_off_pitch")["dummies"]
+    assert not f.ok and f.text.startswith("dummies: the units' rows do not stand at one pitch"), f.text
+
+
+@pytest.fixture(scope="module")
+def filter_units():
+    """The units of the built filter array, read once for the mutations below."""
+    from baocel.checks import mim
+    from baocel.library import LF4_MIM
+
+    found, problems = mim.units(geometry.read_cell(LF4_MIM, BUILT / f"{LF4_MIM}.gds"))
+    assert not problems, problems
+    return found
+
+
+def _mutated_filter_array(tmp_path: Path, cut: list) -> Path:
+    """A test copy of the built filter array, flattened, without the shapes of `cut`'s layers that lie
+    inside each of its units: (unit, layers) pairs."""
+    import klayout.db as db
+
+    from baocel.library import LF4_MIM
+    from baocel.pdk import GDS
+
+    layout = db.Layout()
+    layout.read(str(BUILT / f"{LF4_MIM}.gds"))
+    top = layout.top_cell()
+    layout.flatten(top.cell_index(), -1, True)
+    for unit, layers in cut:
+        box = unit.polygon.bbox()
+        for key in layers:
+            shapes = top.shapes(layout.layer(*GDS[key]))
+            for shape in [sh for sh in shapes.each() if box.contains(sh.bbox().p1) and box.contains(sh.bbox().p2)]:
+                shapes.erase(shape)
+    layout.write(str(tmp_path / f"{LF4_MIM}.gds"))
+    return tmp_path
+
+
+@pytest.mark.parametrize("net", ["c1", "c2", "c3", "c4"])
+def test_built_filter_array_without_one_capm_fails(tmp_path, capsys, filter_units, net):
+    """One unit of the capacitor loses its capm, and its via3 joins the capacitor to vss. The check read
+    every unit of that net as a dummy and passed without it."""
+    from baocel.library import LF4_MIM
+
+    unit = next(u for u in filter_units if u.top == net)
+    assert geometry.main([LF4_MIM], _mutated_filter_array(tmp_path, [(unit, ("capm",))])) == 1
+    out = capsys.readouterr().out
+    assert out.count(f"labels {net} and vss name one net (a short)") == 3, out
+
+
+def test_built_filter_array_with_an_inner_hole_fails(tmp_path, capsys, filter_units):
+    """One of the two inner dummies taken out whole (capm, its via3 and its metal4 plate). The check
+    passed with 49 dummies."""
+    from baocel.library import LF4_MIM
+
+    xs, ys = {u.x2 for u in filter_units}, {u.y2 for u in filter_units}
+    inner = [u for u in filter_units if u.dummy and u.x2 not in (min(xs), max(xs)) and u.y2 not in (min(ys), max(ys))]
+    assert len(inner) == 2, len(inner)
+    assert geometry.main([LF4_MIM], _mutated_filter_array(tmp_path, [(inner[0], ("capm", "via3", "m4"))])) == 1
+    out = capsys.readouterr().out
+    assert "FAIL dummies: hole in the array: no unit at the inner site in row 11 from the bottom, column 2" in out, out
+    assert "capacitors ok: units c1 40, c2 41, c3 28, c4 10" in out, out

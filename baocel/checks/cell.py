@@ -1,15 +1,11 @@
-"""The reading of one built GDS for the geometric check: its layers, its own connectivity and the nets
-that its labels name (CellGeometry, read_cell), and a check's outcome (Finding). The checks
-(centroid.py, ring.py, mim.py) import from here; geometry.py, the driver, calls them.
+"""Nets of a built GDS as klayout.db reads them, never the generator's intent.
 
-It reads what Magic wrote, with klayout.db, and never the generator's intent. Nets come from the
-layout's own connectivity (diff/tap -licon- li -mcon- m1 -via1- m2 -via2- m3 -via3- m4, poly -licon- li,
-capm -via3- m4) and from the texts on 67/5, 68/5, 69/5, 70/5 and 71/5 that name them. Magic writes the
-MIM's contact (mimcc) as via3 over capm: via3 over capm joins the top plate (capm) to metal4, via3
-elsewhere joins metal3 to metal4. capm and the metal3 under it are the two plates and stay apart. Two
-pieces that carry one label's name are two nets unless metal joins them (`opens` lists such names). A cell
-that cannot be read, holds no shapes or lacks what a check needs fails that check; nothing is passed by
-default.
+Conductors join as diff/tap -licon- li -mcon- m1 -via1- m2 -via2- m3 -via3- m4 and poly -licon- li; the
+texts on 67/5 to 71/5 name the nets. Magic writes the MIM contact (mimcc) as via3 over capm, so via3 over
+capm joins the top plate to metal4 and via3 elsewhere joins metal3 to metal4; capm and the metal3 under it
+are the two plates and stay apart. A label name on two pieces that no metal joins is an open (`opens`),
+and two label names on one net are a short (`shorts`). A cell that cannot be read, holds no shapes or
+lacks what a check needs fails that check.
 """
 
 from __future__ import annotations
@@ -123,3 +119,20 @@ def opens(cell: CellGeometry) -> list[str]:
             count[net.name] = count.get(net.name, 0) + 1
     return [f"label {name} names {n} unconnected nets (an open: only the name joins them)"
             for name, n in sorted(count.items()) if n > 1]
+
+
+def label_names(net: db.Net) -> list[str]:
+    """The label names that stand on a net, sorted. KLayout names a net of several labels by joining
+    their names with commas, so a name that holds a comma reads as two: a false short, which fails."""
+    return sorted(set(net.name.split(","))) if net.name else []
+
+
+def joined(names: list[str]) -> str:
+    return ", ".join(names[:-1]) + f" and {names[-1]}" if len(names) > 1 else "".join(names)
+
+
+def shorts(cell: CellGeometry, nets: list[db.Net] | None = None) -> list[str]:
+    """Each net (of `nets`, or of the cell) on which two or more label names stand: a short between nets
+    that the labels keep apart. Sorted by the names."""
+    found = [label_names(net) for net in (cell.nets if nets is None else nets)]
+    return [f"labels {joined(names)} name one net (a short)" for names in sorted(found) if len(names) > 1]

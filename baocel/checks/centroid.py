@@ -3,8 +3,9 @@
 A device is known by its terminals' nets: the gate's net and the nets of the diffusion pieces beside it.
 Grouping by the gate net alone would let two devices that share a gate (a mirror) pass as one group.
 A gate whose terminals are all one net is a dummy and stays out of the groups. Every terminal's net must
-carry a label, and a label must name one net: a name on two unconnected pieces is an open
-(cell.opens), which a grouping by name would join.
+carry a label, a label must name one net and a net must carry one name: a name on two unconnected
+pieces is an open (cell.opens), which a grouping by name would join, and two names on one net are a
+short (cell.shorts).
 """
 
 from __future__ import annotations
@@ -17,7 +18,7 @@ from typing import TYPE_CHECKING
 
 import klayout.db as db
 
-from baocel.checks.cell import Finding, opens
+from baocel.checks.cell import Finding, opens, shorts
 
 if TYPE_CHECKING:
     from baocel.checks.cell import CellGeometry
@@ -142,7 +143,7 @@ def check(cell: CellGeometry, devices: str) -> Finding:
         return Finding(False, f"centroid: gates outside hvi 75/20 (not 5 V devices): {thin.merged().count()}, "
                               f"one at {_where(first)}")
     found, dummies, problems = groups(cell)
-    problems += opens(cell)
+    problems = shorts(cell) + problems + opens(cell)
     if problems:
         return Finding(False, f"centroid: {problems[0]}" + (f" (and {len(problems) - 1} more)" if problems[1:] else ""))
     listed = " ".join(f"{g.label} ({_um(g.x_nm)}, {_um(g.y_nm)})" for g in found)

@@ -1,9 +1,5 @@
-"""The geometric check of built GDS: common centroid of matched devices, and the guard ring around them;
-for a MIM array, the centroid of each capacitor and the ring of dummy units (baocel.checks.mim).
-
-It reads the GDS that Magic wrote (baocel.checks.cell), runs the checks that the cell's kind asks for
-(centroid.py and ring.py on a device cell, mim.py on a MIM array) and prints their findings. A cell
-that cannot be read fails every check it was meant to pass.
+"""The geometric check of built GDS (python -m baocel geometry). A device cell is held to centroid.py
+and ring.py, a MIM array to mim.py. A cell that cannot be read fails every check it was meant to pass.
 """
 
 from __future__ import annotations
@@ -18,30 +14,33 @@ __all__ = ["CellGeometry", "Finding", "UnreadableCell", "check_cell", "main", "r
 DEVICE_KINDS = ("none", "single", "matched", "mim")
 
 
-def check_cell(name: str, gds_dir: Path, devices: str) -> list[Finding]:
+def check_cell(name: str, gds_dir: Path, devices: str, capacitors: dict[str, int] | None = None) -> list[Finding]:
     """The centroid, ring and ring-contact findings of <gds_dir>/<name>.gds, in that order; for a MIM
-    array, the centroid and dummies findings of baocel.checks.mim.
+    array, the capacitors, centroid and dummies findings of baocel.checks.mim.
 
     `devices` says what the cell is meant to hold: "none" (a ring alone), "single" (one device besides
     dummies), "matched" (a matched set of two or more devices that share one centroid) or "mim" (an
-    array of MIM units). A MIM array has no guard ring, so no ring is checked for it; its ring is one of
-    dummy units.
+    array of MIM units). A MIM array also needs `capacitors`, each capacitor's net and unit count. It
+    has no guard ring, so no ring is checked for it; its ring is one of dummy units.
     """
     if devices not in DEVICE_KINDS:
         raise ValueError(f"devices must be one of {DEVICE_KINDS}, not {devices!r}")
-    checks = ("centroid", "dummies") if devices == "mim" else ("centroid", "ring", "ring contacts")
+    if (devices == "mim") != bool(capacitors):
+        raise ValueError(f"a {devices!r} cell {'needs' if devices == 'mim' else 'takes no'} declared capacitors, "
+                         f"given {capacitors!r}")
+    checks = ("capacitors", "centroid", "dummies") if devices == "mim" else ("centroid", "ring", "ring contacts")
     try:
         cell = read_cell(name, gds_dir / f"{name}.gds")
     except UnreadableCell as err:
         return [Finding(False, f"{check}: not checked: {err}") for check in checks]
     if devices == "mim":
-        return mim.check(cell)
+        return mim.check(cell, capacitors)
     return [centroid.check(cell, devices), *ring.check(cell)]
 
 
 def main(names: list[str], gds_dir: Path) -> int:
     """Checks each named library cell as baocel.library.DEVICES declares it; an unknown name fails."""
-    from baocel.library import DEVICES
+    from baocel.library import DEVICES, capacitors
 
     failed = 0
     for name in names:
@@ -49,7 +48,8 @@ def main(names: list[str], gds_dir: Path) -> int:
             print(f"{name}: FAIL centroid: not a library cell, so nothing says what it should hold")
             failed += 1
             continue
-        for finding in check_cell(name, gds_dir, DEVICES[name]):
+        declared = capacitors(name) if DEVICES[name] == "mim" else None
+        for finding in check_cell(name, gds_dir, DEVICES[name], declared):
             print(f"{name}: {finding.text}" if finding.ok else f"{name}: FAIL {finding.text}")
             failed += not finding.ok
     return 1 if failed else 0

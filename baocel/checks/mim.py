@@ -1,18 +1,23 @@
-"""MIM array: each capacitor's centroid at the array's centre, and a ring of dummy units around them.
+"""MIM array: the capacitors that the library declares, each centroid at the array's centre, and a full
+grid of units inside a ring of dummies.
 
 A unit is one merged capm (89/44) polygon. Its top net is the net of its capm, which via3 over capm
 joins to metal4; its bottom net is the net of the metal3 under it. Both must carry a label, and exactly
 one metal3 net must lie under a unit. A unit whose top net is its bottom net is a dummy: its plates are
 joined in the layout itself, so it stores no charge. Two nets that only share a label's name are not
-one net: a unit whose plates are joined by a name alone fails, and so does any label that names two
-unconnected nets (cell.opens). The other units group by top net, one capacitor a net.
+one net (cell.opens), and one net that carries two names is a short (cell.shorts): a capacitor whose top
+plate touches vss would otherwise read as dummies and drop out of the list. The other units group by
+top net, one capacitor a net.
+
+capacitors: the capacitors' nets and unit counts are those that the library declares for the cell, no
+more, no fewer.
 
 centroid: each capacitor's area-weighted centroid stands within centroid.TOLERANCE_NM (5 nm, a distance)
 of the centre of the bounding box of all units, dummies included.
 
-dummies: the rule is that every capacitor unit has a dummy beyond it in all four directions, so that
-each sees the same neighbours as the others. It is checked as: the units stand on a grid of at least
-3 x 3 sites, every site of the outermost rows and columns holds a unit, and each of those is a dummy.
+dummies: every capacitor unit sees the same neighbours. The units stand on a regular grid of at least
+3 x 3 sites (one pitch in x, one in y, read from the nearest rows and columns), every site holds one
+unit, inner sites too, and every unit of the outermost rows and columns is a dummy.
 
 A MIM array has no guard ring (no tap), so geometry.check_cell checks no ring for it.
 """
@@ -27,7 +32,7 @@ from typing import TYPE_CHECKING
 import klayout.db as db
 
 from baocel.checks.centroid import TOLERANCE_NM, centroids
-from baocel.checks.cell import Finding, opens
+from baocel.checks.cell import Finding, opens, shorts
 
 if TYPE_CHECKING:
     from baocel.checks.cell import CellGeometry
@@ -158,17 +163,35 @@ def _lines(values: list[int], gap: int) -> list[list[int]]:
     return out
 
 
+def _grid(values: list[int], gap: int) -> tuple[dict[int, int], list[Fraction]] | None:
+    """Each value's line on a regular grid, and each line's place, both from the lines of `values`
+    (see _lines). The pitch is the least distance between neighbouring lines; a line with no value
+    between two others is a line of empty sites. None when a line stands off the grid by a quarter pitch
+    or more."""
+    lines = _lines(values, gap)
+    centres = [Fraction(sum(line), len(line)) for line in lines]
+    if len(lines) == 1:
+        return {v: 0 for v in lines[0]}, centres
+    pitch = min(b - a for a, b in zip(centres, centres[1:]))
+    index = [round((c - centres[0]) / pitch) for c in centres]
+    if any(abs(c - centres[0] - k * pitch) * 4 >= pitch for c, k in zip(centres, index)):
+        return None
+    places = [centres[0] + k * pitch for k in range(index[-1] + 1)]
+    return {v: k for k, line in zip(index, lines) for v in line}, places
+
+
 def _dummies(found: list[Unit]) -> Finding:
     # Centres within half the smallest unit's side stand in one row (or column): a unit shifted by a
     # few nm stays in its row, and the next row stands at least one unit side away. Coordinates are
     # doubled, so half a side is one side.
     height = min(u.polygon.bbox().height() for u in found)
     width = min(u.polygon.bbox().width() for u in found)
-    rows = _lines([u.y2 for u in found], height)
-    cols = _lines([u.x2 for u in found], width)
-    row_of = {v: r for r, line in enumerate(rows) for v in line}
-    col_of = {v: c for c, line in enumerate(cols) for v in line}
-    n_rows, n_cols = len(rows), len(cols)
+    rows, cols = _grid([u.y2 for u in found], height), _grid([u.x2 for u in found], width)
+    if rows is None or cols is None:
+        return Finding(False, f"dummies: the units' {'rows' if rows is None else 'columns'} do not stand at "
+                              f"one pitch, so the array has no grid of sites")
+    (row_of, row_y2), (col_of, col_x2) = rows, cols
+    n_rows, n_cols = len(row_y2), len(col_x2)
     grid = f"{n_rows} x {n_cols} array"
     if n_rows < 3 or n_cols < 3:
         return Finding(False, f"dummies: {_a(n_rows)} {grid} has no capacitor site inside a ring of dummies (3 x 3 at least)")
@@ -180,40 +203,67 @@ def _dummies(found: list[Unit]) -> Finding:
         if len(here) > 1:
             issues.append(f"{len(here)} units at one site, row {r + 1} from the bottom, column {c + 1} from the left, "
                           f"at {', '.join(_where(u.polygon) for u in here)}")
-    edge = [(r, c) for r in range(n_rows) for c in range(n_cols) if r in (0, n_rows - 1) or c in (0, n_cols - 1)]
-    empty = [(r, c) for r, c in edge if (r, c) not in site]
+
+    def on_edge(r: int, c: int) -> bool:
+        return r in (0, n_rows - 1) or c in (0, n_cols - 1)
+
+    empty = [(r, c) for r in range(n_rows) for c in range(n_cols) if (r, c) not in site]
     for r, c in empty:
-        x = Fraction(sum(cols[c]), 2 * len(cols[c]))
-        y = Fraction(sum(rows[r]), 2 * len(rows[r]))
-        issues.append(f"ring incomplete: no unit at the edge site in row {r + 1} from the bottom, "
-                      f"column {c + 1} from the left, "
-                      f"near ({_um(x)}, {_um(y)})")
-    on_edge = [u for rc in edge for u in site.get(rc, []) if not u.dummy]
-    for u in on_edge:
+        place = (f"row {r + 1} from the bottom, column {c + 1} from the left, "
+                 f"near ({_um(col_x2[c] / 2)}, {_um(row_y2[r] / 2)})")
+        issues.append(f"ring incomplete: no unit at the edge site in {place}" if on_edge(r, c)
+                      else f"hole in the array: no unit at the inner site in {place}")
+    edge = [u for r, c in sorted(site) if on_edge(r, c) for u in site[(r, c)]]
+    exposed = [u for u in edge if not u.dummy]
+    for u in exposed:
         issues.append(f"capacitor {u.top} unit at {_where(u.polygon)} on the edge of the {grid}, "
                       f"with no dummy beyond it")
-    edge_dummies = sum(u.dummy for rc in edge for u in site.get(rc, []))
     if issues:
         more = f" (and {len(issues) - 1} more)" if issues[1:] else ""
-        return Finding(False, f"dummies: {issues[0]}{more}; {len(empty)} edge sites empty, "
-                              f"{len(on_edge)} capacitor units on the edges of the {grid}")
+        return Finding(False, f"dummies: {issues[0]}{more}; {len(empty)} of {n_rows * n_cols} sites empty, "
+                              f"{len(exposed)} capacitor units on the edges of the {grid}")
     inside = sum(not u.dummy for u in found)
-    return Finding(True, f"dummies ok: {edge_dummies} dummies on the edges of {_a(n_rows)} {grid}; "
-                         f"{sum(u.dummy for u in found)} dummies in all, {inside} capacitor units inside")
+    return Finding(True, f"dummies ok: {len(edge)} dummies on the edges of {_a(n_rows)} {grid}, every site "
+                         f"filled; {sum(u.dummy for u in found)} dummies in all, {inside} capacitor units inside")
 
 
-def check(cell: CellGeometry) -> list[Finding]:
-    """The centroid finding and the dummies finding of a MIM array."""
+def _order(net: str) -> tuple:
+    """c2 before c10."""
+    head = net.rstrip("0123456789")
+    return (head, int(net[len(head):]) if net[len(head):] else -1, net)
+
+
+def _capacitors(found: list[Unit], declared: dict[str, int]) -> Finding:
+    have = {c.net: c.units for c in capacitors(found)}
+    issues = []
+    for net in sorted(set(have) | set(declared), key=_order):
+        n, want = have.get(net, 0), declared.get(net)
+        if want is None:
+            issues.append(f"{net} ({n} units) is not a capacitor that the library declares")
+        elif n == 0:
+            issues.append(f"{net} is missing: the library declares {want} units")
+        elif n != want:
+            issues.append(f"{net} has {n} units, the library declares {want}")
+    listed = ", ".join(f"{net} {have[net]}" for net in sorted(have, key=_order)) or "none"
+    if issues:
+        more = f" (and {len(issues) - 1} more)" if issues[1:] else ""
+        return Finding(False, f"capacitors: {issues[0]}{more}; units found: {listed}")
+    return Finding(True, f"capacitors ok: units {listed}, as the library declares")
+
+
+def check(cell: CellGeometry, declared: dict[str, int]) -> list[Finding]:
+    """The capacitors, centroid and dummies findings of a MIM array; `declared` maps each capacitor's net
+    to its unit count."""
+    checks = ("capacitors", "centroid", "dummies")
     if cell.capm.is_empty():
-        return [Finding(False, "centroid: no capm 89/44 in the cell, so no MIM unit"),
-                Finding(False, "dummies: no capm 89/44 in the cell, so no MIM unit")]
+        return [Finding(False, f"{check}: no capm 89/44 in the cell, so no MIM unit") for check in checks]
     found, problems = units(cell)
-    problems += opens(cell)
+    problems = shorts(cell) + problems + opens(cell)
     if not cell.gates.is_empty():
         # a MOS device has no place in a capacitor array; LVS would see it too, the check must not pass it
         problems.insert(0, f"a MIM array holds {cell.gates.merged().count()} gates (poly over diff), one at "
-                               f"{_where(next(iter(cell.gates.merged().each())))}")
+                           f"{_where(next(iter(cell.gates.merged().each())))}")
     if problems:
         text = problems[0] + (f" (and {len(problems) - 1} more)" if problems[1:] else "")
-        return [Finding(False, f"centroid: {text}"), Finding(False, f"dummies: {text}")]
-    return [_centroid(found), _dummies(found)]
+        return [Finding(False, f"{check}: {text}") for check in checks]
+    return [_capacitors(found, declared), _centroid(found), _dummies(found)]

@@ -4,7 +4,8 @@ A cut in the tap leaves it without a hole: that is "ring open". Contacts are the
 ring's tap; measured along the ring's centre line, neighbours stand no further apart than the pitch that
 the generator uses, plus 1 nm for rounding. The centre line is the rectangle through the middle of each
 side, whatever each side's width, so the ring must be a rectangular frame (its outline and its hole each
-a box); the contacts of any other ring are not checked, which fails.
+a box); the contacts of any other ring are not checked, which fails. The ring's tap must not join two
+labelled nets: a ring on a net that two label names share is a short (cell.shorts).
 """
 
 from __future__ import annotations
@@ -14,7 +15,7 @@ from typing import TYPE_CHECKING
 
 import klayout.db as db
 
-from baocel.checks.cell import Finding
+from baocel.checks.cell import Finding, shorts
 from baocel.pdk import RULE
 
 if TYPE_CHECKING:
@@ -79,13 +80,19 @@ def check(cell: CellGeometry) -> list[Finding]:
     outside = cell.gates - inside
     box = inside.bbox()
     gates = cell.gates.merged().count()
-    if not outside.is_empty():
+    ring_region = db.Region(ring)
+    ring_nets = [n for n in cell.nets
+                 if not ring_region.interacting(cell.l2n.shapes_of_net(n, cell.tap, True)).is_empty()]
+    shorted = shorts(cell, ring_nets)
+    if shorted:
+        ring_finding = Finding(False, f"ring: the ring's tap is on a short: {shorted[0].removesuffix(' (a short)')}")
+    elif not outside.is_empty():
         ring_finding = Finding(False, f"ring: {outside.merged().count()} of {gates} gates lie outside the ring's hole")
     else:
         holding = f"holding all {gates} gates" if gates else "no gate in the cell"
         ring_finding = Finding(True, f"ring ok: one hole {_um(box.width())} x {_um(box.height())}, {holding}")
 
-    contacts = [p.bbox().center() for p in cell.licon.merged().inside(db.Region(ring)).each()]
+    contacts = [p.bbox().center() for p in cell.licon.merged().inside(ring_region).each()]
     if not contacts:
         return [ring_finding, Finding(False, "ring contacts: no licon on the ring's tap")]
     line = _centre_line(ring)

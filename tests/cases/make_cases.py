@@ -10,8 +10,10 @@ Wiring. The pieces of one net are joined by metal, as in a built cell, never by 
 (the check fails a label that names two unconnected pieces: an open). Every labelled contact is a port;
 at write time each net of two or more ports gets a metal2 bus above the cell, and each port a metal1
 stub up to it (through a via stack from li, metal3 or metal4). A case may leave one port off its bus
-(an open under one label) or wire a net whose contacts carry no label. A p-tap ring (tap 410 nm wide, licon squares every
-340 nm along its centre line, corners included) stands 1000 nm clear of the row.
+(an open under one label), wire a net whose contacts carry no label, or join two nets by an li strap
+(a short). A p-tap ring (tap 410 nm wide, licon squares every 340 nm along its centre line, corners
+included) stands 1000 nm clear of the row; a label on it stands on an li pad over one of its contacts,
+and is a port like any other.
 
 A MIM case is an array of units at a 4000 nm pitch in x and y. A unit is a 2000 nm capm square (89/44)
 over its own metal3 bottom plate, 300 nm larger each side and labelled vss on 70/5, with a 200 nm via3
@@ -19,7 +21,9 @@ at its centre up to a metal4 pad that carries the top net's label on 71/5. A cap
 reaches right by a metal4 stub into the channel between columns, to its net's port there (one place a
 net, clear of the plates); each bottom plate has a vss port in its left margin. A dummy's pad also reaches
 past the capm's left edge to a second via3 onto the bottom plate, which joins its plates. The array is
-drawn as a picture, top row first: A, B, C are units of c1, c2, c3, D a dummy, "." an empty site.
+drawn as a picture, top row first: A, B, C are units of c1, c2, c3, D a dummy, "." an empty site. The
+capacitors that a case declares (`Case.capacitors`, what the library would declare for a built array)
+are the picture's units, unless the case says otherwise.
 """
 
 from __future__ import annotations
@@ -68,6 +72,7 @@ class Case:
         self.hidden = hidden
         self.off_bus = off_bus
         self.ports: list[tuple[str, int, int, str]] = []   # (net, x, y, the metal it lands on)
+        self.capacitors: dict[str, int] = {}
 
     def port(self, net: str, x: int, y: int, metal: str) -> None:
         self.ports.append((net, x, y, metal))
@@ -144,12 +149,13 @@ class Case:
         return box
 
     def ring(self, inner: db.Box, cut: int | None = None, missing: frozenset[int] = frozenset(),
-             contacts: bool = True, wide_left: int = 0, tab: bool = False) -> None:
+             contacts: bool = True, wide_left: int = 0, tab: bool = False, labels: tuple[str, ...] = ()) -> None:
         """A tap ring whose inner edge encloses `inner`. Contacts are numbered from the lower-left corner
         anticlockwise; `missing` leaves some out, `cut` removes the tap (and contact) over one pitch there.
         wide_left (a multiple of 680 nm) widens the left side outwards by that much, its contacts on its own
         centre line, which stands wide_left/2 further left; tab adds a 1000 x 500 nm piece of tap below
-        the bottom side's middle, so that the ring is no longer a rectangular frame."""
+        the bottom side's middle, so that the ring is no longer a rectangular frame. labels: the k-th
+        name stands on contact 2k, on an li pad with its port."""
         half = TAP_W // 2
         cx0, cy0 = inner.left - RING_CLEAR - half, inner.bottom - RING_CLEAR - half
         cw = -(-(inner.width() + 2 * RING_CLEAR + TAP_W) // RING_PITCH) * RING_PITCH
@@ -175,11 +181,16 @@ class Case:
             tap -= db.Region(db.Box(x - RING_PITCH // 2, y - TAP_W, x + RING_PITCH // 2, y + TAP_W))
             missing = missing | {cut}
         self.cell.shapes(self.layout.layer(*GDS["tap"])).insert(tap.merged())
+        c = CONTACT // 2
         if contacts:
-            c = CONTACT // 2
             for k, (x, y) in enumerate(centres):
                 if k not in missing:
                     self.box("licon", x - c, y - c, x + c, y + c)
+        for k, net in enumerate(labels):
+            x, y = centres[2 * k]
+            self.box("li", x - c - 80, y - c - 80, x + c + 80, y + c + 80)
+            self.text("li_label", net, x, y)
+            self.port(net, x, y, "li")
 
     def write(self, out: Path) -> None:
         self.wire()
@@ -199,6 +210,8 @@ CHANNEL_SLOT = {"c1": 0, "c2": 1, "c3": 2}
 MIM_PASS = ["DDDDD", "DABAD", "DBABD", "DABAD", "DDDDD"]
 # three capacitors of 2 units each, each pair of units point-symmetric about the centre site
 MIM_THREE = ["DDDDD", "DACBD", "DDDDD", "DBCAD", "DDDDD"]
+# c1 and c2 of 4 units each around a dummy at the centre site
+MIM_INNER = ["DDDDD", "DABAD", "DBDBD", "DABAD", "DDDDD"]
 
 
 def mim_unit(case: Case, x0: int, y0: int, top: str | None, dummy: bool, w: int = MIM_SIDE, h: int = MIM_SIDE,
@@ -238,13 +251,18 @@ def mim_unit(case: Case, x0: int, y0: int, top: str | None, dummy: bool, w: int 
 def mim(name: str, picture: list[str], shift: dict[tuple[int, int], tuple[int, int]] | None = None,
         size: dict[tuple[int, int], tuple[int, int]] | None = None, unlabelled: frozenset = frozenset(),
         m3: dict[tuple[int, int], str] | None = None, capm: bool = True, unjoined: frozenset = frozenset(),
-        off_bus: tuple[str, int] | None = None) -> Case:
+        off_bus: tuple[str, int] | None = None, no_capm: frozenset = frozenset()) -> Case:
     """An array from its picture, top row first; site (r, c) counts rows from the top. shift moves a
     whole unit (nm), size makes its capm w x h (nm, from its lower-left corner), unlabelled leaves its
     top plate without a label, m3 sets its bottom plate (see mim_unit), unjoined leaves a dummy's plates
-    apart, off_bus leaves one port off its net's bus (see Case)."""
+    apart, off_bus leaves one port off its net's bus (see Case), no_capm leaves the capm out of some
+    units (capm=False, out of all), so that their via3 lands on the bottom plate."""
     shift, size, m3 = shift or {}, size or {}, m3 or {}
     case = Case(name, off_bus=off_bus)
+    for kind, net in MIM_NETS.items():
+        n = sum(line.count(kind) for line in picture)
+        if kind != "D" and n:
+            case.capacitors[net] = n
     for r, line in enumerate(picture):
         for c, kind in enumerate(line):
             if kind == ".":
@@ -252,8 +270,8 @@ def mim(name: str, picture: list[str], shift: dict[tuple[int, int], tuple[int, i
             dx, dy = shift.get((r, c), (0, 0))
             w, h = size.get((r, c), (MIM_SIDE, MIM_SIDE))
             mim_unit(case, c * MIM_PITCH + dx, (len(picture) - 1 - r) * MIM_PITCH + dy,
-                     None if (r, c) in unlabelled else MIM_NETS[kind], kind == "D", w, h, capm,
-                     m3.get((r, c), "plate"), (r, c) not in unjoined)
+                     None if (r, c) in unlabelled else MIM_NETS[kind], kind == "D", w, h,
+                     capm and (r, c) not in no_capm, m3.get((r, c), "plate"), (r, c) not in unjoined)
     return case
 
 
@@ -287,6 +305,17 @@ def mim_cases() -> list[Case]:
         mim("mim_hand", ["DDDDD", "DABAD", "DDDDD"], size={(1, 3): (2000, 1500)}),
         # c2's first unit (top row first, left to right) keeps its label but not its wire: an open
         mim("mim_open_top", MIM_PASS, off_bus=("c2", 0)),
+        # The weaknesses of design review G2. One of c2's units without
+        # its capm: its via3 lands on the bottom plate and joins c2 to vss, a short
+        mim("mim_short_top", MIM_PASS, no_capm=frozenset({(1, 2)})),
+        # a dummy at the centre, then the centre site empty: a hole inside the ring
+        mim("mim_inner_dummy", MIM_INNER),
+        mim("mim_inner_hole", [*MIM_INNER[:2], "DB.BD", *MIM_INNER[3:]]),
+        # a whole row, then a whole column, of sites empty: the rows (columns) left are not at one pitch
+        mim("mim_row_empty", ["DDDDD", "DABAD", ".....", "DABAD", "DDDDD"]),
+        mim("mim_column_empty", ["DD.DD", "DA.AD", "DB.BD", "DA.AD", "DD.DD"]),
+        # the top row 2000 nm higher: half a pitch off the grid of the others
+        mim("mim_row_off_pitch", MIM_PASS, shift={(0, c): (0, 2000) for c in range(5)}),
     ]
     # a passing array with one MOS finger beside it
     with_gate = mim("mim_with_gate", MIM_PASS)
@@ -296,9 +325,15 @@ def mim_cases() -> list[Case]:
 
 
 def pair(name: str, order: str, devices: dict[str, Device] = PAIR, hidden: frozenset[str] = frozenset(),
-         off_bus: tuple[str, int] | None = None, **row) -> Case:
+         off_bus: tuple[str, int] | None = None, strap: tuple[int, int] | None = None,
+         ring_labels: tuple[str, ...] = (), **row) -> Case:
+    """strap: an li strap joins the gate contacts of two fingers (of the full width W)."""
     case = Case(name, hidden, off_bus)
-    case.ring(case.row(order, devices, **row))
+    case.ring(case.row(order, devices, **row), labels=ring_labels)
+    if strap:
+        y = W + 500
+        x0, x1 = (k * PITCH_X + SD + L // 2 for k in sorted(strap))
+        case.box("li", x0, y - 165, x1, y + 165)
     return case
 
 
@@ -343,6 +378,12 @@ def cases() -> list[Case]:
         bare_ring("ring_wide_side", wide_left=2 * RING_PITCH),
         bare_ring("ring_wide_side_missing", wide_left=2 * RING_PITCH, missing=frozenset({1})),
         bare_ring("ring_tab", tab=True),
+        # design review G2: A's and B's gates joined by a strap; the ring joined to A's drain; a bare
+        # ring that carries two names; and the ring on vss alone, which passes
+        pair("gate_strap", "DABBAD", strap=(1, 2)),
+        pair("pair_ring_on_drain", "DABBAD", ring_labels=("vss", "da")),
+        pair("pair_ring_on_vss", "DABBAD", ring_labels=("vss",)),
+        bare_ring("ring_short", labels=("vdd", "vss")),
     ]
     ring_gate = Case("ring_gate")
     ring_gate.ring(ring_gate.row("A", PAIR))
