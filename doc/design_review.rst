@@ -1,0 +1,369 @@
+Design review
+=============
+
+Each finding of the design review stands here as one row: the case that fails, its severity, the fix
+or the reason for none, and the test or run that covers it. R1 to R26 are the findings of the document
+"Design review of the BAOCEL plan" (its first table and its section "Later findings"). S1 and S2 are the
+cases of the issue "Cases from a second review of the plan". D rows are findings on the design that the
+project's own runs made, and G rows findings on the geometric check. A finding is closed only by the test
+or run named in its row. While the part that a row bears on is unbuilt, the row is open and names the
+issue that builds it and the row of ``signoff/pending`` that holds it.
+
+Severity:
+
+high
+   As found, a binding row of the specification fails, or a check or bench passes what it must fail.
+medium
+   A margin, a budget or CI's time is spent; the row can still pass.
+low
+   A figure or a report reads wrong, and no row moves.
+
+Findings of the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by; state
+   * - R1
+     - A linear 5-bit binary trim cannot meet the step or the range: ff_cold trims near code 0, where one
+       code moves fc 4 % to 7 %, and ss_hot lands 4.6 % to 11 % low.
+     - high
+     - The span is sized from the measured gm_eff(I); the code law is near a constant ratio in gm_eff,
+       monotonic (BAOCEL architecture, section 7.2).
+     - The bias issue's trim characterisation at seven corners. Open: built in Release 3
+       (``unbuilt:cell:bias_cgm``).
+   * - R2
+     - The successive approximation keeps the largest code below 455 kHz, so fc lands up to a whole step
+       low; 2.5 % low reads 0.46 dB at 455 kHz, and the gain loss takes it past 0.5 dB.
+     - high
+     - One run at code + 1 after the five decisions, and the nearer code is kept (architecture, section
+       7.3).
+     - The filter bench issue's trim test on the ideal network. Open: built in Release 3
+       (``unbuilt:trim:per_corner``).
+   * - R3
+     - At 50 points a decade from 1 kHz the grid steps from 436.5 to 457.1 kHz, so a true 0.55 dB reads
+       0.46 dB and passes.
+     - high
+     - The sweep starts at 455 Hz, so 455 kHz is a grid point; every measure is tested on the ideal
+       network with every tau scaled by 1/0.97.
+     - The filter bench issue. The sizing's ideal-network measure (``baocel.sizing.design.deviation_db``,
+       1 kHz to 455 kHz with 455 kHz a grid point) reads 0.56 dB with every tau scaled by 1/0.97
+       (tests/test_sizing.py). Open: the bench is built in Release 3 (``filter:spec:deviation``).
+   * - R4
+     - The ABBA pair had one common source. A resistor between two ends of one net leaves gm_eff at
+       45.6 uS and fc near 690 kHz untrimmed, or LVS fails against a merged layout.
+     - high
+     - The pair has ports ``sa`` and ``sb``; diffusion is shared only within one device; the dummies stand
+       on their own diffusion.
+     - ``pair_abba_w60l2_split`` (the OTA input pair), ``_w20l2_split`` and ``_w120l2_split``: signoff's
+       LVS matches ``sa`` and ``sb`` (``signoff run signoff/primitives.toml``); ``mos_row.islands`` keeps
+       diffusion within one device (tests/test_primitives.py); the AB/AB fault is planted on the split
+       pairs and caught by the geometric check (fault ``pair_ab_ab``). Closed by the CI run of
+       ``signoff run signoff/primitives.toml``.
+   * - R5
+     - The offset budget had no room for the mean: the sigma terms give 9.6 mV at 3 sigma, and the
+       mirror's V_DS difference adds 1 to 1.45 mV an OTA, doubled by OTA1 and OTA3: 12.5 to 14 mV.
+     - high
+     - A budget for each term and for the mean an OTA (architecture, section 7.2), each term held by a
+       row of its own.
+     - The pair's row ``pair_offset_sigma`` (40 samples at tt, at most 1.5 mV) and its hand calculation
+       (tests/test_pair_offset_hand.py). The 20/2 pair read 1.866 mV over 40 samples on its extracted
+       layout (``signoff run signoff/primitives.toml --only spec``, 2026-12-23 21:03 UTC), 1.834 mV by hand
+       (11.6 mV um / sqrt(40 um2)); the finding's "1.3 mV (pair)" is one device's sigma, and the pair's
+       difference is sqrt(2) larger. A 40/2 pair, 1.297 mV by hand, read 1.648 mV over 40 samples and
+       1.374 mV over 300 (``signoff sim signoff/primitives.toml pair_offset --samples 300``, same day): a
+       40-sample sigma reads 11 % high at one standard error, and the pair is sized with that margin.
+       The OTA pair is 60/2 a device (six fingers of 10/2): 1.059 mV by hand, 1.227 mV over 40 samples
+       (``signoff run signoff/primitives.toml``, 2026-12-23 21:18 UTC). ``mirror_load_mismatch`` (the
+       20/8 PMOS load, at most 1.5 %: the 1.25 mV left beside the pair's 1.227 mV, over I/gm_eff = 83 mV)
+       read 1.43 % over 40 samples on the extracted layout (``signoff run signoff/primitives.toml --only
+       drc,lvs,pex,spec``, 2026-12-23 23:31 UTC) and 1.17 % over 300 (``signoff sim
+       signoff/primitives.toml mirror_load --samples 300``, same hour); ``mirror_tail_pair_ratio`` (two
+       outputs of the tail array, at most 2.0 %: R15's 0.70 mV over I_t R/2 = 34.9 mV) read 1.11 % over
+       40 and 1.20 % over 300 (same runs). Input pair, load and tail mirrors: met, their rows in the CI
+       run. The OTA's offset table and Monte Carlo: open, built in Release 3 (``unbuilt:cell:ota_deg``).
+   * - R6
+     - Start-up was tested only where it cannot fail: a 1 ms ramp, or a DC operating point at ss_cold,
+       can sit in the zero-current state and still pass the 150 uA maximum.
+     - high
+     - Ramps of 10 us and 1 ms, a DC sweep up and down, bias_ua with a minimum at every corner, a fault
+       that removes the start-up device, no ``.nodeset`` on the core.
+     - The bias issue. Open: built in Release 3 (``unbuilt:cell:bias_cgm``).
+   * - R7
+     - The halved-C2 response crosses -3 dB at 0.757, 1.27 and 1.41 of fc; trimmed to the first
+       crossing it reads 1.8 dB of deviation and 3.8 dB at 910 kHz, not the predicted 3.2 dB.
+     - medium
+     - Two fault entries, deviation and atten_910k; fc is the first crossing everywhere.
+     - The filter fault issue. Open: built in Release 3 (``unbuilt:fault:c2_half_units``).
+   * - R8
+     - Three spec faults that each rebuild, re-extract and rerun a row take 31.6 min; CI runs about
+       75 min on 8 cores and 90 min or more on 2.
+     - medium
+     - A budget in core-minutes on two cores; fault builds remake only ``lf4_filter``; step times in
+       every log.
+     - Every step of ``make test`` prints its wall time (``tools/step``); ``python -m baocel layout``
+       prints each cell's build time and ``python -m baocel geometry`` each cell's check time. signoff
+       times its checks, not its cells: its DRC runs on one placement of all eleven primitives, its LVS,
+       extraction and rows on all of them together. For the eleven cells, clean-clone ``.ci/run`` pinned
+       to two cores with ``taskset -c 0,1``, 2026-12-23 23:44 UTC: DRC 21 s, LVS 10 s, extraction 10 s,
+       rows 30 s, faults 43 s; signoff 73.5 s and ``make test`` 203.3 s in all, against 25.6 s and
+       156.0 s for the six cells before (same pinning and day). Answered for Release 2's cells; the
+       2-core release run is open.
+   * - R9
+     - A locked wildcard hides a row that was met and is missed again: gain_10k broken at ss_hot while
+       offset still fails, and ``filter:spec:*`` keeps CI green.
+     - high
+     - ``signoff/pending`` names each open item, never a ``*``.
+     - ``signoff lock`` passes; tests/test_pending.py. Closed.
+   * - R10
+     - At ff_hot the constant-gm current is 1.5 to 1.7 times typical; code 31 there draws 86 to 148 uA.
+     - medium
+     - The row is judged at the corner's trim code; code 31 is characterised in the datasheet.
+     - The filter bench issue. Open: built in Release 3 (``filter:spec:supply_current``).
+   * - R11
+     - A load mirror of 160 um2 at 2.5 uA puts its pole near 35 fc; that pole-zero pair costs 0.46 dB of
+       deviation untrimmed and 0.18 dB after retrim, beside up to 0.25 dB of trim quantisation.
+     - high
+     - A budget for the OTA's excess phase and gain (architecture, section 7.1); the OTA's rows hold A0
+       and the transconductance phase at 455 kHz.
+     - The OTA issue (issue 16, ``ota_deg``): its study and rows. Open: built in Release 3
+       (``unbuilt:cell:ota_deg``).
+   * - R12
+     - A 40/4 load in weak inversion leaves 1.65 mV of systematic offset an OTA (3.3 mV at the output);
+       the other remedy, an 8/20 load, puts the mirror's pole at 4.1 fc and costs 1.99 dB of deviation.
+     - high
+     - A cascoded load, so that both drains see one V_DS; the V_SG remedy is struck.
+     - Issue 16. Open: built in Release 3 (``unbuilt:cell:ota_deg``).
+   * - R13
+     - 27 steps of 2.5 % give at most 1.948 : 1 against a 1.90 : 1 span, so every step at every corner
+       would have to lie between 2.41 % and 2.50 %.
+     - high
+     - The step bound follows from the +-1.5 % landing: at most 3 % a code, at least 0.5 %, monotonic;
+       the law is near a constant ratio in gm_eff.
+     - The bias issue's trim sweep at seven corners. Open: built in Release 3 (``unbuilt:cell:bias_cgm``).
+   * - R14
+     - At 28 s a trimmed run, the filter's benches, offset samples and faults need 129 core-minutes, 65
+       min wall at best on two cores, before the OTA's and the bias's own rows.
+     - medium
+     - Each issue states the core-minutes its rows add; the trim's bit decisions use a coarse AC sweep.
+     - Every issue that adds rows; the release run pinned to two cores. Open until the release run.
+   * - R15
+     - The OTA row's 2.0 mV is measured with ideal tails; with the tails' 0.65 mV and 1.0 mV of mean an
+       OTA the filter reads 10.9 mV, and a 40-sample run reads over 12 mV with a probability of 13 %.
+     - medium
+     - The OTA with ideal tails at most 1.75 mV, the tail array's share at most 0.70 mV, the mean at most
+       1.0 mV an OTA: 10.0 mV at the filter.
+     - The OTA and bias issues (16, 17): their rows. Open: built in Release 3 (``unbuilt:cell:ota_deg``,
+       ``unbuilt:cell:bias_cgm``).
+   * - R16
+     - A PMOS switch with its gate at 0 V is open (4.2 GOhm) at an NMOS diode's 0.9 V, and a fully-on
+       NMOS switch has negative noise in the kit, so switched NMOS stages never switch and fc stays off by
+       -27 % to +39 %.
+     - high
+     - Every trim switch in the PMOS domain; the unswitched NMOS mirrors below count in the supply row.
+     - The bias issue (17). Open: built in Release 3 (``unbuilt:cell:bias_cgm``).
+   * - R17
+     - ``ac dec 50 455 4.55meg`` puts its point at 455000.0000000049 Hz, so a window that ends at 455 kHz
+       ends at 434.5 kHz: the 1/0.97 network reads 0.465 dB there against 0.562 dB, and passes.
+     - high
+     - The window ends between 455 kHz and the next point; the bench voids the run unless the last
+       point it used is 455 kHz within 1 Hz; the 1/0.97 case is a pytest case.
+     - The filter's schematic issue (18, ``lf4_filter``): its ac bench and pytest case. Open: built in
+       Release 3 (``filter:spec:deviation``).
+   * - R18
+     - A fault planted on a row with no margin cannot be told from a miss: if a corner misses deviation,
+       ``c2_half_units`` on deviation can never count as caught.
+     - medium
+     - ``c2_half_units`` is caught on atten_910k (24.1 dB clean, 3.76 dB faulty); its deviation entry
+       stands by name while deviation is open; each fault names a row passed with margin.
+     - Issue 18: the fault entries. Open: built in Release 3 (``unbuilt:fault:c2_half_units``).
+   * - R19
+     - The offset row and its fault are 80 of 129 trimmed runs, 60 of the 120 core-minutes that two
+       cores give in an hour.
+     - medium
+     - The offset bench trims on the coarse grid alone; the ac bench runs at one end of the output load
+       range and ``deviation_loaded`` at the other.
+     - Issue 18: its closing note's core-minutes. Open: built in Release 3 (``filter:spec:offset``,
+       ``unbuilt:bench:deviation_loaded``).
+   * - R20
+     - Unit counts that leave out the array's wiring leave every extracted node 7.5 % heavy: at ss_hot the
+       search reaches code 31, fc lands 0.3 % to 2.3 % low and the filter reads 0.55 dB; the code + 1
+       run asks for code 32.
+     - high
+     - The counts take each unit with its share of the wiring and each node's OTA capacitance; the trim's
+       end margins hold on both views, or the view that runs out is named; no code + 1 run at code 31.
+     - Issue 18 and the filter's layout issue. Open: built in Release 3 (``unbuilt:trim:per_corner``,
+       ``unbuilt:cell:lf4_filter``).
+   * - R21
+     - The weak-inversion 20/8 x 4 load lags the mirrored half of the current 7.4 deg at 455 kHz; the
+       trimmed filter reads 0.72 (tt), 0.58 (ss_hot) and 0.87 dB (ff_cold) of deviation.
+     - high
+     - The load is sized by its pole and its mismatch together, in moderate to strong inversion with a
+       short channel, and a MIM lead capacitor across the degeneration trims what is left.
+     - Issue 16: the study of deviation and offset at seven corners. Open: built in Release 3
+       (``unbuilt:cell:ota_deg``).
+   * - R22
+     - Held at 0.3 V of V_SD, the 2/6 x 2 load is below V_DSsat at six corners, and the filter reads 0.63
+       to 0.65 dB at tt_hot, ss_hot and ff_hot landed exactly.
+     - high
+     - Every device of the OTA at V_SD >= V_DSsat + 0.1 V at every corner and over the trim's current
+       range; the operating-point bench prints ``vdsat``.
+     - Issue 16: its operating-point row. Open: built in Release 3 (``unbuilt:cell:ota_deg``).
+   * - R23
+     - A self-biased cascode does not follow the trim: I R_b runs from 0.13 V (ff_cold) to 0.82 V
+       (ss_hot), the input NMOS leaves saturation at ss_hot and the search ends at code 31; R_b C adds
+       lag.
+     - high
+     - A replica bias: one diode-connected PMOS of the load's width and 2.5 times its length, fed by one
+       more tail-array output, shared by the four OTAs.
+     - Issues 16 and 17. Open: built in Release 3 (``unbuilt:cell:ota_deg``, ``unbuilt:cell:bias_cgm``).
+   * - R24
+     - The lead window was measured at exact landing and without junctions; with +-1.5 % landing and
+       junctions, 0.41 pF reads 0.46 dB and 1.22 pF 0.58 dB: a window near 0.8 pF with 0.02 dB to spare.
+     - medium
+     - The lead is sized at +-1.5 % landing on both views, with the generator's junction areas and the
+       mirror gate's wiring; a pytest case holds the +-1.5 % figure.
+     - Issue 16: the study's pytest case. Open: built in Release 3 (``unbuilt:cell:ota_deg``).
+   * - R25
+     - With the lead, ss_hot needs 35.5 uS where a row following C(corner)/C(tt) asks 34.1 uS (1.4
+       codes), and two codes of margin need a top of 8.6 uA.
+     - high
+     - The tail current spans at least 1.2 to 8.6 uA; the bias's span rows take their targets corner by
+       corner from the OTA study, or judge fc of the filter at codes 0 and 31.
+     - Issues 17 and 18. Open: built in Release 3 (``unbuilt:cell:bias_cgm``, ``filter:spec:fc_error``).
+   * - R26
+     - A constant current ratio a code keeps every step at most 3 % only for r <= 1.043, which spans
+       3.69 : 1 against the 4.75 : 1 needed; ss_hot then reaches 435 kHz at code 31.
+     - high
+     - The current ratio a code grows with the code, about 4.5 % at the bottom to 11.5 % at the top; or
+       a reference that tracks the degenerated pair's gm_eff.
+     - Issue 17: its trim law and sweep. Open: built in Release 3 (``unbuilt:cell:bias_cgm``).
+
+Findings of the project
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by; state
+   * - S1
+     - The centroid check cannot see a badly placed mirror or capacitor array: a mirror's reference and
+       output share one gate net, so grouping by gate net finds one group and passes; a MIM array has no
+       gates.
+     - high
+     - Each gate is grouped by all its terminal nets (gate and both diffusions), dummies (all terminals
+       on one net) are left out, and a matched set of fewer than two groups fails. A MIM array's units
+       are grouped by top-plate net (``baocel/checks/mim.py``): each capacitor's area-weighted centroid
+       against the array's centre within 5 nm, and dummies on every edge.
+     - tests/test_geometry.py: an AABB mirror case (fails) beside ABBA (passes), and the MIM cases. Two
+       planted faults: ``mirror_aabb`` (every mirror's fingers grouped AABB) and ``mim_off_centre`` (a
+       unit of the first capacitor and one of the last trade sites), each caught by ``make geometry`` in
+       signoff's fault run. Closed by the CI run of ``signoff run signoff/primitives.toml``.
+   * - S2
+     - ``out`` is an unbuffered 4 pF integrator node and no load is defined: 2 pF more at ``out`` raises
+       tau4 from 0.383 to 0.572 and puts the gain at 364 kHz 0.66 dB below the Butterworth, while the
+       -3 dB point does not move, so the trim cannot see it.
+     - high
+     - A published load range for ``out``, its middle counted in C4's total, the ac bench at both ends,
+       and a buffer if the range needs one.
+     - ``.venv/bin/python docs/calc/output_load.py`` (run 2026-12-23, on the design of
+       ``baocel.sizing.design``) gives a largest deviation from 1 kHz to 455 kHz of 0.330 dB at 1 pF and
+       0.657 dB at 2 pF, and -3.010 dB at fc in both (the first run, on C1..C4 rounded to the paper's
+       printed digits, read 0.331 dB and -3.011 dB); tests/test_sizing.py holds the 1 pF figure. Open:
+       built in Release 3 (``unbuilt:bench:deviation_loaded``).
+   * - D1
+     - The MIM unit counts that minimise the worst ratio error are not the ones that cost the least
+       deviation: the ratio error weighs C1..C4 alike, the response does not. Counts 40, 41, 28, 10
+       (0.505 %) cost 0.083 dB on the ideal network with the sizing's common scale, 48, 49, 34, 12 cost
+       0.042 dB.
+     - low
+     - None needed: trimmed so that \|H\| is -3.01 dB at 455 kHz, both sets cost 0.042 and 0.043 dB, so
+       the array is laid out with 40, 41, 28, 10. The first drawing ran the four capacitors' tracks side
+       by side, with couplings of 84 to 180 fF (0.036 dB trimmed); a vss track now stands between any two
+       capacitors' tracks (``baocel/primitives/mim_array.py``), for 8 % more area (56,341 to 61,054 um2).
+     - ``python -m baocel size`` (the sizing report, section 4) and ``.venv/bin/python
+       docs/calc/mim_parasitics.py`` on the array's extraction (``signoff run signoff/primitives.toml
+       --only drc,lvs,pex,spec``, 2026-12-23 23:32 UTC, and the calculation in the same hour): 26 to 35 fF
+       a unit of wiring to ground, couplings between the capacitors' nets of 7 to 45 fF, and 0.026 dB of
+       trimmed deviation with all of it (0.176 dB with the sizing's scale), within the 0.10 dB left for
+       capacitor ratios, wiring and load. The first drawing's extraction (2026-12-23 23:31 UTC) read
+       0.036 dB (0.192 dB with the sizing's scale). Array: answered. The OTA's node parasitics are still
+       to be subtracted from the counts in Release 3 (``unbuilt:cell:ota_deg``).
+   * - D2
+     - The 40/4 PMOS load that R5 and R11 assume (160 um2) reads 2.0 % of current mismatch in the kit,
+       over the 1.5 % that the offset budget leaves the load; at 160 um2 a longer device meets it but
+       lowers the mirror's pole, which R11 wants far above fc.
+     - medium
+     - The signed-off primitive is 20/8 (its row ``mirror_load_mismatch``); only 27/6 meets both 1.5 %
+       and 20 fc, narrowly on both. The OTA issue chooses its load, now in moderate to strong inversion
+       (R21).
+     - ``.venv/bin/python docs/calc/load_mirror.py`` (2026-12-23 23:35 UTC; 100 Monte Carlo copies a size
+       at tt, seed 11, beside a hand figure from the kit's 12 mV um): 40/4 2.01 % and 28.3 fc; 27/6
+       (three 9/6) 1.31 % and 20.6 fc; 20/8 1.22 % and 15.1 fc; 10/16 0.47 % and 6.5 fc. The mirror is
+       not one pole: its phase at fc is 21 to 26 % more than one pole at its -3 dB frequency gives. Open:
+       issue 16 chooses the load (``unbuilt:cell:ota_deg``).
+   * - G1
+     - The geometric check's three weaknesses named when it was first built: (1) two unconnected pieces
+       of metal that carry one label were grouped as one net, so a device group or a capacitor could be
+       formed across an open; (2) a diffusion net that no label names was not reported (only an
+       unlabelled gate net was); (3) the ring's contact gaps were measured along a line half the
+       narrowest side's width from the hole, so on a ring with one wider side a missing contact beside
+       that side's corner read as a 340 nm gap, not 680 nm.
+     - high
+     - (1) ``baocel.checks.cell.opens`` fails any label that names two or more unconnected nets, in the
+       centroid and MIM checks; the cases are wired in metal (a metal2 bus a net, metal1 stubs), as a
+       built cell is. (2) The centroid check fails a gate whose diffusion net carries no label. (3) The
+       centre line is the rectangle through the middle of each side; a ring that is not a rectangular
+       frame has no such line and its contacts are not checked, which fails. Every built ring is a
+       rectangular frame.
+     - Cases in tests/cases/make_cases.py, tests in tests/test_geometry.py; all but
+       ``test_ring_of_one_wide_side_reads_the_pitch``, which passed before too, failed before the mend:
+       (1) ``test_open_under_one_label_fails`` (``open_same_label``) and
+       ``test_mim_open_under_one_label_fails`` (``mim_open_top``); (2) ``test_unlabelled_diffusion_fails``
+       (``unlabelled_diffusion``); (3) ``test_ring_of_one_wide_side_missing_contact_fails``
+       (``ring_wide_side_missing``, 680 nm) beside ``test_ring_of_one_wide_side_reads_the_pitch``
+       (``ring_wide_side``, 340 nm), and ``test_ring_that_is_not_a_rectangular_frame_is_not_checked``
+       (``ring_tab``). All eleven built cells still pass (``make geometry``). Closed by the CI run of
+       ``make test``.
+   * - G2
+     - Three weaknesses, found by mutating the built ``mim_u14p09_40_41_28_10`` and reading what the
+       check said: (1) a unit's capm removed, so that its via3 lands on the metal3 bottom
+       plate and joins ``c1`` to ``vss``: the check named the net ``c1,vss``, took every unit of ``c1``
+       for a dummy and passed with ``c1`` gone from its list (the same for ``c2``, ``c3``, ``c4``); (2)
+       the MIM check accepted whatever capacitors it found; (3) one of the two inner dummies removed: the
+       check passed with 49 dummies.
+     - high
+     - (1) ``baocel.checks.cell.shorts``: a net on which two or more label names stand is a short, and
+       fails the centroid check and the MIM check, naming the labels; the ring finding fails when the
+       ring's tap is on such a net. (2) A MIM array's new ``capacitors`` finding holds its capacitors'
+       nets and unit counts to ``baocel.library.MIM_ARRAYS``, the counts both views are built from. (3)
+       The dummies finding reads the units on a regular grid (one pitch an axis) and fails every empty
+       site, inner sites and whole empty rows or columns included, saying where.
+     - Cases in tests/cases/make_cases.py, tests in tests/test_geometry.py: (1)
+       ``test_mim_short_of_a_top_plate_to_vss_fails`` (``mim_short_top``), ``test_gate_strap_is_a_short``
+       (``gate_strap``), ``test_ring_joined_to_a_drain_is_a_short`` (``pair_ring_on_drain``) and
+       ``test_bare_ring_of_two_names_fails`` (``ring_short``), beside ``test_ring_on_vss_alone_passes``
+       (``pair_ring_on_vss``); (2) ``test_mim_units_held_to_the_declaration`` (``mim_pass`` against
+       declarations a unit off either way, on either capacitor, with one capacitor missing or one too
+       many); (3) ``test_mim_empty_site_fails`` (``mim_inner_hole``, ``mim_row_empty``,
+       ``mim_column_empty``) and ``test_mim_rows_off_pitch_fail`` (``mim_row_off_pitch``), beside
+       ``test_mim_inner_dummy_passes`` (``mim_inner_dummy``). The mutations that found them are tests on
+       the built array too: ``test_built_filter_array_without_one_capm_fails`` for each of ``c1`` to
+       ``c4``, and ``test_built_filter_array_with_an_inner_hole_fails``. Before the mend, the parent
+       commit's check passed every finding of ``mim_short_top``, ``mim_inner_hole``, ``mim_row_empty``,
+       ``mim_column_empty``, ``gate_strap``, ``pair_ring_on_drain`` and ``ring_short``, and the dummies
+       finding of ``mim_row_off_pitch`` (its centroid failed, as the shifted row moves the array's box);
+       it passed the built array with the capm of a ``c1`` unit removed, with that of a ``c2`` unit
+       removed, and with an inner dummy removed (each run once on 2026-12-24). All eleven built cells
+       pass (``make geometry``). Closed by the CI run of ``make test``.

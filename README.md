@@ -21,10 +21,11 @@ What exists now:
 - the MIM unit-capacitor array: several capacitors of one unit size in one grid, each point-symmetric
   about the centre, a ring of dummy units, bottom plates on ground and shielded top-plate tracks;
 - the geometric check, which reads the built GDS for centroid coincidence (of a pair's or a mirror's
-  devices, and of each capacitor of a MIM array against the array's centre), dummies on every edge of
-  a MIM array, guard-ring closure and the contacts along the ring. Nets come from the layout's own
-  metal: a label that names two unconnected pieces is an open and fails, as does an unlabelled net on
-  a device's gate or diffusion.
+  devices, and of each capacitor of a MIM array against the array's centre), guard-ring closure and the
+  contacts along the ring. A MIM array must hold the capacitors and unit counts that `baocel/library.py`
+  declares, on a full grid of sites with dummies on every edge. Nets come from the layout's own metal:
+  a label that names two unconnected pieces is an open, two labels on one net are a short, and both
+  fail, as does an unlabelled net on a device's gate or diffusion.
 
 The sizes signed off (the OTA's input pair, its PMOS load, the tail array, the trim's binary mirror set,
 the filter's capacitor array and a small one) are in `baocel/library.py`, each with its reason; the
@@ -73,5 +74,6 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
     signoff/                 configurations, the locked limits, pending
     tests/                   pytest; cases/ (inputs the project wrote), fixtures/ (Table I and the 455 kHz
                              design, extracted from the paper's text), faults/ (planted-bug patches)
-    docs/                    sizing.md (generated), design-review.md (the review's findings and what
-                             answers them), misses.md, calc/
+    doc/design_review.rst    the design review's findings: failing case, severity, fix, the test or run
+                             that covers each
+    docs/                    sizing.md (generated), misses.md, calc/
