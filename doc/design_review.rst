@@ -357,7 +357,9 @@ Findings of the project
        (``pair_ring_on_vss``); (2) ``test_mim_units_held_to_the_declaration`` (``mim_pass`` against
        declarations a unit off either way, on either capacitor, with one capacitor missing or one too
        many); (3) ``test_mim_empty_site_fails`` (``mim_inner_hole``, ``mim_row_empty``,
-       ``mim_column_empty``) and ``test_mim_rows_off_pitch_fail`` (``mim_row_off_pitch``), beside
+       ``mim_column_empty``) and ``test_mim_rows_off_pitch_fail`` (``mim_row_off_pitch``, a row half a
+       pitch off; ``mim_row_off_1005`` fails and ``mim_row_off_995`` passes, either side of the quarter
+       pitch that the grid allows), beside
        ``test_mim_inner_dummy_passes`` (``mim_inner_dummy``). The mutations that found them are tests on
        the built array too: ``test_built_filter_array_without_one_capm_fails`` for each of ``c1`` to
        ``c4``, and ``test_built_filter_array_with_an_inner_hole_fails``. Before the mend, the parent

@@ -451,9 +451,15 @@ def test_mim_empty_site_fails(cases, name, says):
     assert not f["dummies"].ok and f["dummies"].text.startswith(says), f["dummies"].text
 
 
-def test_mim_rows_off_pitch_fail(cases):
-    f = mim_findings(cases, "mim_row_off_pitch")["dummies"]
-    assert not f.ok and f.text.startswith("dummies: the units' rows do not stand at one pitch"), f.text
+@pytest.mark.parametrize("name, ok", [("mim_row_off_pitch", False), ("mim_row_off_1005", False),
+                                      ("mim_row_off_995", True)])
+def test_mim_rows_off_pitch_fail(cases, name, ok):
+    """The top row moved up by half a pitch, or by just more or just less than a quarter (1000 nm)."""
+    f = mim_findings(cases, name)["dummies"]
+    if ok:
+        assert f.ok and "dummies ok: 16 dummies on the edges of a 5 x 5 array" in f.text, f.text
+    else:
+        assert not f.ok and f.text.startswith("dummies: the units' rows do not stand at one pitch"), f.text
 
 
 @pytest.fixture(scope="module")

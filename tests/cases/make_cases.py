@@ -314,8 +314,11 @@ def mim_cases() -> list[Case]:
         # a whole row, then a whole column, of sites empty: the rows (columns) left are not at one pitch
         mim("mim_row_empty", ["DDDDD", "DABAD", ".....", "DABAD", "DDDDD"]),
         mim("mim_column_empty", ["DD.DD", "DA.AD", "DB.BD", "DA.AD", "DD.DD"]),
-        # the top row 2000 nm higher: half a pitch off the grid of the others
+        # the top row 2000 nm higher: half a pitch off the grid of the others; then 995 and 1005 nm
+        # higher, either side of the quarter pitch that the check allows
         mim("mim_row_off_pitch", MIM_PASS, shift={(0, c): (0, 2000) for c in range(5)}),
+        mim("mim_row_off_995", MIM_PASS, shift={(0, c): (0, 995) for c in range(5)}),
+        mim("mim_row_off_1005", MIM_PASS, shift={(0, c): (0, 1005) for c in range(5)}),
     ]
     # a passing array with one MOS finger beside it
     with_gate = mim("mim_with_gate", MIM_PASS)
