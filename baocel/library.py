@@ -5,7 +5,7 @@ from __future__ import annotations
 from functools import lru_cache
 from typing import Callable
 
-from baocel.primitives.mim_array import mim_array
+from baocel.primitives.mim_array import capacitor_nets, mim_array
 from baocel.primitives.mirror_array import mirror_array
 from baocel.primitives.pair_abba import pair_abba
 from baocel.primitives.ringed_device import ringed_device
@@ -35,7 +35,7 @@ MIM_ARRAYS: dict[str, Callable[[], tuple[float, list[int]]]] = {
 def capacitors(name: str) -> dict[str, int]:
     """The unit count of each capacitor of a MIM array, by its top-plate net."""
     _, counts = MIM_ARRAYS[name]()
-    return {f"c{k}": n for k, n in enumerate(counts, 1)}
+    return dict(zip(capacitor_nets(len(counts)), counts))
 
 
 # Primitives signed off in signoff/primitives.toml. The OTA input pair is 60/2 um a device, in six

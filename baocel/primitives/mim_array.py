@@ -93,6 +93,11 @@ def full_grid(counts: list[int]) -> list[list[int]]:
     return [ring] + [[SPARE] + row + [SPARE] for row in inner] + [ring]
 
 
+def capacitor_nets(count: int) -> list[str]:
+    """The top-plate nets (ports) of an array's capacitors: c1, c2, ..."""
+    return [f"c{k + 1}" for k in range(count)]
+
+
 def mim_array(side_um: float, counts: list[int], name: str | None = None):
     """(hdl21 module, Cell): capacitors c1..cN of counts[k] square units of side_um, bottom plates on vss."""
     S = round(side_um * 1000)
@@ -100,7 +105,7 @@ def mim_array(side_um: float, counts: list[int], name: str | None = None):
         raise ValueError(f"unit side {side_um} um: must be on the 5 nm grid and at least 1 um (capm.1)")
     grid = full_grid(counts)
     n_caps = len(counts)
-    nets = [f"c{k + 1}" for k in range(n_caps)] + ["vss"]
+    nets = capacitor_nets(n_caps) + ["vss"]
     vss = n_caps
     # channel tracks, left to right: c1, vss, c2, vss, ..., cN (a lone capacitor: c1, vss)
     tracks = []
@@ -190,10 +195,11 @@ MIM_M3_1 = h.ExternalModule(name=MIM, port_list=[h.Port(name="c0"), h.Port(name=
 
 def _module(name: str, side_um: float, counts: list[int]) -> h.Module:
     m = h.Module(name=name)
-    for k in range(len(counts)):
-        m.add(h.Port(name=f"c{k + 1}"))
+    nets = capacitor_nets(len(counts))
+    for net in nets:
+        m.add(h.Port(name=net))
     m.add(h.Port(name="vss"))
-    for k, n in enumerate(counts):
+    for k, (net, n) in enumerate(zip(nets, counts)):
         p = MimParams(w=side_um, l=side_um, mult=n, m=n)
-        m.add(MIM_M3_1(p)(c0=getattr(m, f"c{k + 1}"), c1=m.vss), name=f"cap{k + 1}")
+        m.add(MIM_M3_1(p)(c0=getattr(m, net), c1=m.vss), name=f"cap{k + 1}")
     return m
