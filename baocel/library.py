@@ -8,6 +8,7 @@ from typing import Callable
 from baocel.primitives.mim_array import capacitor_nets, mim_array
 from baocel.primitives.mirror_array import mirror_array
 from baocel.primitives.pair_abba import pair_abba
+from baocel.primitives.res_high_po import res_high_po, res_name
 from baocel.primitives.ringed_device import ringed_device
 
 
@@ -38,6 +39,17 @@ def capacitors(name: str) -> dict[str, int]:
     return dict(zip(capacitor_nets(len(counts)), counts))
 
 
+# res_high_po resistors in segments of the kit's 1.41 um width. The OTA's degeneration, four segments
+# of 23.2 um, is 22.5 kOhm at tt by the kit's model; the bias's resistor is eight of them. The cells are
+# named by these sizes.
+RES_W = 1.41
+RES_SEGMENT_L = 23.2
+RES_DEGENERATION_SEGMENTS = 4
+RES_BIAS_SEGMENTS = 8
+RES_DEGENERATION = res_name(RES_W, RES_SEGMENT_L, RES_DEGENERATION_SEGMENTS)
+RES_BIAS = res_name(RES_W, RES_SEGMENT_L, RES_BIAS_SEGMENTS)
+
+
 # Primitives signed off in signoff/primitives.toml. The OTA input pair is 60/2 um a device, in six
 # fingers of 10/2, sized for the pair's 1.5 mV offset budget: 11.6 mV um / sqrt(120 um2) = 1.06 mV by
 # hand, so that a 40-sample sigma, which reads 11 % high at one standard error, still meets it. The plan's
@@ -60,13 +72,18 @@ PRIMITIVES: dict[str, Callable] = {
     "mirror_pfet_w5l8_4to4": lambda: mirror_array("p", 5, 8, 4, [4]),
     "mirror_nfet_w6l8_2to8x2": lambda: mirror_array("n", 6, 8, 2, [2] * 8),
     "mirror_pfet_w4l4_2to1_2_4_8_16": lambda: mirror_array("p", 4, 4, 2, [1, 2, 4, 8, 16]),
+    # the OTA's load as its study now stands: reference and output of two 3/6 fingers each
+    "mirror_pfet_w3l6_2to2": lambda: mirror_array("p", 3, 6, 2, [2]),
+    RES_DEGENERATION: lambda: res_high_po(RES_W, RES_SEGMENT_L, RES_DEGENERATION_SEGMENTS),
+    RES_BIAS: lambda: res_high_po(RES_W, RES_SEGMENT_L, RES_BIAS_SEGMENTS),
     LF4_MIM: lambda: mim_array(*MIM_ARRAYS[LF4_MIM](), name=LF4_MIM),
     "mim_u14p09_4_2": lambda: mim_array(*MIM_ARRAYS["mim_u14p09_4_2"]()),
 }
 
 # What the geometric check expects of each cell's devices: "matched", a matched set whose groups share
 # one centroid; "single", one device (besides dummies), with no set to compare; "mim", an array of MIM
-# units whose capacitors each have their centroid at the array's centre, inside a ring of dummies.
+# units whose capacitors each have their centroid at the array's centre, inside a ring of dummies;
+# "resistor", poly resistors and no gate inside a closed ring.
 DEVICES: dict[str, str] = {
     "pair_abba_w60l2_split": "matched",
     "pair_abba_w60l2_cs": "matched",
@@ -77,6 +94,9 @@ DEVICES: dict[str, str] = {
     "mirror_pfet_w5l8_4to4": "matched",
     "mirror_nfet_w6l8_2to8x2": "matched",
     "mirror_pfet_w4l4_2to1_2_4_8_16": "matched",
+    "mirror_pfet_w3l6_2to2": "matched",
+    RES_DEGENERATION: "resistor",
+    RES_BIAS: "resistor",
     LF4_MIM: "mim",
     "mim_u14p09_4_2": "mim",
 }

@@ -6,16 +6,20 @@ sometimes with a margin that the generator states; Magic's and KLayout's decks a
 """
 
 import os
+import re
 from pathlib import Path
 
 KIT = "sky130A"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MAGICRC = PDK_ROOT / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc"
+COMBINED = PDK_ROOT / KIT / "libs.tech" / "combined"   # the model library that signoff simulates
 
 # Device models (thick-oxide, 5 V gate, 10.5 V drain; used at 3.3 V).
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"       # bottom plate metal3, top plate through mimcc to metal4
+# p+ poly precision resistors by drawn width (um); only the widths that a generator has drawn and signed off
+RES_HIGH_PO = {1.41: "sky130_fd_pr__res_high_po_1p41"}
 
 # Magic layer names of the sky130A technology file that the generators paint.
 MAG = {
@@ -42,6 +46,8 @@ MAG = {
     "m4": "metal4",
     "mimcap": "mimcap",       # cap_mim_m3_1's dielectric and top plate, over its metal3 bottom plate
     "mimcc": "mimcc",         # top plate to metal4 contact
+    "ppres": "ppres",         # p+ poly resistor body (xhrpoly), res_high_po
+    "xpc": "xpc",             # p+ poly resistor head: its poly, the licon slots and li in one contact type
 }
 
 # GDS layers (layer, datatype) as Magic's sky130A output style writes them; the geometric check reads these.
@@ -49,7 +55,7 @@ GDS = {
     "nwell": (64, 20),
     "diff": (65, 20),
     "tap": (65, 44),
-    "poly": (66, 20),
+    "poly": (66, 20),         # resistor bodies and heads too
     "licon": (66, 44),
     "li": (67, 20),
     "li_label": (67, 5),
@@ -125,27 +131,27 @@ GRID = 5  # nm, manufacturing grid
 
 # The kit's MIM capacitor model (combined library, continuous/models_capacitors.spice):
 # C = sw_cap_mim_ca * (w + dw) * (l + dw), w and l in um, with dw = sw_cap_mim_dw * 1e6. No perimeter term.
-MIM_PARAMETERS = PDK_ROOT / KIT / "libs.tech" / "combined" / "continuous" / "parameters_cap_{corner}.spice"
+MIM_PARAMETERS = COMBINED / "continuous" / "parameters_cap_{corner}.spice"
+
+
+def _corner_value(text: str, name: str, path: Path) -> float:
+    """A parameter written as '{base+corner_factor*delta}', at corner_factor = 1 as the corner files set it."""
+    m = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}",
+                  text, re.M)
+    if not m:
+        raise ValueError(f"{path}: cannot read {name} as {{base+corner_factor*delta}}")
+    return float(m.group(1)) + float(m.group(2))
 
 
 def mim_area_model(corner: str = "nom") -> tuple[float, float]:
     """(sw_cap_mim_ca in F/um2, sw_cap_mim_dw in um) of the kit's cap corner nom, low or high, read from
     the kit: each value is written there as '{base+corner_factor*delta}'; the corner's base plus delta
     is taken with corner_factor = 1, as the kit's corner files set it."""
-    import re
-
     path = Path(str(MIM_PARAMETERS).format(corner=corner))
     if not path.is_file():
         raise FileNotFoundError(f"the kit's MIM parameters {path} are missing (PDK_ROOT?)")
     text = path.read_text()
-    out = []
-    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
-        m = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}",
-                      text, re.M)
-        if not m:
-            raise ValueError(f"{path}: cannot read {name} as {{base+corner_factor*delta}}")
-        out.append(float(m.group(1)) + float(m.group(2)))
-    return out[0], out[1] * 1e6
+    return _corner_value(text, "sw_cap_mim_ca", path), _corner_value(text, "sw_cap_mim_dw", path) * 1e6
 
 
 def logical_lines(text: str) -> list[str]:
@@ -160,3 +166,89 @@ def logical_lines(text: str) -> list[str]:
         else:
             out.append(line)
     return out
+
+
+# The kit's res_high_po (combined library): every width's subcircuit calls one generic
+# sky130_fd_pr__res_high_po (continuous/models_resistors.spice) with a head and a body resistor.
+class ResHighPo:
+    """The generic res_high_po at one res corner and one fet corner, as the kit's model file writes it:
+
+        weff = w + rbody_dw - a max(b - w, 0) + 2 sw_polycd,  rbody_dw = dw0 + sw_polycd * 2e6
+        R = rhead_ps sw_poly_head_res / (weff + head_dw) + rs (l + dl) / weff (1 + tc1 dT + tc2 dT^2)
+
+    with dT = temp - tnom. The head has no temperature coefficient in the kit and stands once a device.
+    """
+
+    def __init__(self, res_corner: str = "nom", fet_corner: str = "tt", kit: Path | None = None):
+        kit = kit or COMBINED
+        models = kit / "continuous" / "models_resistors.spice"
+        res_params = kit / "continuous" / f"parameters_res_{res_corner}.spice"
+        fet_params = kit / "continuous" / f"parameters_fet_{fet_corner}.spice"
+        for path in (models, res_params, fet_params):
+            if not path.is_file():
+                raise FileNotFoundError(f"the kit's resistor model file {path} is missing (PDK_ROOT?)")
+        lines = logical_lines(models.read_text(errors="replace"))
+        start = next((k for k, ln in enumerate(lines)
+                      if re.match(r"\.subckt\s+sky130_fd_pr__res_high_po\s+r0\s+r1\s+b\b", ln, re.I)), None)
+        end = next((k for k, ln in enumerate(lines) if start is not None and k > start
+                    and re.match(r"\.ends\s+sky130_fd_pr__res_high_po\s*$", ln, re.I)), None)
+        if start is None or end is None:
+            raise ValueError(f"{models}: no subcircuit sky130_fd_pr__res_high_po r0 r1 b ... .ends")
+        body = "\n".join(lines[start + 1:end])
+        number = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+
+        def read(pattern: str, what: str) -> tuple[float, ...]:
+            m = re.search(pattern, body, re.M)
+            if not m:
+                raise ValueError(f"{models}: cannot read {what} of sky130_fd_pr__res_high_po")
+            return tuple(float(g) for g in m.groups())
+
+        self.dw0, self.dw_polycd = read(rf"rbody_dw\s*=\s*\{{\s*{number}\s*\+\s*sw_polycd\s*\*\s*{number}\s*\}}",
+                                        "rbody_dw")
+        (self.rhead_ps,) = read(rf"rhead_ps\s*=\s*{number}", "rhead_ps")
+        self.narrow_a, self.narrow_b = read(
+            rf"weff\s*=\s*\{{\s*w\s*\+\s*rbody_dw\s*-\s*{number}\s*\*\s*max\(\s*{number}\s*-\s*w\s*,\s*0\s*\)"
+            rf"\s*\+\s*2\s*\*\s*sw_polycd\s*\}}", "weff")
+        (self.dl,) = read(rf"leff\s*=\s*\{{\s*l\s*\+\s*{number}\s*\}}", "leff")
+        (self.head_dw,) = read(rf"^rhead\s+r0\s+rb\s+rhead_model\s+w\s*=\s*\{{\s*weff\s*\+\s*{number}\s*\}}"
+                               rf"\s+l\s*=\s*1\s*$", "the head resistor")
+        read(r"^rbody\s+rb\s+r1\s+rbody_model\s+w\s*=\s*\{\s*weff\s*\}\s+l\s*=\s*\{\s*leff\s*\}\s*$",
+             "the body resistor")
+        head_model = re.search(r"^\.model\s+rhead_model\s+r\s+rsh\s*=\s*\{\s*rhead_ps\s*\*\s*sw_poly_head_res\s*\*.*$",
+                               body, re.M)
+        if not head_model or re.search(r"\btc[12]\b", head_model.group(0)):
+            raise ValueError(f"{models}: rhead_model is not rhead_ps * sw_poly_head_res without a temperature term")
+        body_model = re.search(r"^\.model\s+rbody_model\s+r\s+rsh\s*=\s*\{\s*sw_sky130_fd_pr__res_high_po_rs\s*\*"
+                               rf".*\btc1\s*=\s*\{{(\w+)\}}\s+tc2\s*=\s*\{{(\w+)\}}\s+tnom\s*=\s*{number}\s*$",
+                               body, re.M)
+        if not body_model:
+            raise ValueError(f"{models}: rbody_model is not sw_sky130_fd_pr__res_high_po_rs with tc1, tc2 and tnom")
+        self.tnom = float(body_model.group(3))
+        everything = "\n".join(lines)
+        coefficients = []
+        for name in body_model.group(1, 2):
+            m = re.search(rf"^\.param\s+{name}\s*=\s*{number}\s*$", everything, re.M)
+            if not m:
+                raise ValueError(f"{models}: cannot read {name}")
+            coefficients.append(float(m.group(1)))
+        self.tc1, self.tc2 = coefficients
+        res_text = res_params.read_text(errors="replace")
+        self.rs = _corner_value(res_text, "sw_sky130_fd_pr__res_high_po_rs", res_params)
+        self.head_factor = _corner_value(res_text, "sw_poly_head_res", res_params)
+        self.polycd = _corner_value(fet_params.read_text(errors="replace"), "sw_polycd", fet_params)
+
+    def weff(self, w_um: float) -> float:
+        # the kit adds 2 sw_polycd in metres to a width in um; kept as the model file has it
+        return (w_um + self.dw0 + self.dw_polycd * self.polycd - self.narrow_a * max(self.narrow_b - w_um, 0)
+                + 2 * self.polycd)
+
+    def head_ohms(self, w_um: float) -> float:
+        return self.rhead_ps * self.head_factor / (self.weff(w_um) + self.head_dw)
+
+    def body_ohms(self, w_um: float, l_um: float, temp: float = 27.0) -> float:
+        dt = temp - self.tnom
+        return self.rs * (l_um + self.dl) / self.weff(w_um) * (1 + self.tc1 * dt + self.tc2 * dt * dt)
+
+    def ohms(self, w_um: float, l_um: float, temp: float = 27.0) -> float:
+        """One device of width w_um and length l_um (the kit's l, which Magic extracts as drawn + 0.16 um)."""
+        return self.head_ohms(w_um) + self.body_ohms(w_um, l_um, temp)

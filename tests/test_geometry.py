@@ -519,3 +519,69 @@ def test_built_filter_array_with_an_inner_hole_fails(tmp_path, capsys, filter_un
     out = capsys.readouterr().out
     assert "FAIL dummies: hole in the array: no unit at the inner site in row 11 from the bottom, column 2" in out, out
     assert "capacitors ok: units c1 40, c2 41, c3 28, c4 10" in out, out
+
+
+# Resistors (kind "resistor"): no centroid to compare; the poly stands inside a closed ring. The faulty
+# cases are mutations of the built degeneration resistor.
+
+def _mutated_resistor(tmp_path: Path, cut_tap=None, extra_poly=None) -> Path:
+    """A test copy of the built degeneration resistor, flattened, with the tap (65/44) cut by the box
+    `cut_tap` and a poly (66/20) box `extra_poly` added (nm)."""
+    import klayout.db as db
+
+    from baocel.library import RES_DEGENERATION
+    from baocel.pdk import GDS
+
+    layout = db.Layout()
+    layout.read(str(BUILT / f"{RES_DEGENERATION}.gds"))
+    top = layout.top_cell()
+    layout.flatten(top.cell_index(), -1, True)
+    if cut_tap:
+        tap = layout.layer(*GDS["tap"])
+        kept = db.Region(top.shapes(tap)) - db.Region(db.Box(*cut_tap))
+        top.shapes(tap).clear()
+        top.shapes(tap).insert(kept)
+    if extra_poly:
+        top.shapes(layout.layer(*GDS["poly"])).insert(db.Box(*extra_poly))
+    layout.write(str(tmp_path / f"{RES_DEGENERATION}.gds"))
+    return tmp_path
+
+
+def _resistor_findings(gds_dir: Path, name: str | None = None) -> dict[str, geometry.Finding]:
+    from baocel.library import RES_DEGENERATION
+
+    found = geometry.check_cell(name or RES_DEGENERATION, gds_dir, "resistor")
+    return dict(zip(("resistor", "ring", "contacts"), found))
+
+
+def test_built_resistor_passes():
+    f = _resistor_findings(BUILT)
+    assert f["resistor"].ok and f["resistor"].text.startswith("resistor ok: 6 poly pieces inside the ring"), f
+    assert f["ring"].ok and "no gate in the cell" in f["ring"].text, f["ring"].text
+    assert f["contacts"].ok, f["contacts"].text
+
+
+def test_resistor_with_an_open_ring_fails(tmp_path):
+    """The ring's left side cut through, 1 um high at its middle: the tap holds no hole."""
+    f = _resistor_findings(_mutated_resistor(tmp_path, cut_tap=(-3000, 10000, 0, 11000)))
+    assert not f["ring"].ok and f["ring"].text.startswith("ring open: the tap (65/44) holds no hole"), f["ring"].text
+    assert not f["resistor"].ok and f["resistor"].text == "resistor: no ring's hole to hold the resistor", f
+    assert not f["contacts"].ok
+
+
+def test_resistor_poly_outside_the_ring_fails(tmp_path):
+    f = _resistor_findings(_mutated_resistor(tmp_path, extra_poly=(-4000, 10000, -3000, 12000)))
+    assert not f["resistor"].ok and f["resistor"].text == "resistor: 1 of 7 poly pieces lie outside the ring's hole", \
+        f["resistor"].text
+    assert f["ring"].ok and f["contacts"].ok
+
+
+def test_resistor_kind_refuses_a_cell_with_gates():
+    f = _resistor_findings(BUILT, "pair_abba_w20l2_split")
+    assert not f["resistor"].ok and f["resistor"].text.startswith("resistor: a resistor cell holds"), f["resistor"].text
+
+
+def test_unreadable_resistor_fails_all_three(tmp_path):
+    found = geometry.check_cell("no_such_cell", tmp_path, "resistor")
+    assert [x.text.split(":")[0] for x in found] == ["resistor", "ring", "ring contacts"], found
+    assert not any(x.ok for x in found)

@@ -1,17 +1,38 @@
 """The geometric check of built GDS (python -m baocel geometry). A device cell is held to centroid.py
-and ring.py, a MIM array to mim.py. A cell that cannot be read fails every check it was meant to pass.
+and ring.py, a MIM array to mim.py, a resistor to ring.py alone. A cell that cannot be read fails every
+check it was meant to pass.
 """
 
 from __future__ import annotations
 
 from pathlib import Path
 
+import klayout.db as db
+
 from baocel.checks import centroid, mim, ring
 from baocel.checks.cell import CellGeometry, Finding, UnreadableCell, read_cell
 
 __all__ = ["CellGeometry", "Finding", "UnreadableCell", "check_cell", "main", "read_cell"]
 
-DEVICE_KINDS = ("none", "single", "matched", "mim")
+DEVICE_KINDS = ("none", "single", "matched", "mim", "resistor")
+
+
+def resistor(cell: CellGeometry) -> Finding:
+    """A resistor cell holds poly and no gate, and its poly stands inside the ring's hole. A resistor has no
+    matched set, so no centroid is compared; an open ring leaves no hole, which fails here and in ring.py."""
+    if not cell.gates.is_empty():
+        return Finding(False, f"resistor: a resistor cell holds {cell.gates.merged().count()} gates")
+    if cell.poly.is_empty():
+        return Finding(False, "resistor: no poly (66/20) in a resistor cell")
+    holes = db.Region([db.Polygon(list(p.each_point_hole(k))) for p in cell.tap.merged().each()
+                       for k in range(p.holes())])
+    if holes.is_empty():
+        return Finding(False, "resistor: no ring's hole to hold the resistor")
+    outside = cell.poly.merged().not_inside(holes)
+    pieces = cell.poly.merged().count()
+    if not outside.is_empty():
+        return Finding(False, f"resistor: {outside.count()} of {pieces} poly pieces lie outside the ring's hole")
+    return Finding(True, f"resistor ok: {pieces} poly pieces inside the ring, no gate; centroid n/a")
 
 
 def check_cell(name: str, gds_dir: Path, devices: str, capacitors: dict[str, int] | None = None) -> list[Finding]:
@@ -19,8 +40,9 @@ def check_cell(name: str, gds_dir: Path, devices: str, capacitors: dict[str, int
     array, the capacitors, centroid and dummies findings of baocel.checks.mim.
 
     `devices` says what the cell is meant to hold: "none" (a ring alone), "single" (one device besides
-    dummies), "matched" (a matched set of two or more devices that share one centroid) or "mim" (an
-    array of MIM units). A MIM array also needs `capacitors`, each capacitor's net and unit count. It
+    dummies), "matched" (a matched set of two or more devices that share one centroid), "mim" (an
+    array of MIM units) or "resistor" (poly resistors in a ring, whose first finding is `resistor`
+    in place of the centroid). A MIM array also needs `capacitors`, each capacitor's net and unit count. It
     has no guard ring, so no ring is checked for it; its ring is one of dummy units.
     """
     if devices not in DEVICE_KINDS:
@@ -28,13 +50,16 @@ def check_cell(name: str, gds_dir: Path, devices: str, capacitors: dict[str, int
     if (devices == "mim") != bool(capacitors):
         raise ValueError(f"a {devices!r} cell {'needs' if devices == 'mim' else 'takes no'} declared capacitors, "
                          f"given {capacitors!r}")
-    checks = ("capacitors", "centroid", "dummies") if devices == "mim" else ("centroid", "ring", "ring contacts")
+    checks = {"mim": ("capacitors", "centroid", "dummies"),
+              "resistor": ("resistor", "ring", "ring contacts")}.get(devices, ("centroid", "ring", "ring contacts"))
     try:
         cell = read_cell(name, gds_dir / f"{name}.gds")
     except UnreadableCell as err:
         return [Finding(False, f"{check}: not checked: {err}") for check in checks]
     if devices == "mim":
         return mim.check(cell, capacitors)
+    if devices == "resistor":
+        return [resistor(cell), *ring.check(cell)]
     return [centroid.check(cell, devices), *ring.check(cell)]
 
 
