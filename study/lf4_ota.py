@@ -1,0 +1,371 @@
+"""Transistor-level runs of ota_deg candidates in the filter's LF connection: the OTA study of docs/ota.md.
+
+Four OTAs with their tails fed by bench sinks and one cascode replica, the sizing's capacitors less each
+node's OTA capacitance, at the specification's corners. The tail current is searched at each corner until
+fc is 455 kHz, then landed 1.5 % high and low, and the deviation read at each landing.
+python3.11 -m study.lf4_ota [--jobs N] [--quick] writes build/study/ota/ and prints the tables.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict, dataclass, replace
+from functools import lru_cache
+from pathlib import Path
+
+from baocel.pdk import PDK_ROOT, mim_area_model
+from baocel.sizing.butterworth import butterworth, magnitude_db
+
+ROOT = Path(__file__).resolve().parent.parent
+LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "continuous"
+LIMITS = ROOT / "signoff" / "filter.limits.toml"
+WORK = ROOT / "build" / "study" / "ota"
+
+FC = 455e3
+LANDING = 0.015
+VDD = 3.3
+# C1..C4: the sizing's unit counts of the 14.09 um unit (docs/sizing.md, section 4)
+COUNTS = (40, 41, 28, 10)
+UNIT_SIDE = 14.09
+SCHEMATIC_LIGHT = 0.075     # the schematic lacks each unit's wiring share, 26 to 35 fF of 405.6 fF
+
+
+@dataclass(frozen=True)
+class Candidate:
+    name: str
+    wl: float = 3.0         # load finger
+    ll: float = 6.0
+    nl: int = 2
+    wc: float = 8.0         # cascode finger
+    lc: float = 0.5
+    nc: int = 2
+    segments: int = 4       # degeneration, segments of 1.41 x 23.2 um
+    lead_pf: float = 0.81   # two anti-parallel MIM units
+    replica: float = 3.0    # replica length over the load's
+
+
+@lru_cache(maxsize=None)
+def corners() -> dict[str, dict]:
+    spec = tomllib.loads(LIMITS.read_text())
+    return {c["name"]: c for c in spec["corner"]}
+
+
+def header(corner: str, mismatch: bool = False) -> str:
+    c = corners()[corner]
+    res, cap = c.get("res", "nom"), c.get("cap", "nom")
+    lines = [f".param mc_mm_switch={int(mismatch)} mc_pr_switch=0 corner_factor=1 process_mc_factor=1 "
+             "mismatch_factor=1"]
+    for name in (f"parameters_fet_{c['process']}", f"parameters_res_{res}", f"parameters_cap_{cap}",
+                 "models_global", "models_fet", "models_diodes", "models_resistors", "models_capacitors"):
+        path = LIB / f"{name}.spice"
+        if not path.is_file():
+            raise FileNotFoundError(f"the kit file {path} is missing (PDK_ROOT?)")
+        lines.append(f".include {path}")
+    lines += [f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def mim_side(c_farad: float) -> float:
+    """The square MIM side (um) of c_farad at the nominal corner, from the kit's area model."""
+    ca, dw = mim_area_model("nom")
+    return math.sqrt(c_farad / ca) - dw
+
+
+def junctions(w: float) -> str:
+    """Drain and source areas and perimeters of one finger, as the schematic generator writes them."""
+    return f"ad={w * 0.29:g} as={w * 0.29:g} pd={2 * (w + 0.29):g} ps={2 * (w + 0.29):g}"
+
+
+def ota_subckt(k: Candidate) -> str:
+    side = mim_side(k.lead_pf * 1e-12 / 2)
+    res = [f"xr{i} r{i} r{i + 1} vss sky130_fd_pr__res_high_po w=1.41 l=23.2" for i in range(k.segments)]
+    res = "\n".join(res).replace(" r0 ", " ta ").replace(f" r{k.segments} ", " tb ")
+    return f"""
+.subckt ota_{k.name} inp inn out ta tb vcasc vdd vss
+xma da inp ta vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmb out inn tb vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+{res}
+xca ta tb sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}
+xcb tb ta sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}
+xm1 p1 da vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wl} l={k.ll} nf=1 m={k.nl} mult={k.nl} {junctions(k.wl)}
+xm2 p2 da vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wl} l={k.ll} nf=1 m={k.nl} mult={k.nl} {junctions(k.wl)}
+xm3 da vcasc p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wc} l={k.lc} nf=1 m={k.nc} mult={k.nc} {junctions(k.wc)}
+xm4 out vcasc p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wc} l={k.lc} nf=1 m={k.nc} mult={k.nc} {junctions(k.wc)}
+.ends
+"""
+
+
+def replica(k: Candidate, node: str = "vcasc", sink: str = "irep") -> str:
+    return (f"xrep {node} {node} vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wl} l={k.ll * k.replica:g} "
+            f"nf=1 m={k.nl} mult={k.nl}\n{sink} {node} 0 {{itail}}\n")
+
+
+# node j: OTA j's output, and the inputs that V_j drives
+NODE_LOAD = {1: ("out1", "inp2"), 2: ("out2", "inn1", "inp3"), 3: ("out3", "inn2", "inp4"),
+             4: ("out4", "inn3", "inn4")}
+
+
+def node_caps_deck(k: Candidate, corner: str, itail: float) -> str:
+    """One OTA biased at balance; its input and output capacitance at 455 kHz, printed in fF."""
+    return f"""node capacitance of ota_{k.name}
+{header(corner)}{ota_subckt(k)}
+.param itail={itail}
+vdd vdd 0 {{vdd}}
+xo inp inn out ta tb vcasc vdd 0 ota_{k.name}
+{replica(k)}ita ta 0 {{itail}}
+itb tb 0 {{itail}}
+vinp inp 0 {{vdd/2}} ac 1
+vinn inn 0 {{vdd/2}}
+vout out 0 {{vdd/2}}
+.control
+set num_threads=1
+ac lin 1 455k 455k
+let c_inp_ff = 1e15*imag(-i(vinp))/(2*pi*455e3)
+print c_inp_ff
+alter vinp ac=0
+alter vout ac=1
+ac lin 1 455k 455k
+let c_out_ff = 1e15*imag(-i(vout))/(2*pi*455e3)
+print c_out_ff
+.endc
+.end
+"""
+
+
+def lf_deck(k: Candidate, corner: str, itail: float, caps_f: list[float], points: int = 200) -> str:
+    taps = [("in", "v2", "v1"), ("v1", "v3", "v2"), ("v2", "v4", "v3"), ("v3", "v4", "v4")]
+    otas = "\n".join(f"xo{j + 1} {p} {n} {o} ta{j + 1} tb{j + 1} vcasc vdd 0 ota_{k.name}\n"
+                     f"ita{j + 1} ta{j + 1} 0 {{itail}}\nitb{j + 1} tb{j + 1} 0 {{itail}}"
+                     for j, (p, n, o) in enumerate(taps))
+    caps = "\n".join(f"xc{j + 1} v{j + 1} 0 sky130_fd_pr__cap_mim_m3_1 w={mim_side(c):.4f} l={mim_side(c):.4f}"
+                     for j, c in enumerate(caps_f))
+    return f"""LF filter of four ota_{k.name}
+{header(corner)}{ota_subckt(k)}
+.param itail={itail}
+vdd vdd 0 {{vdd}}
+vin in 0 {{vdd/2}} ac 1
+{otas}
+{replica(k)}{caps}
+.control
+set num_threads=1
+op
+print v(v4) v(vcasc)
+ac dec {points} 455 4.55meg
+wrdata lf.txt vdb(v4)
+.endc
+.end
+"""
+
+
+def admittance_deck(k: Candidate, corner: str, itail: float, points: int = 200) -> str:
+    """One OTA at balance: Gm(jf) with the output held, its output and one input's admittance."""
+    return f"""small-signal admittances of ota_{k.name}
+{header(corner)}{ota_subckt(k)}
+.param itail={itail}
+vdd vdd 0 {{vdd}}
+xo inp inn out ta tb vcasc vdd 0 ota_{k.name}
+{replica(k)}ita ta 0 {{itail}}
+itb tb 0 {{itail}}
+vinp inp 0 {{vdd/2}} ac 0.5
+vinn inn 0 {{vdd/2}} ac -0.5
+vout out 0 {{vdd/2}} ac 0
+.control
+set num_threads=1
+set wr_singlescale
+ac dec {points} 455 4.55meg
+wrdata gm.txt i(vout)
+alter vinp ac = 0
+alter vinn ac = 0
+alter vout ac = 1
+ac dec {points} 455 4.55meg
+wrdata yout.txt -i(vout)
+alter vout ac = 0
+alter vinp ac = 1
+ac dec {points} 455 4.55meg
+wrdata yin.txt -i(vinp)
+.endc
+.end
+"""
+
+
+def read_complex(path: Path) -> tuple[list[float], list[complex]]:
+    f, v = [], []
+    for line in path.read_text().split("\n"):
+        parts = line.split()
+        if len(parts) == 3:
+            f.append(float(parts[0]))
+            v.append(complex(float(parts[1]), float(parts[2])))
+    if len(f) < 10:
+        raise RuntimeError(f"{path} holds {len(f)} points")
+    return f, v
+
+
+def network_check(k: Candidate, corner: str = "tt", view: str = "extracted") -> dict:
+    """The transistor-level deviation at the centre landing beside the network's, computed from the
+    OTA's own Gm(jf), output and input admittances with the same capacitors, retrimmed to 455 kHz."""
+    import numpy as np
+
+    from study import network
+
+    point = landed(k, corner, view, FC, "centre")
+    itail = point["itail_ua"] * 1e-6
+    _, where = run(admittance_deck(k, corner, itail), WORK / k.name / f"{corner}_{view}_admittances")
+    f, gm = read_complex(where / "gm.txt")
+    _, y_out = read_complex(where / "yout.txt")
+    _, y_in = read_complex(where / "yin.txt")
+    f, gm, y_out, y_in = map(np.array, (f, gm, y_out, y_in))
+    level = {"high": "high", "low": "low"}.get(corners()[corner].get("cap", "nom"), "nom")
+    ca, dw = mim_area_model(level)
+    mims = np.array([ca * (mim_side(c) + dw) ** 2 for c in capacitors(k, view)])
+    nodes = 2j * math.pi * f[:, None] * mims[None, :] + y_out[:, None] \
+        + np.array(network.DRIVEN)[None, :] * y_in[:, None]
+    scale, db = network.landed(f, gm, nodes, FC)
+    return {"itail_ua": point["itail_ua"], "transistor_db": point["deviation_db"],
+            "network_db": network.deviation(f, db), "network_scale": scale,
+            "network_worst_db": network.worst(f, gm, nodes)}
+
+
+def run(deck: str, folder: Path) -> tuple[dict[str, float], Path]:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=300)
+    (folder / "run.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode or re.search(r"^\s*Error", proc.stdout + proc.stderr, re.M):
+        raise RuntimeError(f"ngspice failed in {folder}: see run.log")
+    values = {m[0]: float(m[1]) for m in re.findall(r"^(\S+) = (\S+)", proc.stdout, re.M)}
+    return values, folder
+
+
+def read_response(path: Path) -> list[tuple[float, float]]:
+    out = []
+    for line in path.read_text().split("\n"):
+        parts = line.split()
+        if len(parts) == 2:
+            out.append((float(parts[0]), float(parts[1])))
+    if len(out) < 10:
+        raise RuntimeError(f"{path} holds {len(out)} points")
+    return out
+
+
+def fc_of(resp: list[tuple[float, float]]) -> float:
+    """The first crossing 3.01 dB below the gain at 10 kHz, above 10 kHz, interpolated in log f."""
+    ref = min(resp, key=lambda p: abs(math.log(p[0] / 10e3)))[1]
+    level = ref - 3.01
+    prev = None
+    for f, g in resp:
+        if f > 10e3 and prev and prev[1] >= level > g:
+            t = (prev[1] - level) / (prev[1] - g)
+            return math.exp(math.log(prev[0]) + t * math.log(f / prev[0]))
+        prev = (f, g)
+    raise RuntimeError("the response never falls 3.01 dB below its 10 kHz gain")
+
+
+def deviation(resp: list[tuple[float, float]]) -> float:
+    b = butterworth(4)
+    window = [(f, g) for f, g in resp if 1e3 <= f <= FC * (1 + 1e-6)]
+    if abs(window[-1][0] - FC) > 1.0:
+        raise RuntimeError(f"the window ends at {window[-1][0]} Hz, not at 455 kHz")
+    return max(abs(g - magnitude_db(b, f / FC)) for f, g in window)
+
+
+@lru_cache(maxsize=None)
+def node_caps(k: Candidate) -> tuple[float, float]:
+    """(input, output) capacitance of one OTA at tt and 2.7 uA, in F."""
+    v, _ = run(node_caps_deck(k, "tt", 2.7e-6), WORK / k.name / "node_caps")
+    return v["c_inp_ff"] * 1e-15, v["c_out_ff"] * 1e-15
+
+
+def capacitors(k: Candidate, view: str) -> list[float]:
+    """The MIM device at each node: the sizing's C_j less the node's OTA capacitance; the schematic's
+    units lack their wiring share and sit light."""
+    ca, dw = mim_area_model("nom")
+    unit = ca * (UNIT_SIDE + dw) ** 2
+    c_in, c_out = node_caps(k)
+    out = []
+    for j, n in enumerate(COUNTS, start=1):
+        ota = c_out + c_in * (len(NODE_LOAD[j]) - 1)
+        mim = n * unit - ota
+        out.append(mim * (1 - SCHEMATIC_LIGHT) if view == "schematic" else mim)
+    return out
+
+
+def landed(k: Candidate, corner: str, view: str, target: float, tag: str) -> dict:
+    """Tail current searched (secant in log I against log fc) until fc is target within 0.05 %."""
+    caps = capacitors(k, view)
+    folder = WORK / k.name / f"{corner}_{view}_{tag}"
+    history = []
+    itail = 2.7e-6
+    for step in range(12):
+        _, where = run(lf_deck(k, corner, itail, caps), folder / f"step{step}")
+        resp = read_response(where / "lf.txt")
+        fc = fc_of(resp)
+        history.append((itail, fc))
+        if abs(fc / target - 1) < 5e-4:
+            return {"itail_ua": itail * 1e6, "fc_khz": fc / 1e3, "deviation_db": deviation(resp),
+                    "steps": step + 1}
+        if len(history) < 2:
+            slope = 0.5
+        else:
+            (i0, f0), (i1, f1) = history[-2], history[-1]
+            slope = math.log(f1 / f0) / math.log(i1 / i0) if i1 != i0 and f1 != f0 else 0.5
+            slope = min(max(slope, 0.1), 1.5)
+        itail = min(max(itail * (target / fc) ** (1 / slope), 0.2e-6), 40e-6)
+    raise RuntimeError(f"{k.name} {corner} {view}: fc did not land at {target} Hz: {history}")
+
+
+def study_point(args: tuple) -> dict:
+    k, corner, view = args
+    row = {"candidate": k.name, "corner": corner, "view": view}
+    centre = landed(k, corner, view, FC, "centre")
+    high = landed(k, corner, view, FC * (1 + LANDING), "high")
+    low = landed(k, corner, view, FC * (1 - LANDING), "low")
+    row.update(itail_ua=centre["itail_ua"], dev_centre=centre["deviation_db"],
+               dev_high=high["deviation_db"], dev_low=low["deviation_db"],
+               dev_worst=max(centre["deviation_db"], high["deviation_db"], low["deviation_db"]),
+               itail_high_ua=high["itail_ua"], itail_low_ua=low["itail_ua"])
+    return row
+
+
+CANDIDATES = {
+    "review_2l6": Candidate("review_2l6", wl=2, ll=6, replica=2.5),
+    "load_3l6": Candidate("load_3l6"),
+    "load_2l10": Candidate("load_2l10", wl=2, ll=10, replica=2.0),
+    "load_3l8": Candidate("load_3l8", wl=3, ll=8, replica=2.5),
+    "review_20l8x4": Candidate("review_20l8x4", wl=5, ll=8, nl=4, replica=2.5),
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="study.lf4_ota")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--candidates", default=",".join(CANDIDATES))
+    ap.add_argument("--leads", default="0.4,0.81,1.2")
+    ap.add_argument("--corners", default=",".join(corners()))
+    ap.add_argument("--views", default="extracted,schematic")
+    args = ap.parse_args(argv)
+    points = []
+    for name in args.candidates.split(","):
+        for lead in map(float, args.leads.split(",")):
+            k = replace(CANDIDATES[name], name=f"{name}_c{lead:g}".replace(".", "p"), lead_pf=lead)
+            for view in args.views.split(","):
+                points += [(k, c, view) for c in args.corners.split(",")]
+    with ProcessPoolExecutor(args.jobs) as ex:
+        rows = list(ex.map(study_point, points))
+    print("candidate,corner,view,itail_ua,itail_low_ua,itail_high_ua,dev_low,dev_centre,dev_high,dev_worst")
+    for r in rows:
+        print(f"{r['candidate']},{r['corner']},{r['view']},{r['itail_ua']:.3f},{r['itail_low_ua']:.3f},"
+              f"{r['itail_high_ua']:.3f},{r['dev_low']:.3f},{r['dev_centre']:.3f},{r['dev_high']:.3f},"
+              f"{r['dev_worst']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
