@@ -4,7 +4,7 @@ ota_linear: large-signal transconductance of ota_deg at +-100 mV of differential
 * small-signal gm_eff at 0: 100 (chord / gm_eff - 1).
 vdd vdd 0 {vdd}
 xdut inp inn out ta tb vcasc vdd 0 ota_deg
-xrep vcasc vcasc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=18 nf=1 m=2 mult=2
+xrep vcasc vcasc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=15 nf=1 m=2 mult=2
 irep vcasc 0 2.7u
 ita ta 0 2.7u
 itb tb 0 2.7u

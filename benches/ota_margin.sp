@@ -3,7 +3,7 @@ ota_margin: saturation margins of every device of ota_deg at the ends of the tai
 * and vgs; benches/margin.py reads the lists and prints the least |vds| - |vdsat|.
 vdd vdd 0 {vdd}
 xdut inp inn out ta tb vcasc vdd 0 ota_deg
-xrep vcasc vcasc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=18 nf=1 m=2 mult=2
+xrep vcasc vcasc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=15 nf=1 m=2 mult=2
 irep vcasc 0 1.2u
 ita ta 0 1.2u
 itb tb 0 1.2u

@@ -3,7 +3,7 @@ ota_offset: input-referred offset of ota_deg, 2.7 uA a tail, output held at vdd/
 * input that would cancel it, I_out / gm_eff, with gm_eff at 1 kHz of the same sample.
 vdd vdd 0 {vdd}
 xdut inp inn out ta tb vcasc vdd 0 ota_deg
-xrep vcasc vcasc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=18 nf=1 m=2 mult=2
+xrep vcasc vcasc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=15 nf=1 m=2 mult=2
 irep vcasc 0 2.7u
 ita ta 0 2.7u
 itb tb 0 2.7u

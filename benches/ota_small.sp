@@ -1,9 +1,9 @@
 ota_small: small-signal figures of ota_deg at the design current, 2.7 uA a tail
-* Tails are bench sinks; vcasc comes from the cascode replica (a diode of the load's width and three
+* Tails are bench sinks; vcasc comes from the cascode replica (a diode of the load's width and 2.5
 * times its length) fed as one more tail would be. Inputs and output sit at vdd/2, as in the filter.
 vdd vdd 0 {vdd}
 xdut inp inn out ta tb vcasc vdd 0 ota_deg
-xrep vcasc vcasc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=18 nf=1 m=2 mult=2
+xrep vcasc vcasc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=15 nf=1 m=2 mult=2
 irep vcasc 0 2.7u
 ita ta 0 2.7u
 itb tb 0 2.7u

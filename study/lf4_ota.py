@@ -48,7 +48,7 @@ class Candidate:
     nc: int = 2
     segments: int = 4       # degeneration, segments of 1.41 x 23.2 um
     lead_pf: float = 0.81   # two anti-parallel MIM units
-    replica: float = 3.0    # replica length over the load's
+    replica: float = 2.5    # replica length over the load's
 
 
 @lru_cache(maxsize=None)
@@ -279,7 +279,7 @@ def deviation(resp: list[tuple[float, float]]) -> float:
 @lru_cache(maxsize=None)
 def node_caps(k: Candidate) -> tuple[float, float]:
     """(input, output) capacitance of one OTA at tt and 2.7 uA, in F."""
-    v, _ = run(node_caps_deck(k, "tt", 2.7e-6), WORK / k.name / "node_caps")
+    v, _ = run(node_caps_deck(k, "tt", 2.7e-6), WORK / k.name / f"node_caps_{os.getpid()}")
     return v["c_inp_ff"] * 1e-15, v["c_out_ff"] * 1e-15
 
 
@@ -334,6 +334,46 @@ def study_point(args: tuple) -> dict:
     return row
 
 
+def offset_deck(k: Candidate, seed: int, itail: float = 2.7e-6) -> str:
+    """One mismatch sample of one OTA, output held at vdd/2: I_out over gm_eff, in mV."""
+    return f"""offset of ota_{k.name}, sample {seed}
+{header("tt", mismatch=True)}.option seed={seed}
+{ota_subckt(k)}
+.param itail={itail}
+vdd vdd 0 {{vdd}}
+xo inp inn out ta tb vcasc vdd 0 ota_{k.name}
+{replica(k)}ita ta 0 {{itail}}
+itb tb 0 {{itail}}
+vinp inp 0 {{vdd/2}} ac 0.5
+vinn inn 0 {{vdd/2}} ac -0.5
+vout out 0 {{vdd/2}}
+.control
+set num_threads=1
+op
+let iout = i(vout)
+ac lin 1 1k 1k
+let offset_mv = 1e3*op1.iout/real(i(vout))
+print offset_mv
+.endc
+.end
+"""
+
+
+def offset_sample(args: tuple) -> float:
+    k, seed = args
+    v, _ = run(offset_deck(k, seed), WORK / k.name / "offset" / f"s{seed}")
+    return v["offset_mv"]
+
+
+def offset_sigma(k: Candidate, samples: int = 200, jobs: int = 2) -> tuple[float, float]:
+    """(mean, sigma) in mV of the OTA's offset over seeds 1..samples."""
+    import statistics
+
+    with ProcessPoolExecutor(jobs) as ex:
+        values = list(ex.map(offset_sample, [(k, seed) for seed in range(1, samples + 1)]))
+    return statistics.mean(values), statistics.stdev(values)
+
+
 CANDIDATES = {
     "review_2l6": Candidate("review_2l6", wl=2, ll=6, replica=2.5),
     "load_3l6": Candidate("load_3l6"),
@@ -350,7 +390,14 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--leads", default="0.4,0.81,1.2")
     ap.add_argument("--corners", default=",".join(corners()))
     ap.add_argument("--views", default="extracted,schematic")
+    ap.add_argument("--offset", type=int, default=0, help="offset samples of each candidate load, then stop")
     args = ap.parse_args(argv)
+    if args.offset:
+        print("candidate,offset_mean_mv,offset_sigma_mv")
+        for name in args.candidates.split(","):
+            mean, sigma = offset_sigma(CANDIDATES[name], args.offset, args.jobs)
+            print(f"{name},{mean:.3f},{sigma:.3f}")
+        return 0
     points = []
     for name in args.candidates.split(","):
         for lead in map(float, args.leads.split(",")):
