@@ -31,6 +31,14 @@ def netlist(names: list[str], out_dir: Path) -> None:
         print(out_dir / f"{name}.spice")
 
 
+def hierarchy(cell) -> list[str]:
+    """The names of a cell and of every cell placed under it."""
+    names = [cell.name]
+    for inst in cell.instances:
+        names += [n for n in hierarchy(inst.cell) if n not in names]
+    return names
+
+
 def layout(names: list[str], build_dir: Path) -> None:
     from baocel.layout.magic import write_tcl
     from baocel.library import build
@@ -47,8 +55,8 @@ def layout(names: list[str], build_dir: Path) -> None:
     for name in names:
         start = time.monotonic()
         _, cell = build(name)
-        # a Magic script that loads an existing .mag paints over it: start from nothing
-        for old in (mag_dir / f"{name}.mag", gds_dir / f"{name}.gds"):
+        # a Magic script that loads an existing .mag paints over it: start from nothing, sub-cells too
+        for old in [mag_dir / f"{sub}.mag" for sub in hierarchy(cell)] + [gds_dir / f"{name}.gds"]:
             old.unlink(missing_ok=True)
         tcl = write_tcl(cell, tcl_dir / f"{name}.tcl", str((gds_dir / f"{name}.gds").resolve()))
         log = mag_dir / f"{name}.log"
@@ -75,13 +83,13 @@ def size(out: Path, workdir: Path) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from baocel.library import PRIMITIVES
+    from baocel.library import BLOCKS, PRIMITIVES
 
     ap = argparse.ArgumentParser(prog="python -m baocel")
     sub = ap.add_subparsers(dest="cmd", required=True)
     for cmd in ("netlist", "layout"):
         p = sub.add_parser(cmd)
-        p.add_argument("cells", nargs="*", help="default: every primitive")
+        p.add_argument("cells", nargs="*", help="default: every primitive and block")
         if cmd == "netlist":
             p.add_argument("--out", type=Path, default=ROOT / "netlists", help="default: netlists/")
     g = sub.add_parser("geometry", help="centroid and ring checks of built GDS")
@@ -92,7 +100,7 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     if args.cmd == "size":
         return size(args.out, args.workdir)
-    names = args.cells or list(PRIMITIVES)
+    names = args.cells or list(PRIMITIVES) + list(BLOCKS)
     if args.cmd == "netlist":
         netlist(names, args.out)
     elif args.cmd == "layout":

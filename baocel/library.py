@@ -5,6 +5,7 @@ from __future__ import annotations
 from functools import lru_cache
 from typing import Callable
 
+from baocel.blocks.ota import cascode_name, mim_unit_name, ota_deg
 from baocel.primitives.mim_array import capacitor_nets, mim_array
 from baocel.primitives.mirror_array import mirror_array
 from baocel.primitives.pair_abba import pair_abba
@@ -80,10 +81,34 @@ PRIMITIVES: dict[str, Callable] = {
     "mim_u14p09_4_2": lambda: mim_array(*MIM_ARRAYS["mim_u14p09_4_2"]()),
 }
 
+# The degenerated OTA. Its pair, load and degeneration are the signed-off cells above, by name; the
+# cascodes (two pfets of OTA_CASCODE_FINGERS fingers of W/L um) and the lead capacitor (two anti-parallel
+# MIM units of the filter's unit side, 0.81 pF together) are drawn by baocel.blocks.ota.
+OTA_PAIR = "pair_abba_w60l2_split"
+OTA_LOAD = "mirror_pfet_w3l6_2to2"
+OTA_DEGENERATION = RES_DEGENERATION
+OTA_CASCODE_W = 8
+OTA_CASCODE_L = 0.5
+OTA_CASCODE_FINGERS = 2
+OTA_LEAD_SIDE = 14.09
+
+# Blocks: cells of several primitives, placed as instances and wired in their own top cell.
+BLOCKS: dict[str, Callable] = {
+    "ota_deg": lambda: ota_deg(build(OTA_PAIR), build(OTA_DEGENERATION), build(OTA_LOAD), OTA_CASCODE_W,
+                               OTA_CASCODE_L, OTA_CASCODE_FINGERS, OTA_LEAD_SIDE),
+}
+
+# The sub-cells of each block and how often each is placed.
+PARTS: dict[str, dict[str, int]] = {
+    "ota_deg": {OTA_PAIR: 1, OTA_DEGENERATION: 1, OTA_LOAD: 1,
+                cascode_name(OTA_CASCODE_W, OTA_CASCODE_L, OTA_CASCODE_FINGERS): 1, mim_unit_name(OTA_LEAD_SIDE): 2},
+}
+
 # What the geometric check expects of each cell's devices: "matched", a matched set whose groups share
 # one centroid; "single", one device (besides dummies), with no set to compare; "mim", an array of MIM
 # units whose capacitors each have their centroid at the array's centre, inside a ring of dummies;
-# "resistor", poly resistors and no gate inside a closed ring.
+# "resistor", poly resistors and no gate inside a closed ring; "block", the sub-cells of PARTS placed
+# in the top cell, each as often as listed (the primitives among them are checked on their own).
 DEVICES: dict[str, str] = {
     "pair_abba_w60l2_split": "matched",
     "pair_abba_w60l2_cs": "matched",
@@ -99,15 +124,17 @@ DEVICES: dict[str, str] = {
     RES_BIAS: "resistor",
     LF4_MIM: "mim",
     "mim_u14p09_4_2": "mim",
+    "ota_deg": "block",
 }
 
 
 def build(name: str):
     """(hdl21 module, Cell) of a listed cell; the cell's own name must equal its key."""
+    factories = PRIMITIVES | BLOCKS
     try:
-        factory = PRIMITIVES[name]
+        factory = factories[name]
     except KeyError:
-        raise KeyError(f"no cell {name!r}; cells: {', '.join(PRIMITIVES)}") from None
+        raise KeyError(f"no cell {name!r}; cells: {', '.join(factories)}") from None
     module, cell = factory()
     if cell.name != name or module.name != name:
         raise ValueError(f"cell {name!r} was built as {cell.name!r} / {module.name!r}")

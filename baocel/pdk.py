@@ -41,6 +41,7 @@ MAG = {
     "m1": "metal1",
     "via1": "via1",
     "m2": "metal2",
+    "via2": "via2",           # metal2 to metal3 contact
     "m3": "metal3",
     "via3": "via3",           # metal3 to metal4 contact
     "m4": "metal4",
@@ -111,6 +112,7 @@ RULE = {
     "via.1a+2via.4a": 260,  # Magic's via1 area (cut plus its enclosure)
     "met2.1": 140,       # metal2 width
     "met2.2": 140,       # metal2 spacing
+    "via2.1a+2via2.4": 280,  # Magic's via2 area (cut plus its enclosure)
     "met3.1": 300,       # metal3 width
     "met3.2": 300,       # metal3 spacing
     "met3.3d": 400,      # metal3 spacing to metal3 wider than 3 um
