@@ -6,7 +6,7 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 PY := .venv/bin/python
 STEP := tools/step
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/filter.toml
 
 .PHONY: all setup size netlists layout geometry signoff test pytest clean
 

@@ -47,6 +47,7 @@ class Candidate:
     lc: float = 0.5
     nc: int = 2
     segments: int = 4       # degeneration, segments of 1.41 x 23.2 um
+    pair_fingers: int = 6   # input pair, fingers of 10/2 a device
     lead_pf: float = 0.81   # two anti-parallel MIM units
     replica: float = 2.5    # replica length over the load's
 
@@ -89,8 +90,8 @@ def ota_subckt(k: Candidate) -> str:
     res = "\n".join(res).replace(" r0 ", " ta ").replace(f" r{k.segments} ", " tb ")
     return f"""
 .subckt ota_{k.name} inp inn out ta tb vcasc vdd vss
-xma da inp ta vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmb out inn tb vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xma da inp ta vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 m={k.pair_fingers} mult={k.pair_fingers} ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmb out inn tb vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 m={k.pair_fingers} mult={k.pair_fingers} ad=2.9 as=2.9 pd=20.58 ps=20.58
 {res}
 xca ta tb sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}
 xcb tb ta sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}
@@ -377,6 +378,8 @@ def offset_sigma(k: Candidate, samples: int = 200, jobs: int = 2) -> tuple[float
 CANDIDATES = {
     "review_2l6": Candidate("review_2l6", wl=2, ll=6, replica=2.5),
     "load_3l6": Candidate("load_3l6"),
+    "load_3l6_r3": Candidate("load_3l6_r3", segments=3),
+    "pair120_3l6": Candidate("pair120_3l6", pair_fingers=12),
     "load_2l10": Candidate("load_2l10", wl=2, ll=10, replica=2.0),
     "load_3l8": Candidate("load_3l8", wl=3, ll=8, replica=2.5),
     "review_20l8x4": Candidate("review_20l8x4", wl=5, ll=8, nl=4, replica=2.5),
