@@ -86,8 +86,14 @@ Findings of the plan
        drc,lvs,pex,spec``, 2026-12-23 23:31 UTC) and 1.17 % over 300 (``signoff sim
        signoff/primitives.toml mirror_load --samples 300``, same hour); ``mirror_tail_pair_ratio`` (two
        outputs of the tail array, at most 2.0 %: R15's 0.70 mV over I_t R/2 = 34.9 mV) read 1.11 % over
-       40 and 1.20 % over 300 (same runs). Input pair, load and tail mirrors: met, their rows in the CI
-       run. The OTA's offset table and Monte Carlo: open, built in Release 3 (``unbuilt:cell:ota_deg``).
+       40 and 1.20 % over 300 (same runs). The OTA's offset table (docs/ota.md, offset budget), by hand
+       and over 40 and 300 samples of the extracted ``ota_deg`` (``signoff run signoff/filter.toml`` and
+       ``signoff sim signoff/filter.toml ota_offset --samples 300``, 2026-12-24): 1.58 mV by hand, 1.808 mV
+       over 40 samples and 1.622 mV over 300, mean -0.208 and +0.220 mV; the built load 3/6 x 2 reads
+       1.578 % over 40 (``mirror_load_w3l6_mismatch``, at most 1.39 %) and 1.390 % over 300; with the
+       measured terms the filter's figure is 8.2 mV against 12. Pair and tail mirrors: met. The OTA's
+       sigma row and the load's: unmet and out of reach, open by name (``filter:spec:ota_offset_sigma``,
+       ``filter:spec:mirror_load_w3l6_mismatch``; D3).
    * - R6
      - Start-up was tested only where it cannot fail: a 1 ms ramp, or a DC operating point at ss_cold,
        can sit in the zero-current state and still pass the 150 uA maximum.
@@ -132,14 +138,20 @@ Findings of the plan
      - high
      - A budget for the OTA's excess phase and gain (architecture, section 7.1); the OTA's rows hold A0
        and the transconductance phase at 455 kHz.
-     - The OTA issue (issue 16, ``ota_deg``): its study and rows. Open: built in Release 3
-       (``unbuilt:cell:ota_deg``).
+     - ``ota_a0`` (at least 54 dB) and ``ota_phase`` (-1.5 to +1.25 deg at 455 kHz), limits from
+       docs/calc/ota_excess_phase.py; the LF network with the OTA's measured Gm(jf) agrees with the
+       transistor-level filter within 0.05 dB at every corner (docs/ota.md; tests/test_ota_study.py holds
+       0.1 dB at tt). Measured on the extracted cell: A0 58.3 dB at worst, phase -1.496 deg at ff_hot
+       (``signoff run signoff/filter.toml``, 2026-12-24). Answered; held by the CI run.
    * - R12
      - A 40/4 load in weak inversion leaves 1.65 mV of systematic offset an OTA (3.3 mV at the output);
        the other remedy, an 8/20 load, puts the mirror's pole at 4.1 fc and costs 1.99 dB of deviation.
      - high
      - A cascoded load, so that both drains see one V_DS; the V_SG remedy is struck.
-     - Issue 16. Open: built in Release 3 (``unbuilt:cell:ota_deg``).
+     - ``ota_deg`` has a cascoded load (8/0.5 x 2 cascodes on ``vcasc``). Systematic offset 0.21 mV on
+       the schematic without mismatch (study/lf4_ota.py), against R12's 1.65 mV; the row
+       ``ota_offset_mean`` reads -0.208 mV over 40 samples and +0.220 mV over 300 (at most 1.0 mV).
+       Answered; held by the CI run.
    * - R13
      - 27 steps of 2.5 % give at most 1.948 : 1 against a 1.90 : 1 span, so every step at every corner
        would have to lie between 2.41 % and 2.50 %.
@@ -159,8 +171,10 @@ Findings of the plan
      - medium
      - The OTA with ideal tails at most 1.75 mV, the tail array's share at most 0.70 mV, the mean at most
        1.0 mV an OTA: 10.0 mV at the filter.
-     - The OTA and bias issues (16, 17): their rows. Open: built in Release 3 (``unbuilt:cell:ota_deg``,
-       ``unbuilt:cell:bias_cgm``).
+     - The OTA's rows ``ota_offset_sigma`` (at most 1.75 mV) and ``ota_offset_mean`` (at most 1.0 mV):
+       the mean is met (-0.208 mV), the sigma is not (1.808 mV over 40 samples, 1.622 mV over 300; D3),
+       and stands open by name. The tail array's share is the bias's row (issue 17,
+       ``unbuilt:cell:bias_cgm``); its mirror reads 1.20 % over 300 samples, 0.36 mV input-referred.
    * - R16
      - A PMOS switch with its gate at 0 V is open (4.2 GOhm) at an NMOS diode's 0.9 V, and a fully-on
        NMOS switch has negative noise in the kit, so switched NMOS stages never switch and fc stays off by
@@ -206,15 +220,19 @@ Findings of the plan
      - high
      - The load is sized by its pole and its mismatch together, in moderate to strong inversion with a
        short channel, and a MIM lead capacitor across the degeneration trims what is left.
-     - Issue 16: the study of deviation and offset at seven corners. Open: built in Release 3
-       (``unbuilt:cell:ota_deg``).
+     - study/lf4_ota.py, five loads and three leads at seven corners on both views (docs/ota.md):
+       20/8 x 4 reads 0.760 dB at 0.81 pF, 2/6 x 2 0.341 dB and the built 3/6 x 2 0.354 dB (extracted
+       view) and 0.398 dB (schematic view), fc landed 1.5 % either side. Answered; the offset side is D3.
    * - R22
      - Held at 0.3 V of V_SD, the 2/6 x 2 load is below V_DSsat at six corners, and the filter reads 0.63
        to 0.65 dB at tt_hot, ss_hot and ff_hot landed exactly.
      - high
      - Every device of the OTA at V_SD >= V_DSsat + 0.1 V at every corner and over the trim's current
        range; the operating-point bench prints ``vdsat``.
-     - Issue 16: its operating-point row. Open: built in Release 3 (``unbuilt:cell:ota_deg``).
+     - ``ota_margin`` at 1.2 and 8.6 uA a tail, every device's ``vdsat`` read by benches/margin.py: 0.163 V
+       at worst over the seven corners (``signoff run signoff/filter.toml``, 2026-12-24), and 0.163 V at
+       the crossings with a 3.0 V supply (study/crossings.py). A 2/6 load held at most 0.086 V with any
+       replica and cascode tried; 3/6 x 2 with 8/0.5 cascodes holds it. Answered; held by the CI run.
    * - R23
      - A self-biased cascode does not follow the trim: I R_b runs from 0.13 V (ff_cold) to 0.82 V
        (ss_hot), the input NMOS leaves saturation at ss_hot and the search ends at code 31; R_b C adds
@@ -222,14 +240,18 @@ Findings of the plan
      - high
      - A replica bias: one diode-connected PMOS of the load's width and 2.5 times its length, fed by one
        more tail-array output, shared by the four OTAs.
-     - Issues 16 and 17. Open: built in Release 3 (``unbuilt:cell:ota_deg``, ``unbuilt:cell:bias_cgm``).
+     - The OTA's benches bias ``vcasc`` with the replica, 3/15 x 2 (2.5 times the load's length) fed
+       with the tail current; at 3 times, the output cascode kept 0.034 V at ff, 125 C, 3.0 V and 8.6 uA
+       (study/crossings.py). The replica in the bias: issue 17 (``unbuilt:cell:bias_cgm``).
    * - R24
      - The lead window was measured at exact landing and without junctions; with +-1.5 % landing and
        junctions, 0.41 pF reads 0.46 dB and 1.22 pF 0.58 dB: a window near 0.8 pF with 0.02 dB to spare.
      - medium
      - The lead is sized at +-1.5 % landing on both views, with the generator's junction areas and the
        mirror gate's wiring; a pytest case holds the +-1.5 % figure.
-     - Issue 16: the study's pytest case. Open: built in Release 3 (``unbuilt:cell:ota_deg``).
+     - The lead is two 14.09 um MIM units, 0.81 pF; 0.40 and 1.2 pF read 0.439 and 0.553 dB with the
+       built load (study/lf4_ota.py, docs/ota.md); tests/test_ota_study.py holds 0.40 dB at tt with fc
+       landed 1.5 % high and low. Answered; held by the CI run.
    * - R25
      - With the lead, ss_hot needs 35.5 uS where a row following C(corner)/C(tt) asks 34.1 uS (1.4
        codes), and two codes of margin need a top of 8.6 uA.
@@ -298,8 +320,9 @@ Findings of the project
        a unit of wiring to ground, couplings between the capacitors' nets of 7 to 45 fF, and 0.026 dB of
        trimmed deviation with all of it (0.176 dB with the sizing's scale), within the 0.10 dB left for
        capacitor ratios, wiring and load. The first drawing's extraction (2026-12-23 23:31 UTC) read
-       0.036 dB (0.192 dB with the sizing's scale). Array: answered. The OTA's node parasitics are still
-       to be subtracted from the counts in Release 3 (``unbuilt:cell:ota_deg``).
+       0.036 dB (0.192 dB with the sizing's scale). Array: answered. The OTA's node capacitances are
+       measured (``ota_c_in`` 193 to 204 fF, ``ota_c_out`` 78 to 84 fF on the extracted cell); the filter
+       issue (18) subtracts them from the counts (``unbuilt:cell:lf4_filter``).
    * - D2
      - The 40/4 PMOS load that R5 and R11 assume (160 um2) reads 2.0 % of current mismatch in the kit,
        over the 1.5 % that the offset budget leaves the load; at 160 um2 a longer device meets it but
@@ -311,8 +334,21 @@ Findings of the project
      - ``.venv/bin/python docs/calc/load_mirror.py`` (2026-12-23 23:35 UTC; 100 Monte Carlo copies a size
        at tt, seed 11, beside a hand figure from the kit's 12 mV um): 40/4 2.01 % and 28.3 fc; 27/6
        (three 9/6) 1.31 % and 20.6 fc; 20/8 1.22 % and 15.1 fc; 10/16 0.47 % and 6.5 fc. The mirror is
-       not one pole: its phase at fc is 21 to 26 % more than one pole at its -3 dB frequency gives. Open:
-       issue 16 chooses the load (``unbuilt:cell:ota_deg``).
+       not one pole: its phase at fc is 21 to 26 % more than one pole at its -3 dB frequency gives. The
+       OTA's load is 3/6 x 2 (docs/ota.md); answered.
+   * - D3
+     - The OTA's offset row and its deviation pull its load apart: the load mirror's share of the offset
+       (1.30 mV of 1.62 mV over 200 samples) falls only with a longer load, whose pole then costs the
+       deviation row at ff_cold or ss_hot with any lead; the built 3/6 x 2 reads 1.808 mV over the row's
+       40 samples against 1.75 mV, and its mirror 1.578 % against 1.39 %.
+     - high
+     - None found: four attempts (docs/attempts/offset_1 to offset_4: the built design, 16.9 kOhm with
+       1.6 pF, the 120/2 pair, loads 3/8 and 2/10) meet one row and not the other. Over 300 samples the
+       OTA reads 1.622 mV, under its share; with the measured tail and mean terms the filter's figure is
+       8.2 mV against 12 mV. Both rows stay open as out of reach, with their attempts.
+     - ``signoff run signoff/filter.toml`` (the rows ``ota_offset_sigma`` and
+       ``mirror_load_w3l6_mismatch`` and their ``out_of_reach``), study/lf4_ota.py. Open:
+       ``filter:spec:ota_offset_sigma``, ``filter:spec:mirror_load_w3l6_mismatch``.
    * - G1
      - The geometric check's three weaknesses named when it was first built: (1) two unconnected pieces
        of metal that carry one label were grouped as one net, so a device group or a capacitor could be

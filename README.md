@@ -18,6 +18,8 @@ What exists now:
 - the ABBA common-centroid differential pair with end dummies, split or common source;
 - ratioed current-mirror arrays, NMOS and PMOS: a reference and N outputs of whole numbers of unit
   fingers in one common-centroid row with end dummies, inside a guard ring;
+- the `res_high_po` resistor: straight 1.41 um segments in series by metal1, a dummy at each end, in a
+  p-tap ring;
 - the MIM unit-capacitor array: several capacitors of one unit size in one grid, each point-symmetric
   about the centre, a ring of dummy units, bottom plates on ground and shielded top-plate tracks;
 - the geometric check, which reads the built GDS for centroid coincidence (of a pair's or a mirror's
@@ -27,10 +29,16 @@ What exists now:
   a label that names two unconnected pieces is an open, two labels on one net are a short, and both
   fail, as does an unlabelled net on a device's gate or diffusion.
 
-The sizes signed off (the OTA's input pair, its PMOS load, the tail array, the trim's binary mirror set,
-the filter's capacitor array and a small one) are in `baocel/library.py`, each with its reason; the
-project's own rows on them (offset, gm, mirror mismatch and ratio error, the MIM unit's value) are in
-`signoff/primitives.toml`.
+The sizes signed off (the OTA's input pair, its PMOS loads, the tail array, the trim's binary mirror set,
+the filter's capacitor array and a small one, the OTA's and the bias's resistors) are in
+`baocel/library.py`, each with its reason; the project's own rows on them (offset, gm, mirror mismatch and
+ratio error, the MIM unit's value, the resistances) are in `signoff/primitives.toml`.
+
+The first block cell is the degenerated OTA `ota_deg` (`baocel/blocks/ota.py`, release 3): the 60/2 pair,
+a 22.5 kOhm degeneration with a 0.81 pF lead across it, and a cascoded 3/6 x 2 PMOS load. Its rows at the
+specification's seven corners are in `signoff/filter.toml`, which also holds the specification's rows of
+the filter, open until the filter is built; its study, which fixed the load, the lead, the resistor and
+the current, is `docs/ota.md` (`study/`).
 
 `signoff/pending` lists every item of the specification that is not built or not met yet.
 
@@ -51,8 +59,9 @@ one line when Python 3.11 or a tool is missing. Other targets: `size` (rewrites 
 ## Tools it needs
 
 Magic, Netgen, ngspice and KLayout on PATH, the `sky130A` kit under `$PDK_ROOT` (default `/opt/pdk`), and
-`signoff`, the machine's sign-off command (`signoff help`). `signoff run signoff/primitives.toml` judges
-DRC, LVS, extraction, the project's own rows on the extracted netlists, and the planted faults. Only a
+`signoff`, the machine's sign-off command (`signoff help`). `signoff run signoff/primitives.toml` and
+`signoff run signoff/filter.toml` judge DRC, LVS, extraction, the rows on the extracted netlists, and the
+planted faults. Only a
 last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails is on the pending list.
 
 ## Layout of the repository
@@ -66,9 +75,12 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
                              mirror_array.py, mim_array.py, ringed_device.py (each ring around one
                              device, as it is signed off)
     baocel/library.py        the cells signed off, with their sizes
+    baocel/blocks/           ota.py (ota_deg, both views, from the primitives)
     baocel/checks/           the geometric check (python -m baocel geometry): cell.py (the reading of a
                              built GDS), centroid.py, ring.py, mim.py, geometry.py (the driver)
-    benches/                 ngspice decks of the project's own rows
+    benches/                 ngspice decks of the project's own rows; margin.py reads their device listings
+    study/                   the OTA study: lf4_ota.py (candidates in the filter at seven corners),
+                             network.py (the LF network in numpy), gm_span.py, crossings.py
     tools/                   step (CI step timer), extract_paper.py (the paper's printed numbers to fixtures)
     netlists/                schematic views (generated; each header names its generator)
     signoff/                 configurations, the locked limits, pending
@@ -76,4 +88,5 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
                              design, extracted from the paper's text), faults/ (planted-bug patches)
     doc/design_review.rst    the design review's findings: failing case, severity, fix, the test or run
                              that covers each
-    docs/                    sizing.md (generated), misses.md, calc/
+    docs/                    sizing.md (generated), ota.md (the OTA study), misses.md, calc/, attempts/
+                             (the records of rows out of reach)
