@@ -342,8 +342,9 @@ Findings of the project
        deviation row at ff_cold or ss_hot with any lead; the built 3/6 x 2 reads 1.808 mV over the row's
        40 samples against 1.75 mV, and its mirror 1.578 % against 1.39 %.
      - high
-     - None found: four attempts (docs/attempts/offset_1 to offset_4: the built design, 16.9 kOhm with
-       1.6 pF, the 120/2 pair, loads 3/8 and 2/10) meet one row and not the other. Over 300 samples the
+     - None found: five attempts (docs/attempts/offset_1 to offset_5: the built design, 16.9 kOhm with
+       1.6 pF, the 120/2 pair, loads 3/8 and 2/10, and a capacitor on the mirror's diode node) meet one
+       row and not the other. Over 300 samples the
        OTA reads 1.622 mV, under its share; with the measured tail and mean terms the filter's figure is
        8.2 mV against 12 mV. Both rows stay open as out of reach, with their attempts.
      - ``signoff run signoff/filter.toml`` (the rows ``ota_offset_sigma`` and

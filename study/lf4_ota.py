@@ -50,6 +50,7 @@ class Candidate:
     pair_fingers: int = 6   # input pair, fingers of 10/2 a device
     lead_pf: float = 0.81   # two anti-parallel MIM units
     replica: float = 2.5    # replica length over the load's
+    feedforward_pf: float = 0.0   # MIM from the mirror's diode node da to the source tb
 
 
 @lru_cache(maxsize=None)
@@ -84,8 +85,19 @@ def junctions(w: float) -> str:
     return f"ad={w * 0.29:g} as={w * 0.29:g} pd={2 * (w + 0.29):g} ps={2 * (w + 0.29):g}"
 
 
+def feedforward(k: Candidate) -> str:
+    if not k.feedforward_pf:
+        return ""
+    side = mim_side(k.feedforward_pf * 1e-12)
+    return f"xcf da tb sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}\n"
+
+
 def ota_subckt(k: Candidate) -> str:
-    side = mim_side(k.lead_pf * 1e-12 / 2)
+    lead = ""
+    if k.lead_pf:
+        side = mim_side(k.lead_pf * 1e-12 / 2)
+        lead = (f"xca ta tb sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}\n"
+                f"xcb tb ta sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}\n")
     res = [f"xr{i} r{i} r{i + 1} vss sky130_fd_pr__res_high_po w=1.41 l=23.2" for i in range(k.segments)]
     res = "\n".join(res).replace(" r0 ", " ta ").replace(f" r{k.segments} ", " tb ")
     return f"""
@@ -93,9 +105,7 @@ def ota_subckt(k: Candidate) -> str:
 xma da inp ta vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 m={k.pair_fingers} mult={k.pair_fingers} ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmb out inn tb vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 m={k.pair_fingers} mult={k.pair_fingers} ad=2.9 as=2.9 pd=20.58 ps=20.58
 {res}
-xca ta tb sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}
-xcb tb ta sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}
-xm1 p1 da vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wl} l={k.ll} nf=1 m={k.nl} mult={k.nl} {junctions(k.wl)}
+{lead}{feedforward(k)}xm1 p1 da vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wl} l={k.ll} nf=1 m={k.nl} mult={k.nl} {junctions(k.wl)}
 xm2 p2 da vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wl} l={k.ll} nf=1 m={k.nl} mult={k.nl} {junctions(k.wl)}
 xm3 da vcasc p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wc} l={k.lc} nf=1 m={k.nc} mult={k.nc} {junctions(k.wc)}
 xm4 out vcasc p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wc} l={k.lc} nf=1 m={k.nc} mult={k.nc} {junctions(k.wc)}
@@ -391,6 +401,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--candidates", default=",".join(CANDIDATES))
     ap.add_argument("--leads", default="0.4,0.81,1.2")
+    ap.add_argument("--feedforward", default="0", help="pF from da to ta, a list")
     ap.add_argument("--corners", default=",".join(corners()))
     ap.add_argument("--views", default="extracted,schematic")
     ap.add_argument("--offset", type=int, default=0, help="offset samples of each candidate load, then stop")
@@ -404,9 +415,11 @@ def main(argv: list[str] | None = None) -> int:
     points = []
     for name in args.candidates.split(","):
         for lead in map(float, args.leads.split(",")):
-            k = replace(CANDIDATES[name], name=f"{name}_c{lead:g}".replace(".", "p"), lead_pf=lead)
-            for view in args.views.split(","):
-                points += [(k, c, view) for c in args.corners.split(",")]
+            for ff in map(float, args.feedforward.split(",")):
+                tag = f"{name}_c{lead:g}" + (f"_f{ff:g}" if ff else "")
+                k = replace(CANDIDATES[name], name=tag.replace(".", "p"), lead_pf=lead, feedforward_pf=ff)
+                for view in args.views.split(","):
+                    points += [(k, c, view) for c in args.corners.split(",")]
     with ProcessPoolExecutor(args.jobs) as ex:
         rows = list(ex.map(study_point, points))
     print("candidate,corner,view,itail_ua,itail_low_ua,itail_high_ua,dev_low,dev_centre,dev_high,dev_worst")

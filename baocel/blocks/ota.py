@@ -279,7 +279,10 @@ def ota_layout(name: str, pair: Cell, resistor: Cell, load: Cell, cascode: Cell,
         x = columns[net]
         for inst, sub, label in targets:
             t = placed(inst, pin(sub, label))
-            landing(t, x, VIA2 // 2, f"{sub.name} track {label}")
+            if x - VIA2 // 2 < t.x0 or x + VIA2 // 2 > t.x1:
+                # a track that stops short of the column (another finger order) is carried to it
+                t = wire.horizontal(net, "m2", middle(t)[1], min(t.x0, x - PAD // 2), max(t.x1, x + PAD // 2),
+                                    t.height)
             spans.setdefault(net, []).append(wire.on_track(net, x, t))
     # the mirror's gate is da: the reference cascode's drain
     gate = placed(mirror, pin(load, "g"))

@@ -103,7 +103,8 @@ deviation at tt with fc landed 1.5 % either side.
 
 The offset row is not met: the load mirror's share is the larger term, and lengthening the load, the
 one thing that lowers it, fails the deviation row. The attempts are in docs/attempts/
-(`offset_1_load_3l6.md` to `offset_4_longer_load.md`).
+(`offset_1_load_3l6.md` to `offset_5_feedforward.md`; the fifth, a capacitor on the mirror's diode
+node to let a longer load through, made the deviation worse at every size).
 
 ## gm_eff against current, and the trim span
 
