@@ -3,7 +3,7 @@
 Four OTAs with their tails fed by bench sinks and one cascode replica, the sizing's capacitors less each
 node's OTA capacitance, at the specification's corners. The tail current is searched at each corner until
 fc is 455 kHz, then landed 1.5 % high and low, and the deviation read at each landing.
-python3.11 -m study.lf4_ota [--jobs N] [--quick] writes build/study/ota/ and prints the tables.
+PYTHONPATH=. .venv/bin/python -m study.lf4_ota [--candidates ...] [--leads ...] [--offset N] writes build/study/ota/ and prints the tables.
 """
 
 from __future__ import annotations
@@ -392,6 +392,9 @@ CANDIDATES = {
     "pair120_3l6": Candidate("pair120_3l6", pair_fingers=12),
     "load_2l10": Candidate("load_2l10", wl=2, ll=10, replica=2.0),
     "load_3l8": Candidate("load_3l8", wl=3, ll=8, replica=2.5),
+    "load_3l7": Candidate("load_3l7", wl=3, ll=7),
+    "load_2p5l7": Candidate("load_2p5l7", wl=2.5, ll=7, replica=2.0, wc=16),
+    "load_2p5l6p5": Candidate("load_2p5l6p5", wl=2.5, ll=6.5, replica=2.3, wc=16),
     "review_20l8x4": Candidate("review_20l8x4", wl=5, ll=8, nl=4, replica=2.5),
 }
 

@@ -97,3 +97,11 @@ def test_against_probed_vdsat(tmp_path):
     assert len(probed) == 12
     value, _ = margin.least_margin(out)
     assert value == pytest.approx(min(probed), abs=1e-6)
+
+
+@pytest.mark.parametrize("vgs, counted", [(0.9e-3, False), (1.1e-3, True)])
+def test_dummy_threshold(vgs, counted):
+    text = log(listing(("dummy", 0.0, 0.2, vgs), ("ma", 1.0, 0.1, 1.0)), listing(("ma", 1.0, 0.1, 1.0)))
+    value, where = margin.least_margin(text)
+    assert (value == pytest.approx(-0.2)) is counted
+    assert ("dummy" in where) is counted

@@ -46,3 +46,11 @@ def test_chosen_ota_at_tt_with_landing_error(landing):
 def test_network_agrees_with_transistor_run_at_tt():
     check = lf4_ota.network_check(CHOSEN, "tt")
     assert abs(check["network_db"] - check["transistor_db"]) <= 0.1
+
+
+def test_trim_that_runs_out_of_range_fails():
+    f = network.frequencies(50)
+    ideal = np.array(network.TAU) * network.GM / (2 * math.pi * network.FC)
+    nodes = network.ideal_nodes(f, ideal, np.zeros(len(f)))
+    with pytest.raises(ValueError):
+        network.landed(f, np.full(len(f), network.GM), nodes, network.FC * 3)

@@ -5,7 +5,7 @@ pole or a lead gives, phi its value at 455 kHz (negative, a lag), with g_out = g
 capacitors are in the ratios of the sizing's unit counts (40, 41, 28, 10), so the quantisation's own
 0.083 dB is inside every figure. The trim scales gm until fc lands at 455 kHz and 1.5 % either side; the
 figure is the worst of the three. The network is study/network.py's.
-python3.11 docs/calc/ota_excess_phase.py (from the project's root, PYTHONPATH=.)
+PYTHONPATH=. .venv/bin/python docs/calc/ota_excess_phase.py
 """
 
 from __future__ import annotations

@@ -1,7 +1,11 @@
 # Listed misses
 
 Test cases that fail and stay in, each an expected failure with its reason. None fails CI.
-No test case of the project fails. With the geometric check's cases of design review G2 (shorts, the
+No test case of the project fails. With the OTA `ota_deg`, its resistor, benches and study, `make test`
+runs 302 tests, all passing (clean-clone `.ci/run` pinned to two cores, 2026-12-24). Two rows of
+`signoff/filter.toml` are unmet and stand open by name in `signoff/pending`, with their attempts
+(`ota_offset_sigma`, `mirror_load_w3l6_mismatch`; docs/attempts/); they are rows, not test cases.
+With the geometric check's cases of design review G2 (shorts, the
 declared capacitors, empty sites) `make test` ran 232 tests, all passing (clean-clone `.ci/run` pinned to
 two cores, ended 2026-12-24 02:15 UTC). Before the mend, the parent commit's check passed every case
 of a short or an empty site that must fail, and passed the dummies of the row half a pitch off (its

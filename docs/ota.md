@@ -78,10 +78,15 @@ seeds 1 to 200 (`--offset 200`).
 | 3/8 x 2 | 0.40 / 0.81 / 1.2 | 0.628 / 0.530 / 0.446 | 0.678 / 0.589 / 0.503 | 1.384 | 0.181 |
 | 2/6 x 2 (review) | 0.40 / 0.81 / 1.2 | 0.425 / 0.341 / 0.566 | 0.464 / 0.382 / 0.476 | 1.607 | 0.155 |
 | 3/6 x 2 (built) | 0.40 / 0.81 / 1.2 | 0.439 / 0.353 / 0.553 | 0.480 / 0.397 / 0.468 | 1.620 | 0.222 |
+| 3/7 x 2 | 0.81 / 1.0 | 0.435 / 0.393 | 0.486 / 0.446 | 1.478 | 0.203 |
+| 2.5/7 x 2 (replica 2 times, cascodes 16/0.5) | 0.81 / 1.0 | 0.442 / 0.400 | 0.494 / 0.454 | 1.473 | 0.171 |
+| 2.5/6.5 x 2 (replica 2.3 times, cascodes 16/0.5) | 0.81 / 1.0 | 0.400 / 0.400 | 0.448 / 0.409 | 1.536 | 0.182 |
 
-Runs: `python3.11 -m study.lf4_ota` (all candidates, three leads, both views, seven corners: 210 points,
-about 3 minutes on five processes) and `python3.11 -m study.lf4_ota --offset 200`. These used a replica
-of 3 times the load's length for 3/6 and 2.5 times for the others; the built design with 2.5 times reads:
+Runs: `PYTHONPATH=. .venv/bin/python -m study.lf4_ota --candidates
+review_20l8x4,load_2l10,load_3l8,review_2l6,load_3l6` (three leads, both views, seven corners: 210 points,
+about 3 minutes on five processes), then `--candidates load_3l7,load_2p5l7,load_2p5l6p5 --leads 0.81,1.0`,
+and each with `--offset 200`. The first five used a replica of 3 times the load's length for 3/6, 2 times
+for 2/10 and 2.5 times for the others; the built design with 2.5 times reads:
 
 | corner | tail current, extracted view (uA): low, centre, high landing | worst deviation (dB) | schematic view (uA) | worst deviation (dB) |
 |---|---|---|---|---|
@@ -95,8 +100,11 @@ of 3 times the load's length for 3/6 and 2.5 times for the others; the built des
 
 The short loads meet 0.40 dB only with a lead near 0.8 pF; the long loads, whose offset is lower, do not
 meet it with any lead, since the mirror's lag goes as 1/I (4.6 : 1 over the corners) and the lead as R C:
-a lead that mends ff_cold overcompensates ss_hot. 3/6 x 2 is chosen over 2/6 x 2 for the saturation
-margin; the two read alike in deviation and offset. The lead stays at two units of the filter's MIM unit.
+a lead that mends ff_cold overcompensates ss_hot. The loads of 6.5 and 7 um that bring the offset
+under 1.55 mV miss 0.40 dB on the schematic view. 3/6 x 2 is chosen over 2/6 x 2 for the saturation
+margin; the two read alike in deviation and offset. Between the two budgets the deviation is kept: the
+filter's deviation row has 0.10 dB beside the OTA's 0.40 dB, while its offset, with the measured terms,
+reads 8.2 mV against 12 mV. The lead stays at two units of the filter's MIM unit.
 The tail current that each corner needs with this lead, 1.45 to 6.84 uA on the extracted view and 1.29
 to 5.28 uA on the schematic view, is the bias's span target; `tests/test_ota_study.py` holds the
 deviation at tt with fc landed 1.5 % either side.
@@ -186,7 +194,7 @@ cascodes 0.013 mV. At the filter, with the measured terms, 3 sqrt(2) sqrt(1.808^
 
 ## Crossings
 
-Once, outside CI (`python3.11 -m study.crossings`, on netlists/ota_deg.spice): gm_eff at 2.7 uA and the
+Once, outside CI (`PYTHONPATH=. .venv/bin/python -m study.crossings`, on netlists/ota_deg.spice): gm_eff at 2.7 uA and the
 least margin at 1.2 and 8.6 uA at the crossings that the specification's ranges allow.
 
 | crossing | gm_eff (uS) | needed current (uA) | least margin (V) | where |

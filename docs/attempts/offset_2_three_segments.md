@@ -7,7 +7,7 @@ hold the deviation, since the lead goes as R C.
 | figure | value | run |
 |---|---|---|
 | OTA offset sigma, 200 samples at 2.23 uA | 1.686 mV | study/lf4_ota.py offset decks, candidate load_3l6_r3 |
-| worst deviation, lead 0.81 / 1.0 / 1.2 / 1.6 / 2.0 pF, extracted view | 0.450 / 0.427 / 0.403 / 0.356 / 0.451 dB | `python3.11 -m study.lf4_ota --candidates load_3l6_r3 --leads ...` |
+| worst deviation, lead 0.81 / 1.0 / 1.2 / 1.6 / 2.0 pF, extracted view | 0.450 / 0.427 / 0.403 / 0.356 / 0.451 dB | `PYTHONPATH=. .venv/bin/python -m study.lf4_ota --candidates load_3l6_r3 --leads ...` |
 | the same, schematic view | 0.488 / 0.466 / 0.443 / 0.398 / 0.381 dB | |
 
 The offset does not fall: at the lower current the load sits deeper in weak inversion, and its gm falls

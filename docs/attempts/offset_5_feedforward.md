@@ -13,7 +13,7 @@ forward from that node goes as 1/gm of the load, as the lag does. Lead across th
 | 2/10 x 2, lead 0.81 pF | da to ta | 0.933 dB | 1.207 dB | 1.516 dB |
 | 2/10 x 2, lead 0.4 pF | da to tb | 1.262 dB | 1.789 dB | 2.390 dB |
 
-Runs: `python3.11 -m study.lf4_ota --candidates load_3l8,load_2l10 --leads 0,0.4,0.81 --feedforward
+Runs: `PYTHONPATH=. .venv/bin/python -m study.lf4_ota --candidates load_3l8,load_2l10 --leads 0,0.4,0.81 --feedforward
 0.1,0.2,0.3 --views extracted` (the capacitor's far end is `tb` in study/lf4_ota.py now; the `ta` rows were
 the same runs with it on `ta`). Either way the capacitor loads the diode node more than it leads, and
 every size reads worse than without it (3/8 x 2: 0.530 dB at 0.81 pF).
