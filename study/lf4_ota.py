@@ -123,16 +123,21 @@ NODE_LOAD = {1: ("out1", "inp2"), 2: ("out2", "inn1", "inp3"), 3: ("out3", "inn2
              4: ("out4", "inn3", "inn4")}
 
 
-def node_caps_deck(k: Candidate, corner: str, itail: float) -> str:
-    """One OTA biased at balance; its input and output capacitance at 455 kHz, printed in fF."""
-    return f"""node capacitance of ota_{k.name}
-{header(corner)}{ota_subckt(k)}
-.param itail={itail}
+def one_ota(k: Candidate, itail: float) -> str:
+    """One OTA on the supply, its tails and replica at itail."""
+    return f""".param itail={itail}
 vdd vdd 0 {{vdd}}
 xo inp inn out ta tb vcasc vdd 0 ota_{k.name}
 {replica(k)}ita ta 0 {{itail}}
 itb tb 0 {{itail}}
-vinp inp 0 {{vdd/2}} ac 1
+"""
+
+
+def node_caps_deck(k: Candidate, corner: str, itail: float) -> str:
+    """One OTA biased at balance; its input and output capacitance at 455 kHz, printed in fF."""
+    return f"""node capacitance of ota_{k.name}
+{header(corner)}{ota_subckt(k)}
+{one_ota(k, itail)}vinp inp 0 {{vdd/2}} ac 1
 vinn inn 0 {{vdd/2}}
 vout out 0 {{vdd/2}}
 .control
@@ -179,12 +184,7 @@ def admittance_deck(k: Candidate, corner: str, itail: float, points: int = 200) 
     """One OTA at balance: Gm(jf) with the output held, its output and one input's admittance."""
     return f"""small-signal admittances of ota_{k.name}
 {header(corner)}{ota_subckt(k)}
-.param itail={itail}
-vdd vdd 0 {{vdd}}
-xo inp inn out ta tb vcasc vdd 0 ota_{k.name}
-{replica(k)}ita ta 0 {{itail}}
-itb tb 0 {{itail}}
-vinp inp 0 {{vdd/2}} ac 0.5
+{one_ota(k, itail)}vinp inp 0 {{vdd/2}} ac 0.5
 vinn inn 0 {{vdd/2}} ac -0.5
 vout out 0 {{vdd/2}} ac 0
 .control
@@ -350,12 +350,7 @@ def offset_deck(k: Candidate, seed: int, itail: float = 2.7e-6) -> str:
     return f"""offset of ota_{k.name}, sample {seed}
 {header("tt", mismatch=True)}.option seed={seed}
 {ota_subckt(k)}
-.param itail={itail}
-vdd vdd 0 {{vdd}}
-xo inp inn out ta tb vcasc vdd 0 ota_{k.name}
-{replica(k)}ita ta 0 {{itail}}
-itb tb 0 {{itail}}
-vinp inp 0 {{vdd/2}} ac 0.5
+{one_ota(k, itail)}vinp inp 0 {{vdd/2}} ac 0.5
 vinn inn 0 {{vdd/2}} ac -0.5
 vout out 0 {{vdd/2}}
 .control
