@@ -28,9 +28,10 @@ The cell is 45.7 x 68.4 um (3125 um2), DRC- and LVS-clean, with 224 fF of wiring
 
 ## Operating point
 
-At tt and 2.7 uA a tail the sources sit at 0.65 V, `vcasc` at 1.56 V, the load at V_SG 1.48 V and
-V_SD 0.78 V against a V_DSsat of 0.42 V. The load's V_DSsat runs from about 0.24 V (1.2 uA) to 0.93 V
-(8.6 uA, ss_hot), so no fixed cascode voltage serves; the replica's V_SG follows the load's. Its length
+At tt and 2.7 uA a tail the sources sit at 0.65 V, `vcasc` at 1.63 V, the load at V_SG 1.40 V and
+V_SD 0.59 V against a V_DSsat of 0.34 V (study subcircuit, ngspice `show`). The load's V_DSsat runs from
+0.19 V (1.2 uA, ff_cold) to 0.75 V (8.6 uA, ss_hot), so no fixed cascode voltage serves; the replica's
+V_SG follows the load's. Its length
 sets the split of the stack between the load and the output cascode: at 3 times the load's length the
 output cascode kept 0.034 V of margin at ff, 125 C, 3.0 V and 8.6 uA (study/crossings.py); at 2.5 times
 the least margin is 0.163 V over the seven corners and every crossing, at the load at 1.2 uA (ss_cold)
