@@ -13,7 +13,7 @@ from dataclasses import replace
 from baocel.pdk import COMBINED
 from benches.margin import least_margin
 from study.gm_span import GM_TT, MAX_JOBS, SWEEP, cap_ratio, log_sweep, need, table
-from study.lf4_ota import CANDIDATES, LIB, ROOT, WORK, ota_subckt, run
+from study.lf4_ota import CANDIDATES, ROOT, WORK, corner_header, ota_subckt, replica, run
 
 CROSSINGS = {
     "ss_cold_3v0": {"process": "ss", "res": "high", "cap": "high", "temp": -40, "vdd": 3.0},
@@ -33,16 +33,7 @@ CANDIDATE = CANDIDATES["load_3l6"]
 
 
 def crossing_header(c: dict) -> str:
-    names = (f"parameters_fet_{c['process']}", f"parameters_res_{c['res']}", f"parameters_cap_{c['cap']}",
-             "models_global", "models_fet", "models_diodes", "models_resistors", "models_capacitors")
-    paths = [LIB / f"{name}.spice" for name in names] + [RES_CELLS]
-    for path in paths:
-        if not path.is_file():
-            raise FileNotFoundError(f"the kit file {path} is missing (PDK_ROOT?)")
-    lines = [".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    lines += [f".include {path}" for path in paths]
-    lines += [f".temp {c['temp']}", f".param vdd={c['vdd']}"]
-    return "\n".join(lines) + "\n"
+    return corner_header(c, extra=(RES_CELLS,))
 
 
 def ota(source: str) -> str:
@@ -58,9 +49,8 @@ def deck(name: str, source: str, currents: list[float]) -> str:
     sources = ("irep", "ita", "itb")
     lines = [f"ota_deg at the crossing {name}", crossing_header(CROSSINGS[name]).rstrip(), ota(source).strip(),
              "vdd vdd 0 {vdd}", "xdut inp inn out ta tb vcasc vdd 0 ota_deg",
-             f"xrep vcasc vcasc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wl} l={k.ll * k.replica:g} nf=1 "
-             f"m={k.nl} mult={k.nl}"]
-    lines += [f"{s} {node} 0 {DESIGN:.6e}" for s, node in zip(sources, ("vcasc", "ta", "tb"))]
+             replica(k, current=f"{DESIGN:.6e}").strip()]
+    lines += [f"{s} {node} 0 {DESIGN:.6e}" for s, node in zip(sources[1:], ("ta", "tb"))]
     lines += ["vinp inp 0 {vdd/2} ac 0.5", "vinn inn 0 {vdd/2} ac -0.5", "vout out 0 {vdd/2}",
               ".control", "set num_threads=1", "ac lin 1 1k 1k", "let gm_design = real(i(vout))",
               "print gm_design"]

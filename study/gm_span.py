@@ -14,7 +14,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from baocel.pdk import ResHighPo, mim_area_model
-from study.lf4_ota import CANDIDATES, UNIT_SIDE, WORK, Candidate, corners, header, ota_subckt, run
+from study.lf4_ota import CANDIDATES, UNIT_SIDE, WORK, Candidate, corners, header, ota_subckt, replica, run
 
 GM_TT = 30.14e-6
 SEGMENTS = (3, 4, 5)
@@ -122,9 +122,8 @@ def deck(corner: str, currents: list[float]) -> str:
               f"xsegment r0 0 0 sky130_fd_pr__res_high_po w={SEGMENT[0]} l={SEGMENT[1]}", "vsegment r0 0 0.1"]
     for s, k in otas.items():
         lines += [f"xo{s} inp inn out{s} ta{s} tb{s} vcasc{s} vdd 0 ota_{k.name}",
-                  f"xrep{s} vcasc{s} vcasc{s} vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wl} "
-                  f"l={k.ll * k.replica:g} nf=1 m={k.nl} mult={k.nl}",
-                  f"irep{s} vcasc{s} 0 {currents[0]:.6e}", f"ita{s} ta{s} 0 {currents[0]:.6e}",
+                  replica(k, f"vcasc{s}", f"irep{s}", f"{currents[0]:.6e}", f"xrep{s}").strip(),
+                  f"ita{s} ta{s} 0 {currents[0]:.6e}",
                   f"itb{s} tb{s} 0 {currents[0]:.6e}", f"vout{s} out{s} 0 {{vdd/2}}"]
     lines += [".control", "set num_threads=1", "op", "let segment_ohm = -0.1/i(vsegment)", "print segment_ohm"]
     for n, current in enumerate(currents):

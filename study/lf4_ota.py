@@ -59,19 +59,24 @@ def corners() -> dict[str, dict]:
     return {c["name"]: c for c in spec["corner"]}
 
 
-def header(corner: str, mismatch: bool = False) -> str:
-    c = corners()[corner]
+def corner_header(c: dict, mismatch: bool = False, extra: tuple[Path, ...] = ()) -> str:
+    """The kit's continuous models at a corner given as process, res, cap, temp and vdd."""
     res, cap = c.get("res", "nom"), c.get("cap", "nom")
     lines = [f".param mc_mm_switch={int(mismatch)} mc_pr_switch=0 corner_factor=1 process_mc_factor=1 "
              "mismatch_factor=1"]
-    for name in (f"parameters_fet_{c['process']}", f"parameters_res_{res}", f"parameters_cap_{cap}",
-                 "models_global", "models_fet", "models_diodes", "models_resistors", "models_capacitors"):
-        path = LIB / f"{name}.spice"
+    names = (f"parameters_fet_{c['process']}", f"parameters_res_{res}", f"parameters_cap_{cap}",
+             "models_global", "models_fet", "models_diodes", "models_resistors", "models_capacitors")
+    for path in [LIB / f"{name}.spice" for name in names] + list(extra):
         if not path.is_file():
             raise FileNotFoundError(f"the kit file {path} is missing (PDK_ROOT?)")
         lines.append(f".include {path}")
     lines += [f".temp {c['temp']}", f".param vdd={c['vdd']}"]
     return "\n".join(lines) + "\n"
+
+
+def header(corner: str, mismatch: bool = False) -> str:
+    """corner_header of one of the specification's corners"""
+    return corner_header(corners()[corner], mismatch)
 
 
 def mim_side(c_farad: float) -> float:
@@ -113,9 +118,11 @@ xm4 out vcasc p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wc} l={k.lc} nf=1 m={k.nc
 """
 
 
-def replica(k: Candidate, node: str = "vcasc", sink: str = "irep") -> str:
-    return (f"xrep {node} {node} vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wl} l={k.ll * k.replica:g} "
-            f"nf=1 m={k.nl} mult={k.nl}\n{sink} {node} 0 {{itail}}\n")
+def replica(k: Candidate, node: str = "vcasc", sink: str = "irep", current: str = "{itail}",
+            name: str = "xrep") -> str:
+    """The cascode replica, a diode of the load's width and k.replica times its length, and its sink."""
+    return (f"{name} {node} {node} vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={k.wl} l={k.ll * k.replica:g} "
+            f"nf=1 m={k.nl} mult={k.nl}\n{sink} {node} 0 {current}\n")
 
 
 # node j: OTA j's output, and the inputs that V_j drives

@@ -54,3 +54,25 @@ def test_trim_that_runs_out_of_range_fails():
     nodes = network.ideal_nodes(f, ideal, np.zeros(len(f)))
     with pytest.raises(ValueError):
         network.landed(f, np.full(len(f), network.GM), nodes, network.FC * 3)
+
+
+def test_chosen_candidate_is_the_built_cell():
+    # the study's subcircuit stands for ota_deg: its sizes must follow the library's
+    from baocel import library
+    from baocel.sizing.design import mim_unit
+
+    assert library.OTA_LOAD == f"mirror_pfet_w{CHOSEN.wl:g}l{CHOSEN.ll:g}_{CHOSEN.nl}to{CHOSEN.nl}"
+    assert (CHOSEN.wc, CHOSEN.lc, CHOSEN.nc) == (library.OTA_CASCODE_W, library.OTA_CASCODE_L,
+                                                  library.OTA_CASCODE_FINGERS)
+    assert CHOSEN.segments == library.RES_DEGENERATION_SEGMENTS
+    assert CHOSEN.lead_pf == pytest.approx(2 * mim_unit(library.OTA_LEAD_SIDE) * 1e12, rel=0.01)
+
+
+def test_benches_replica_is_the_candidates():
+    from pathlib import Path
+
+    line = (f"xrep vcasc vcasc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={CHOSEN.wl:g} "
+            f"l={CHOSEN.ll * CHOSEN.replica:g} nf=1 m={CHOSEN.nl} mult={CHOSEN.nl}")
+    benches = Path(__file__).resolve().parents[1] / "benches"
+    for name in ("ota_small", "ota_linear", "ota_offset", "ota_margin"):
+        assert line in (benches / f"{name}.sp").read_text(), name

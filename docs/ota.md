@@ -127,7 +127,7 @@ reference's current goes as T/R.
 |---|---|---|---|---|---|---|
 | 3 x 23.2 um, 16.9 kOhm | 1.36 (ff_cold) to 4.18 (ss_hot) | 3.08 | 3.75 | 3.14 | 6.0 % | 0.51 |
 | 4 x 23.2 um, 22.5 kOhm | 1.52 (ff_cold) to 5.97 (ss_hot) | 3.93 | 5.08 | 4.25 | 8.8 % | 0.35 |
-| 5 x 23.2 um, 28.1 kOhm | 1.73 (ff_cold) to 10.57 (ss_hot) | 6.11 | 9.17 | 7.68 | 16.5 % | 0.19 |
+| 5 x 23.2 um, 28.1 kOhm | 1.73 (ff_cold) to 10.57 (ss_hot) | 6.11 | 9.16 | 7.67 | 16.5 % | 0.19 |
 
 Four segments are kept: five need 14 uA and a 16.5 % current step at the top. Three lower the top
 current by a third, but need twice the lead (1.6 pF) for the same deviation, put ff_cold's low landing at
