@@ -42,13 +42,15 @@ setup:
 size: setup
 	$(PY) -m baocel size
 
-# Schematic views (committed): netlists/CELL.spice from baocel/library.py.
+# Schematic views (committed): netlists/CELL.spice from baocel/library.py. CELLS names some cells only
+# (a fault's build remakes the one it touches).
+CELLS ?=
 netlists: setup
-	$(PY) -m baocel netlist
+	$(PY) -m baocel netlist $(CELLS)
 
 # Layout: build/tcl/CELL.tcl, then Magic writes build/gds/CELL.gds.
 layout: setup
-	$(PY) -m baocel layout
+	$(PY) -m baocel layout $(CELLS)
 
 # Centroid coincidence and guard-ring closure, read from the built GDS.
 geometry: setup

@@ -5,6 +5,7 @@ from __future__ import annotations
 from functools import lru_cache
 from typing import Callable
 
+from baocel.blocks import bias
 from baocel.blocks.ota import cascode_name, mim_unit_name, ota_deg
 from baocel.primitives.mim_array import capacitor_nets, mim_array
 from baocel.primitives.mirror_array import mirror_array
@@ -75,6 +76,9 @@ PRIMITIVES: dict[str, Callable] = {
     "mirror_pfet_w4l4_2to1_2_4_8_16": lambda: mirror_array("p", 4, 4, 2, [1, 2, 4, 8, 16]),
     # the OTA's load as its study now stands: reference and output of two 3/6 fingers each
     "mirror_pfet_w3l6_2to2": lambda: mirror_array("p", 3, 6, 2, [2]),
+    # the bias: the core's PMOS mirror, and the master with the eight tails and the replica's feed
+    "mirror_pfet_w4l4_2to2": lambda: mirror_array("p", 4, 4, 2, [2]),
+    "mirror_nfet_w6l8_2to9x2": lambda: mirror_array("n", 6, 8, 2, [2] * 9),
     RES_DEGENERATION: lambda: res_high_po(RES_W, RES_SEGMENT_L, RES_DEGENERATION_SEGMENTS),
     RES_BIAS: lambda: res_high_po(RES_W, RES_SEGMENT_L, RES_BIAS_SEGMENTS),
     LF4_MIM: lambda: mim_array(*MIM_ARRAYS[LF4_MIM](), name=LF4_MIM),
@@ -92,16 +96,29 @@ OTA_CASCODE_L = 0.5
 OTA_CASCODE_FINGERS = 2
 OTA_LEAD_SIDE = 14.09
 
+# The constant-gm bias's ratio stage, in fingers of 4/2 um: BIAS_FIXED in the diode beside its switched
+# segments of 1 to 16 fingers, BIAS_BASE in the base output beside its steered legs of 1 to 16. The layout
+# is drawn for BIAS_FIXED 10 to 14 and BIAS_BASE 56 to 72 without change.
+BIAS_FIXED = 12
+BIAS_BASE = 64
+BIAS_MIRROR = "mirror_pfet_w4l4_2to2"
+BIAS_TAILS = "mirror_nfet_w6l8_2to9x2"
+
 # Blocks: cells of several primitives, placed as instances and wired in their own top cell.
 BLOCKS: dict[str, Callable] = {
     "ota_deg": lambda: ota_deg(build(OTA_PAIR), build(OTA_DEGENERATION), build(OTA_LOAD), OTA_CASCODE_W,
                                OTA_CASCODE_L, OTA_CASCODE_FINGERS, OTA_LEAD_SIDE),
+    "bias_cgm": lambda: bias.bias_cgm(build(RES_BIAS), build(BIAS_MIRROR), build(BIAS_TAILS), BIAS_FIXED, BIAS_BASE),
 }
 
 # The sub-cells of each block and how often each is placed.
 PARTS: dict[str, dict[str, int]] = {
     "ota_deg": {OTA_PAIR: 1, OTA_DEGENERATION: 1, OTA_LOAD: 1,
                 cascode_name(OTA_CASCODE_W, OTA_CASCODE_L, OTA_CASCODE_FINGERS): 1, mim_unit_name(OTA_LEAD_SIDE): 2},
+    "bias_cgm": {RES_BIAS: 1, BIAS_MIRROR: 1, BIAS_TAILS: 1, bias.CORE_ROW: 1, bias.STARTUP_ROW: 1,
+                 bias.PULL_UP_CELL: 1, bias.DIODE_ROW: 1, bias.OUTPUT_ROWS[0]: 1, bias.OUTPUT_ROWS[1]: 1,
+                 bias.SWITCH_CELL: bias.BITS, bias.CASCODE_CELL: 1, bias.REPLICA_CELL: 1,
+                 mim_unit_name(bias.DECAP_SIDE): 1},
 }
 
 # What the geometric check expects of each cell's devices: "matched", a matched set whose groups share
@@ -120,11 +137,14 @@ DEVICES: dict[str, str] = {
     "mirror_nfet_w6l8_2to8x2": "matched",
     "mirror_pfet_w4l4_2to1_2_4_8_16": "matched",
     "mirror_pfet_w3l6_2to2": "matched",
+    "mirror_pfet_w4l4_2to2": "matched",
+    "mirror_nfet_w6l8_2to9x2": "matched",
     RES_DEGENERATION: "resistor",
     RES_BIAS: "resistor",
     LF4_MIM: "mim",
     "mim_u14p09_4_2": "mim",
     "ota_deg": "block",
+    "bias_cgm": "block",
 }
 
 
