@@ -36,8 +36,10 @@ Findings of the plan
      - high
      - The span is sized from the measured gm_eff(I); the code law is near a constant ratio in gm_eff,
        monotonic (BAOCEL architecture, section 7.2).
-     - The bias issue's trim characterisation at seven corners. Open: built in Release 3
-       (``unbuilt:cell:bias_cgm``).
+     - ``bias_cgm``'s law (64 + c) / (43 - c): the 32-code sweep with one ``ota_deg`` at seven corners on
+       the extracted cells, steps of 2.34 % to 2.79 % in gm_eff, two codes or more beyond the need at both
+       ends (rows ``bias_step_max``, ``bias_step_min``, ``bias_span_low``, ``bias_span_high``;
+       ``signoff run signoff/filter.toml``, 2026-12-24; docs/bias.md). Answered; held by the CI run.
    * - R2
      - The successive approximation keeps the largest code below 455 kHz, so fc lands up to a whole step
        low; 2.5 % low reads 0.46 dB at 455 kHz, and the gain loss takes it past 0.5 dB.
@@ -100,7 +102,12 @@ Findings of the plan
      - high
      - Ramps of 10 us and 1 ms, a DC sweep up and down, bias_ua with a minimum at every corner, a fault
        that removes the start-up device, no ``.nodeset`` on the core.
-     - The bias issue. Open: built in Release 3 (``unbuilt:cell:bias_cgm``).
+     - benches/bias_startup.sp: ramps of 10 us and 1 ms and DC sweeps up and down, the reference at least
+       0.852 uA against 0.6 uA at every corner; the supply at which it starts, 1.28 V at worst against
+       2.5 V (``bias_start_supply``); no ``.nodeset`` or ``.ic``. The fault ``startup_removed`` is caught
+       by ``bias_start_supply`` (2.96 V at ss_cold): on the extraction the core without its start-up
+       device still starts near the top of the ramp, so the ramp rows alone would not catch it
+       (docs/bias.md). Answered; held by the CI run.
    * - R7
      - The halved-C2 response crosses -3 dB at 0.757, 1.27 and 1.41 of fc; trimmed to the first
        crossing it reads 1.8 dB of deviation and 3.8 dB at 910 kHz, not the predicted 3.2 dB.
@@ -131,7 +138,9 @@ Findings of the plan
      - At ff_hot the constant-gm current is 1.5 to 1.7 times typical; code 31 there draws 86 to 148 uA.
      - medium
      - The row is judged at the corner's trim code; code 31 is characterised in the datasheet.
-     - The filter bench issue. Open: built in Release 3 (``filter:spec:supply_current``).
+     - The filter bench issue. Open: built in Release 3 (``filter:spec:supply_current``). The bias's
+       characterisation gives the estimate at code 31: 117.7 uA at ff_hot, bias and eight tails
+       (study/bias_curve.py, docs/bias.md).
    * - R11
      - A load mirror of 160 um2 at 2.5 uA puts its pole near 35 fc; that pole-zero pair costs 0.46 dB of
        deviation untrimmed and 0.18 dB after retrim, beside up to 0.25 dB of trim quantisation.
@@ -158,7 +167,9 @@ Findings of the plan
      - high
      - The step bound follows from the +-1.5 % landing: at most 3 % a code, at least 0.5 %, monotonic;
        the law is near a constant ratio in gm_eff.
-     - The bias issue's trim sweep at seven corners. Open: built in Release 3 (``unbuilt:cell:bias_cgm``).
+     - ``bias_step_max`` (at most 3 %) and ``bias_step_min`` (at least 0.5 %) over the 32-code sweep at
+       seven corners: 2.79 % and 2.34 % at worst (``signoff run signoff/filter.toml``, 2026-12-24). The
+       steps are judged without mismatch (docs/bias.md, known weaknesses). Answered; held by the CI run.
    * - R14
      - At 28 s a trimmed run, the filter's benches, offset samples and faults need 129 core-minutes, 65
        min wall at best on two cores, before the OTA's and the bias's own rows.
@@ -173,15 +184,17 @@ Findings of the plan
        1.0 mV an OTA: 10.0 mV at the filter.
      - The OTA's rows ``ota_offset_sigma`` (at most 1.75 mV) and ``ota_offset_mean`` (at most 1.0 mV):
        the mean is met (-0.208 mV), the sigma is not (1.808 mV over 40 samples, 1.622 mV over 300; D3),
-       and stands open by name. The tail array's share is the bias's row (issue 17,
-       ``unbuilt:cell:bias_cgm``); its mirror reads 1.20 % over 300 samples, 0.36 mV input-referred.
+       and stands open by name. The tail array's share is ``bias_tail_offset_sigma``: 0.346 mV over 40
+       samples against 0.70 mV on the extracted bias (``signoff run signoff/filter.toml``, 2026-12-24).
    * - R16
      - A PMOS switch with its gate at 0 V is open (4.2 GOhm) at an NMOS diode's 0.9 V, and a fully-on
        NMOS switch has negative noise in the kit, so switched NMOS stages never switch and fc stays off by
        -27 % to +39 %.
      - high
      - Every trim switch in the PMOS domain; the unswitched NMOS mirrors below count in the supply row.
-     - The bias issue (17). Open: built in Release 3 (``unbuilt:cell:bias_cgm``).
+     - ``bias_cgm`` has no NMOS switch: the bits switch PMOS diode segments of the ratio stage and steer
+       PMOS legs into the master NMOS diode. Every bit moves gm_eff by at least 2.34 % at every corner
+       (``bias_step_min``). Answered; held by the CI run.
    * - R17
      - ``ac dec 50 455 4.55meg`` puts its point at 455000.0000000049 Hz, so a window that ends at 455 kHz
        ends at 434.5 kHz: the 1/0.97 network reads 0.465 dB there against 0.562 dB, and passes.
@@ -242,7 +255,9 @@ Findings of the plan
        more tail-array output, shared by the four OTAs.
      - The OTA's benches bias ``vcasc`` with the replica, 3/15 x 2 (2.5 times the load's length) fed
        with the tail current; at 3 times, the output cascode kept 0.034 V at ff, 125 C, 3.0 V and 8.6 uA
-       (study/crossings.py). The replica in the bias: issue 17 (``unbuilt:cell:bias_cgm``).
+       (study/crossings.py). In ``bias_cgm`` the replica (3/15 x 2) takes the ninth output of the tail
+       array; ``bias_vcasc`` holds its gate within 25 mV of the benches' replica (-4.6 mV at worst) and
+       ``bias_margin`` every bias device at 0.200 V or more over the 32 codes. Answered; held by the CI run.
    * - R24
      - The lead window was measured at exact landing and without junctions; with +-1.5 % landing and
        junctions, 0.41 pF reads 0.46 dB and 1.22 pF 0.58 dB: a window near 0.8 pF with 0.02 dB to spare.
@@ -258,14 +273,19 @@ Findings of the plan
      - high
      - The tail current spans at least 1.2 to 8.6 uA; the bias's span rows take their targets corner by
        corner from the OTA study, or judge fc of the filter at codes 0 and 31.
-     - Issues 17 and 18. Open: built in Release 3 (``unbuilt:cell:bias_cgm``, ``filter:spec:fc_error``).
+     - The span rows take their targets corner by corner from study/bias_targets.csv (the OTA study's
+       landing, extracted capacitor view): 2.42 codes below at ff_cold and 2.68 above at ss_hot at worst.
+       The schematic view holds -0.4 codes at ff_cold's bottom, which no law with 3 % steps can mend
+       (docs/bias.md); fc of the filter at codes 0 and 31 is issue 18's (``filter:spec:fc_error``).
    * - R26
      - A constant current ratio a code keeps every step at most 3 % only for r <= 1.043, which spans
        3.69 : 1 against the 4.75 : 1 needed; ss_hot then reaches 435 kHz at code 31.
      - high
      - The current ratio a code grows with the code, about 4.5 % at the bottom to 11.5 % at the top; or
        a reference that tracks the degenerated pair's gm_eff.
-     - Issue 17: its trim law and sweep. Open: built in Release 3 (``unbuilt:cell:bias_cgm``).
+     - study/trim_law.py: the best constant ratio reads 3.83 % at worst, a hyperbolic law 3.91 %, and
+       the chosen (a + c) / (n - c), whose current ratio grows from 4.0 % to 9.5 % a code, 2.69 %
+       (docs/bias.md). The built law: 2.34 % to 2.79 % at seven corners. Answered; held by the CI run.
 
 Findings of the project
 -----------------------
@@ -350,6 +370,25 @@ Findings of the project
      - ``signoff run signoff/filter.toml`` (the rows ``ota_offset_sigma`` and
        ``mirror_load_w3l6_mismatch`` and their ``out_of_reach``), study/lf4_ota.py. Open:
        ``filter:spec:ota_offset_sigma``, ``filter:spec:mirror_load_w3l6_mismatch``.
+   * - D4
+     - The start-up rows at full supply cannot see a missing start-up device on the extraction: the
+       weak-inversion core's zero state is unstable (loop gain K = 4), and the 18.6 fF between ``n1``
+       and ``p`` with the junctions' leakage start it on every ramp from 10 us to 1 s, though only near
+       2.96 V at ss_cold. On the schematic the cold corners stayed at zero without it.
+     - medium
+     - A row on the supply at which the reference comes up on the 1 ms ramp (``bias_start_supply``, at
+       most 2.5 V, 0.5 V under the lowest supply of the specification's ranges); the design is unchanged.
+     - The fault ``startup_removed`` is caught by ``bias_start_supply`` at the three cold corners
+       (``signoff run signoff/filter.toml``, 2026-12-24); the clean bias reads 1.28 V at worst. Closed by
+       the CI run.
+   * - D5
+     - The bias's trim cannot hold two codes at both ends for both capacitor views: the schematic sits
+       7.5 % light, and with it the best law needs steps of 2.96 % (study/trim_law.py).
+     - medium
+     - The span rows take the extracted view, the filter's sign-off view; the schematic view has -0.4
+       codes at ff_cold's bottom, where code 0 lands fc about 1 % high.
+     - ``bias_span_low`` and ``bias_span_high``; issue 18 names the view and the corner that run out
+       (its ``trim_span`` rows). Open until issue 18.
    * - G1
      - The geometric check's three weaknesses named when it was first built: (1) two unconnected pieces
        of metal that carry one label were grouped as one net, so a device group or a capacitor could be

@@ -1,0 +1,93 @@
+"""bias_cgm's reference-current and start-up benches at the crossings that the specification's ranges allow.
+
+PYTHONPATH=. .venv/bin/python -m study.bias_crossings writes build/study/bias/crossings.md. The cell is
+the extracted netlist (build/extracted/bias_cgm.spice, from `signoff extract signoff/filter.toml
+bias_cgm`) unless --schematic is given.
+"""
+
+from __future__ import annotations
+
+import argparse
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from study.crossings import CROSSINGS, RES_CELLS
+from study.lf4_ota import ROOT, WORK, corner_header
+
+BENCHES = {"bias_op": ROOT / "benches" / "bias_op.sp", "bias_startup": ROOT / "benches" / "bias_startup.sp"}
+FIGURES = {"bias_op": ("iref_ua", "tail_ua", "tail_spread_pct", "vcasc_v", "vcasc_error_mv"),
+           "bias_startup": ("ref_fast_ua", "ref_slow_ua", "start_vdd_v", "ref_up_ua", "ref_down_ua", "startup_pct")}
+# the rows' limits, as signoff/filter.toml gives them
+LIMITS = {"iref_ua": (0.6, 2.4), "vcasc_error_mv": (-25, 25), "tail_spread_pct": (None, 1.0),
+          "ref_fast_ua": (0.6, None), "ref_slow_ua": (0.6, None), "ref_up_ua": (0.6, None),
+          "ref_down_ua": (0.6, None), "start_vdd_v": (None, 2.5), "startup_pct": (None, 1.0)}
+OUT = ROOT / "build" / "study" / "bias" / "crossings.md"
+
+
+def cell(schematic: bool) -> Path:
+    path = ROOT / ("netlists/bias_cgm.spice" if schematic else "build/extracted/bias_cgm.spice")
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    return path
+
+
+def run_deck(deck_path: Path, corner: dict, netlists: list[Path], folder: Path) -> tuple[dict[str, float], Path]:
+    """A bench deck after the kit's models at `corner` and the cells; the printed figures and the log."""
+    title, body = deck_path.read_text().split("\n", 1)
+    cells = "".join(f".include {n}\n" for n in netlists)
+    deck = f"{title}\n{corner_header(corner, extra=(RES_CELLS,))}{cells}{body}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "run.log").write_text(r.stdout + r.stderr)
+    if r.returncode or re.search(r"^\s*Error", r.stdout + r.stderr, re.M):
+        raise RuntimeError(f"{deck_path.name} failed: see {folder / 'run.log'}")
+    values = {m[0]: float(m[1]) for m in re.findall(r"^(\w+) = (\S+)", r.stdout, re.M)}
+    return values, folder / "run.log"
+
+
+def run_bench(bench: str, crossing: str, netlist: Path) -> dict[str, float]:
+    folder = WORK.parent / "bias" / "crossings" / f"{bench}_{crossing}"
+    values, _ = run_deck(BENCHES[bench], CROSSINGS[crossing], [netlist], folder)
+    missing = [f for f in FIGURES[bench] if f not in values]
+    if missing:
+        raise RuntimeError(f"{bench} at {crossing} printed no {missing}")
+    return {f: values[f] for f in FIGURES[bench]}
+
+
+def misses(values: dict[str, float]) -> list[str]:
+    out = []
+    for name, (low, high) in LIMITS.items():
+        v = values[name]
+        if (low is not None and v < low) or (high is not None and v > high):
+            out.append(f"{name} {v:.4g}")
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="study.bias_crossings")
+    ap.add_argument("--schematic", action="store_true")
+    ap.add_argument("--jobs", type=int, default=2)
+    args = ap.parse_args(argv)
+    netlist = cell(args.schematic)
+    points = [(b, c) for c in CROSSINGS for b in BENCHES]
+    with ThreadPoolExecutor(args.jobs) as ex:
+        found = dict(zip(points, ex.map(lambda p: run_bench(p[0], p[1], netlist), points)))
+    names = FIGURES["bias_op"] + FIGURES["bias_startup"]
+    lines = [f"# bias_cgm at the crossings\n\nCell: {netlist.relative_to(ROOT)}.\n",
+             "| crossing | " + " | ".join(names) + " | misses |", "|" + "---|" * (len(names) + 2)]
+    for c in CROSSINGS:
+        values = found["bias_op", c] | found["bias_startup", c]
+        missed = misses(values)
+        lines.append(f"| {c} | " + " | ".join(f"{values[n]:.4g}" for n in names) + f" | {', '.join(missed) or 'none'} |")
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    OUT.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -40,6 +40,11 @@ specification's seven corners are in `signoff/filter.toml`, which also holds the
 the filter, open until the filter is built; its study, which fixed the load, the lead, the resistor and
 the current, is `docs/ota.md` (`study/`).
 
+The second is the bias `bias_cgm` (`baocel/blocks/bias.py`): a weak-inversion beta multiplier on
+`res_high_po`, its start-up, a 5-bit trim whose tail current goes as (64 + c) / (43 - c), the tail array
+of the four OTAs and their cascode replica. Its rows are in `signoff/filter.toml`, and its trim law,
+characterisation and start-up are in `docs/bias.md`.
+
 `signoff/pending` lists every item of the specification that is not built or not met yet.
 
 ## Commands
@@ -75,12 +80,13 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
                              mirror_array.py, mim_array.py, ringed_device.py (each ring around one
                              device, as it is signed off)
     baocel/library.py        the cells signed off, with their sizes
-    baocel/blocks/           ota.py (ota_deg, both views, from the primitives)
+    baocel/blocks/           ota.py (ota_deg) and bias.py (bias_cgm), both views, from the primitives
     baocel/checks/           the geometric check (python -m baocel geometry): cell.py (the reading of a
                              built GDS), centroid.py, ring.py, mim.py, geometry.py (the driver)
-    benches/                 ngspice decks of the project's own rows; margin.py reads their device listings
+    benches/                 ngspice decks of the project's own rows; margin.py and trim_sweep.py read their logs
     study/                   the OTA study: lf4_ota.py (candidates in the filter at seven corners),
-                             network.py (the LF network in numpy), gm_span.py, crossings.py
+                             network.py (the LF network in numpy), gm_span.py, crossings.py; the bias's:
+                             bias_targets.py (and its table), trim_law.py, bias_curve.py, bias_crossings.py
     tools/                   step (CI step timer), extract_paper.py (the paper's printed numbers to fixtures)
     netlists/                schematic views (generated; each header names its generator)
     signoff/                 configurations, the locked limits, pending
@@ -88,5 +94,5 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
                              design, extracted from the paper's text), faults/ (planted-bug patches)
     doc/design_review.rst    the design review's findings: failing case, severity, fix, the test or run
                              that covers each
-    docs/                    sizing.md (generated), ota.md (the OTA study), misses.md, calc/, attempts/
+    docs/                    sizing.md (generated), ota.md (the OTA study), bias.md, misses.md, calc/, attempts/
                              (the records of rows out of reach)

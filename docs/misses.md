@@ -1,8 +1,9 @@
 # Listed misses
 
 Test cases that fail and stay in, each an expected failure with its reason. None fails CI.
-No test case of the project fails. With the OTA `ota_deg`, its resistor, benches and study, `make test`
-runs 302 tests, all passing (clean-clone `.ci/run` pinned to two cores, 2026-12-24). Two rows of
+No test case of the project fails. With the bias `bias_cgm`, its benches' reader, layout and hand
+calculation, `make test` runs 363 tests, all passing (local run, 2026-12-24). With the OTA `ota_deg`, its
+resistor, benches and study, it ran 302, all passing (clean-clone `.ci/run` pinned to two cores, 2026-12-24). Two rows of
 `signoff/filter.toml` are unmet and stand open by name in `signoff/pending`, with their attempts
 (`ota_offset_sigma`, `mirror_load_w3l6_mismatch`; docs/attempts/); they are rows, not test cases.
 With the geometric check's cases of design review G2 (shorts, the
