@@ -389,6 +389,15 @@ Findings of the project
        codes at ff_cold's bottom, where code 0 lands fc about 1 % high.
      - ``bias_span_low`` and ``bias_span_high``; issue 18 names the view and the corner that run out
        (its ``trim_span`` rows). Open until issue 18.
+   * - D6
+     - With mismatch the trim's steps pass 3 %: at tt over seeds 1 to 10 the largest step reaches 3.75 %
+       (seven samples over 3 %) at the binary transitions of the ratio stage; the rows, judged without
+       mismatch, read 2.79 % at worst.
+     - medium
+     - None yet: the nominal steps take 2.3 % to 2.8 % of the 3 %, so the transitions' sigma would have
+       to fall about fourfold (some twenty times the ratio stage's area) or the upper bits be
+       thermometer-coded. The law stays monotonic (smallest step 0.78 %).
+     - tests/test_bias_mismatch.py, its 3 % case an expected failure listed in docs/misses.md. Open.
    * - G1
      - The geometric check's three weaknesses named when it was first built: (1) two unconnected pieces
        of metal that carry one label were grouped as one net, so a device group or a capacitor could be

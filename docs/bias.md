@@ -217,10 +217,12 @@ Every crossing meets the rows' limits.
 
 ## Known weaknesses
 
-- The step rows run without mismatch. The binary segments of the ratio stage are single 4/2 fingers in
-  weak inversion (about 11 % of current mismatch a finger); at the code 15 to 16 transition the diode
-  swaps 16 fingers for 15, which puts about 1 % of sigma on that step in gm_eff against its nominal
-  2.5 %. No mismatch run of the 32-code sweep was made.
+- The step rows run without mismatch. With mismatch (tt, the schematics, seeds 1 to 10 of
+  tests/test_bias_mismatch.py) the largest step exceeds 3 % in seven samples, at most 3.75 %, at the
+  binary transitions 7 to 8, 15 to 16 and 27 to 28; over seeds 1 to 40 it did in 28, at most 5.39 %. The
+  smallest step stays at 0.78 % or more, so the law is monotonic. The binary segments are single 4/2
+  fingers in weak inversion, and the nominal steps leave only 0.2 % to 0.7 % of the 3 %. The test is an
+  expected failure, listed in docs/misses.md.
 - `bias_tail_spread` on a capacitance-only extraction sees no IR drop; it catches a wrong finger count
   or a miswired output, not wiring resistance.
 - `bias_startup_off` reads a copy of ms driven at ms's gate and drain voltages, so it reads the current

@@ -1,8 +1,8 @@
 # Listed misses
 
 Test cases that fail and stay in, each an expected failure with its reason. None fails CI.
-No test case of the project fails. With the bias `bias_cgm`, its benches' reader, layout and hand
-calculation, `make test` runs 363 tests, all passing (local run, 2026-12-24). With the OTA `ota_deg`, its
+With the bias `bias_cgm`, its benches' reader, layout, hand calculation and mismatch sweep, `make test`
+runs 366 tests: 365 pass and one is an expected failure, listed below (local run, 2026-12-24). With the OTA `ota_deg`, its
 resistor, benches and study, it ran 302, all passing (clean-clone `.ci/run` pinned to two cores, 2026-12-24). Two rows of
 `signoff/filter.toml` are unmet and stand open by name in `signoff/pending`, with their attempts
 (`ota_offset_sigma`, `mirror_load_w3l6_mismatch`; docs/attempts/); they are rows, not test cases.
@@ -17,3 +17,4 @@ commit that added this file 57.
 
 | test | what fails | why it stays |
 |---|---|---|
+| tests/test_bias_mismatch.py::test_every_step_at_most_3_pct_in_every_sample | With mismatch (tt, seeds 1 to 10, schematics) the trim's largest gm_eff step exceeds 3 % in seven samples, at most 3.75 %, at the binary transitions of the ratio stage (codes 7 to 8, 15 to 16, 27 to 28); the rows, without mismatch, read 2.79 % at worst. | The nominal steps already take 2.3 % to 2.8 % of the 3 %, since five bits must span the need with two codes at each end; the 0.2 % to 0.7 % left would need the transitions' sigma cut about fourfold, some twenty times the ratio stage's area, or thermometer-coded upper bits. Not attempted in issue 17 (docs/bias.md, D6). |
