@@ -62,7 +62,14 @@ def spread(counts: dict[str, int], centre: str = "") -> str:
     """A row of fingers between two dummies: each device's pairs spread evenly about the middle, as the
     mirrors place theirs; odd fingers, and every finger of the devices in `centre`, stand in the middle."""
     paired = {k: n - n % 2 for k, n in counts.items() if n > 1 and k not in centre}
-    half = centroid_order(paired)[:sum(paired.values()) // 2] if paired else ""
+    # the first half of each device's fingers in the mirrors' order, so that any order the mirrors take
+    # still gives every device its fingers
+    seen = dict.fromkeys(paired, 0)
+    half = ""
+    for k in centroid_order(paired) if paired else "":
+        if seen[k] < paired[k] // 2:
+            half += k
+            seen[k] += 1
     middle_run = "".join(k * n for k, n in counts.items() if k in centre)
     middle_run += "".join(k for k, n in counts.items() if n % 2 and k not in centre)
     return "D" + half + middle_run + half[::-1] + "D"
