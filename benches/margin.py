@@ -26,19 +26,19 @@ def sections(text: str) -> list[tuple[str, str]]:
     return [(parts[k].strip(), parts[k + 1]) for k in range(1, len(parts), 2)]
 
 
-def devices(block: str) -> list[tuple[str, float, float, float]]:
-    """(name, vds, vdsat, vgs) of each device of one `show` listing."""
-    out = []
+def listing(block: str, keys: tuple[str, ...]) -> list[dict]:
+    """Each device of one `show` listing: its name and the value of each of keys."""
+    out: list[dict] = []
     names: list[str] | None = None
     rows: dict[str, list[float]] = {}
 
     def flush() -> None:
         if names is None:
             return
-        for key in ("vds", "vdsat", "vgs"):
+        for key in keys:
             if len(rows.get(key, [])) != len(names):
                 raise LogError(f"devices {names}: {key} has {len(rows.get(key, []))} values")
-        out.extend(zip(names, rows["vds"], rows["vdsat"], rows["vgs"]))
+        out.extend({"name": n} | {k: rows[k][i] for k in keys} for i, n in enumerate(names))
 
     for line in block.splitlines():
         words = line.split()
@@ -47,13 +47,18 @@ def devices(block: str) -> list[tuple[str, float, float, float]]:
         if words[0] == "device":
             flush()
             names, rows = words[1:], {}
-        elif words[0] in ("vds", "vdsat", "vgs") and names is not None:
+        elif words[0] in keys and names is not None:
             try:
                 rows[words[0]] = [float(w) for w in words[1:]]
             except ValueError:
                 raise LogError(f"unparsed line: {line.strip()!r}") from None
     flush()
     return out
+
+
+def devices(block: str) -> list[tuple[str, float, float, float]]:
+    """(name, vds, vdsat, vgs) of each device of one `show` listing."""
+    return [(d["name"], d["vds"], d["vdsat"], d["vgs"]) for d in listing(block, ("vds", "vdsat", "vgs"))]
 
 
 def least_margin(text: str) -> tuple[float, str]:

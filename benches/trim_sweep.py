@@ -14,6 +14,11 @@ import re
 import sys
 from pathlib import Path
 
+if __package__:
+    from .margin import LogError, listing
+else:
+    from margin import LogError, listing
+
 CODES = 32
 CODE_STEP = 1.03
 IDLE_A = 1e-9        # below this a device is switched off
@@ -26,8 +31,6 @@ TARGETS = Path(__file__).resolve().parent.parent / "study" / "bias_targets.csv"
 ROWS = ("vds", "vdsat", "vgs", "id", "w", "l")
 
 
-class LogError(ValueError):
-    pass
 
 
 def gm_by_code(text: str) -> list[float]:
@@ -56,32 +59,7 @@ def gm_by_code(text: str) -> list[float]:
 
 
 def devices(block: str) -> list[dict]:
-    out: list[dict] = []
-    names: list[str] | None = None
-    rows: dict[str, list[float]] = {}
-
-    def flush() -> None:
-        if names is None:
-            return
-        for key in ROWS:
-            if len(rows.get(key, [])) != len(names):
-                raise LogError(f"devices {names}: {key} has {len(rows.get(key, []))} values")
-        out.extend({"name": n} | {k: rows[k][i] for k in ROWS} for i, n in enumerate(names))
-
-    for line in block.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "device":
-            flush()
-            names, rows = words[1:], {}
-        elif words[0] in ROWS and names is not None:
-            try:
-                rows[words[0]] = [float(w) for w in words[1:]]
-            except ValueError:
-                raise LogError(f"unparsed line: {line.strip()!r}") from None
-    flush()
-    return out
+    return listing(block, ROWS)
 
 
 def least_margin(text: str) -> tuple[float, str]:
