@@ -11,6 +11,7 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,10 +21,7 @@ from study.lf4_ota import ROOT, WORK, corner_header
 BENCHES = {"bias_op": ROOT / "benches" / "bias_op.sp", "bias_startup": ROOT / "benches" / "bias_startup.sp"}
 FIGURES = {"bias_op": ("iref_ua", "tail_ua", "tail_spread_pct", "vcasc_v", "vcasc_error_mv"),
            "bias_startup": ("ref_fast_ua", "ref_slow_ua", "start_vdd_v", "ref_up_ua", "ref_down_ua", "startup_pct")}
-# the rows' limits, as signoff/filter.toml gives them
-LIMITS = {"iref_ua": (0.6, 2.4), "vcasc_error_mv": (-25, 25), "tail_spread_pct": (None, 1.0),
-          "ref_fast_ua": (0.6, None), "ref_slow_ua": (0.6, None), "ref_up_ua": (0.6, None),
-          "ref_down_ua": (0.6, None), "start_vdd_v": (None, 2.5), "startup_pct": (None, 1.0)}
+CONFIG = ROOT / "signoff" / "filter.toml"
 OUT = ROOT / "build" / "study" / "bias" / "crossings.md"
 
 
@@ -34,11 +32,14 @@ def cell(schematic: bool) -> Path:
     return path
 
 
-def run_deck(deck_path: Path, corner: dict, netlists: list[Path], folder: Path) -> tuple[dict[str, float], Path]:
-    """A bench deck after the kit's models at `corner` and the cells; the printed figures and the log."""
+def run_deck(deck_path: Path, corner: dict, netlists: list[Path], folder: Path,
+             seed: int | None = None) -> tuple[dict[str, float], Path]:
+    """A bench deck after the kit's models at `corner` and the cells; the printed figures and the log.
+    A seed draws that mismatch sample."""
     title, body = deck_path.read_text().split("\n", 1)
     cells = "".join(f".include {n}\n" for n in netlists)
-    deck = f"{title}\n{corner_header(corner, extra=(RES_CELLS,))}{cells}{body}"
+    sample = "" if seed is None else f".option seed={seed}\n"
+    deck = f"{title}\n{corner_header(corner, mismatch=seed is not None, extra=(RES_CELLS,))}{sample}{cells}{body}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
@@ -58,9 +59,22 @@ def run_bench(bench: str, crossing: str, netlist: Path) -> dict[str, float]:
     return {f: values[f] for f in FIGURES[bench]}
 
 
+def limits() -> dict[str, tuple[float | None, float | None]]:
+    """The rows of signoff/filter.toml on these benches' figures, by figure name."""
+    rows = tomllib.loads(CONFIG.read_text())["spec"]
+    out = {}
+    for row in rows:
+        bench, _, figure = row["figure"].partition(".")
+        if bench in BENCHES and "samples" not in row and "corners" not in row:
+            out[figure] = (row.get("min"), row.get("max"))
+    if not out:
+        raise ValueError(f"{CONFIG} has no rows on {', '.join(BENCHES)}")
+    return out
+
+
 def misses(values: dict[str, float]) -> list[str]:
     out = []
-    for name, (low, high) in LIMITS.items():
+    for name, (low, high) in limits().items():
         v = values[name]
         if (low is not None and v < low) or (high is not None and v > high):
             out.append(f"{name} {v:.4g}")

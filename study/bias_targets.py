@@ -63,23 +63,6 @@ def table(jobs: int) -> list[dict]:
              "gm_schematic_us": f"{found[c, 'schematic'][1]:.4f}"} for c in corners()]
 
 
-def read(path: Path = TABLE) -> dict[str, dict[str, float]]:
-    """The committed table by corner; a missing file, field, corner or number raises."""
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing (python -m study.bias_targets)")
-    lines = [ln for ln in path.read_text().splitlines() if ln and not ln.startswith("#")]
-    rows = list(csv.DictReader(lines))
-    if not rows or tuple(rows[0]) != FIELDS:
-        raise ValueError(f"{path}: fields {tuple(rows[0]) if rows else ()} are not {FIELDS}")
-    out = {}
-    for row in rows:
-        try:
-            out[row["corner"]] = {k: float(row[k]) for k in FIELDS[1:]}
-        except (TypeError, ValueError):
-            raise ValueError(f"{path}: unreadable row {row}") from None
-    return out
-
-
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="study.bias_targets")
     ap.add_argument("--jobs", type=int, default=2)

@@ -12,7 +12,7 @@ import math
 import sys
 from pathlib import Path
 
-from study.bias_targets import read as read_targets
+from benches.trim_sweep import targets
 from study.gm_span import OutsideSweep, gm_at, log_sweep, sweep
 from study.crossings import RES_CELLS
 from study.lf4_ota import ROOT, WORK, corner_header, corners, run
@@ -77,8 +77,8 @@ def judge(law: list[float], tail0: dict[str, float], curves: dict, need: dict, v
         steps = [gm[c + 1] / gm[c] - 1 for c in range(CODES - 1)]
         out["step_max"] = max(out["step_max"], max(steps))
         out["step_min"] = min(out["step_min"], min(steps))
-        low = min(need[corner][f"gm_{v}_us"] * 1e-6 for v in views)
-        high = max(need[corner][f"gm_{v}_us"] * 1e-6 for v in views)
+        low = min(need[corner][v] for v in views)
+        high = max(need[corner][v] for v in views)
         out["low"] = min(out["low"], math.log(low / gm[0]) / math.log(CODE_STEP))
         out["high"] = min(out["high"], math.log(gm[-1] / high) / math.log(CODE_STEP))
     return out
@@ -107,7 +107,7 @@ def main(argv: list[str] | None = None) -> int:
     currents = log_sweep(*SWEEP)
     curves = {c: (currents, sweep(c, currents)["curves"][4]) for c in corners()}
     refs = references(args.netlist)
-    need = read_targets()
+    need = {c: targets(c) for c in corners()}
     iref_tt = refs["tt"]["iref_ua"]
     tail_ref = {c: refs[c]["iref_ua"] / iref_tt * 1e-6 for c in corners()}
     scales = [0.8 + 0.01 * k for k in range(160)]

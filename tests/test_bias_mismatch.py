@@ -6,15 +6,14 @@ once). The smallest step is 0.78 %, so the law stays monotonic. Listed in docs/m
 """
 
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from study.crossings import RES_CELLS
-from study.lf4_ota import corner_header, corners
+from study.bias_crossings import run_deck
+from study.lf4_ota import corners
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import trim_sweep  # noqa: E402
@@ -24,14 +23,9 @@ SEEDS = range(1, 11)
 
 
 def sweep(seed: int, folder: Path) -> dict:
-    title, body = (ROOT / "benches" / "bias_trim.sp").read_text().split("\n", 1)
-    cells = "".join(f".include {ROOT / 'netlists' / n}\n" for n in ("ota_deg.spice", "bias_cgm.spice"))
-    deck = f"{title}\n{corner_header(corners()['tt'], mismatch=True, extra=(RES_CELLS,))}.option seed={seed}\n{cells}{body}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    assert r.returncode == 0, r.stderr[-2000:]
-    return trim_sweep.figures(r.stdout, "tt")
+    netlists = [ROOT / "netlists" / n for n in ("ota_deg.spice", "bias_cgm.spice")]
+    _, log = run_deck(ROOT / "benches" / "bias_trim.sp", corners()["tt"], netlists, folder, seed=seed)
+    return trim_sweep.figures(log.read_text(), "tt")
 
 
 @pytest.fixture(scope="module")
