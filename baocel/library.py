@@ -47,9 +47,11 @@ def capacitors(name: str) -> dict[str, int]:
 RES_W = 1.41
 RES_SEGMENT_L = 23.2
 RES_DEGENERATION_SEGMENTS = 4
-RES_BIAS_SEGMENTS = 8
+RES_BIAS_SEGMENTS = 12
+RES_COPY_SEGMENTS = 16
 RES_DEGENERATION = res_name(RES_W, RES_SEGMENT_L, RES_DEGENERATION_SEGMENTS)
 RES_BIAS = res_name(RES_W, RES_SEGMENT_L, RES_BIAS_SEGMENTS)
+RES_COPY = res_name(RES_W, RES_SEGMENT_L, RES_COPY_SEGMENTS)
 
 
 # Primitives signed off in signoff/primitives.toml. The OTA input pair is 60/2 um a device, in six
@@ -79,8 +81,11 @@ PRIMITIVES: dict[str, Callable] = {
     # the bias: the core's PMOS mirror, and the master with the eight tails and the replica's feed
     "mirror_pfet_w4l4_2to2": lambda: mirror_array("p", 4, 4, 2, [2]),
     "mirror_nfet_w6l8_2to9x2": lambda: mirror_array("n", 6, 8, 2, [2] * 9),
+    "mirror_pfet_w24l8_2to2": lambda: mirror_array("p", 24, 8, 2, [2]),
     RES_DEGENERATION: lambda: res_high_po(RES_W, RES_SEGMENT_L, RES_DEGENERATION_SEGMENTS),
+    "res_hpo_w1p41l23p2_x8": lambda: res_high_po(RES_W, RES_SEGMENT_L, 8),
     RES_BIAS: lambda: res_high_po(RES_W, RES_SEGMENT_L, RES_BIAS_SEGMENTS),
+    RES_COPY: lambda: res_high_po(RES_W, RES_SEGMENT_L, RES_COPY_SEGMENTS),
     LF4_MIM: lambda: mim_array(*MIM_ARRAYS[LF4_MIM](), name=LF4_MIM),
     "mim_u14p09_4_2": lambda: mim_array(*MIM_ARRAYS["mim_u14p09_4_2"]()),
 }
@@ -96,26 +101,28 @@ OTA_CASCODE_L = 0.5
 OTA_CASCODE_FINGERS = 2
 OTA_LEAD_SIDE = 14.09
 
-# The constant-gm bias's ratio stage, in fingers of 4/2 um: BIAS_FIXED in the diode beside its switched
+# The constant-gm bias's ratio stage, in fingers of 16/2 um: BIAS_FIXED in the diode beside its switched
 # segments of 1 to 16 fingers, BIAS_BASE in the base output beside its steered legs of 1 to 16. The layout
 # is drawn for BIAS_FIXED 10 to 14 and BIAS_BASE 56 to 72 without change.
-BIAS_FIXED = 12
-BIAS_BASE = 64
-BIAS_MIRROR = "mirror_pfet_w4l4_2to2"
+# 11 and 62 hold at least 2.5 codes of 3 % against the OTA study's need at both ends with steps under 3 %
+# (docs/bias.md).
+BIAS_FIXED = 11
+BIAS_BASE = 62
+BIAS_MIRROR = "mirror_pfet_w24l8_2to2"
 BIAS_TAILS = "mirror_nfet_w6l8_2to9x2"
 
 # Blocks: cells of several primitives, placed as instances and wired in their own top cell.
 BLOCKS: dict[str, Callable] = {
     "ota_deg": lambda: ota_deg(build(OTA_PAIR), build(OTA_DEGENERATION), build(OTA_LOAD), OTA_CASCODE_W,
                                OTA_CASCODE_L, OTA_CASCODE_FINGERS, OTA_LEAD_SIDE),
-    "bias_cgm": lambda: bias.bias_cgm(build(RES_BIAS), build(BIAS_MIRROR), build(BIAS_TAILS), BIAS_FIXED, BIAS_BASE),
+    "bias_cgm": lambda: bias.bias_cgm(build(RES_BIAS), build(RES_COPY), build(BIAS_MIRROR), build(BIAS_TAILS), BIAS_FIXED, BIAS_BASE),
 }
 
 # The sub-cells of each block and how often each is placed.
 PARTS: dict[str, dict[str, int]] = {
     "ota_deg": {OTA_PAIR: 1, OTA_DEGENERATION: 1, OTA_LOAD: 1,
                 cascode_name(OTA_CASCODE_W, OTA_CASCODE_L, OTA_CASCODE_FINGERS): 1, mim_unit_name(OTA_LEAD_SIDE): 2},
-    "bias_cgm": {RES_BIAS: 1, BIAS_MIRROR: 1, BIAS_TAILS: 1, bias.CORE_ROW: 1, bias.STARTUP_ROW: 1,
+    "bias_cgm": {RES_BIAS: 1, RES_COPY: 1, BIAS_MIRROR: 1, BIAS_TAILS: 1, bias.CORE_ROW: 1, bias.STARTUP_ROW: 1,
                  bias.PULL_UP_CELL: 1, bias.DIODE_ROW: 1, bias.OUTPUT_ROWS[0]: 1, bias.OUTPUT_ROWS[1]: 1,
                  bias.SWITCH_CELL: bias.BITS, bias.CASCODE_CELL: 1, bias.REPLICA_CELL: 1,
                  mim_unit_name(bias.DECAP_SIDE): 1},
@@ -140,7 +147,10 @@ DEVICES: dict[str, str] = {
     "mirror_pfet_w4l4_2to2": "matched",
     "mirror_nfet_w6l8_2to9x2": "matched",
     RES_DEGENERATION: "resistor",
+    "mirror_pfet_w24l8_2to2": "matched",
+    "res_hpo_w1p41l23p2_x8": "resistor",
     RES_BIAS: "resistor",
+    RES_COPY: "resistor",
     LF4_MIM: "mim",
     "mim_u14p09_4_2": "mim",
     "ota_deg": "block",

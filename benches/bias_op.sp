@@ -1,6 +1,6 @@
 bias_op: reference current, tail currents and vcasc of bias_cgm at the nominal code 15
 * The eight tails are held at 0.6 V, about the OTA's source voltage. The reference current is the
-* voltage on R_B over a copy of R_B (eight res_high_po segments) read at the same corner. vcasc is
+* voltage on R_B over a copy of R_B (twelve res_high_po segments) read at the same corner. vcasc is
 * compared with a copy of the replica (3/15 x 2) fed with the mean tail current.
 vdd vdd 0 {vdd}
 xdut t0 t1 t2 t3 t4 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 vcasc vdd 0 bias_cgm
@@ -24,7 +24,11 @@ xr4 r3 r4 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
 xr5 r4 r5 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
 xr6 r5 r6 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
 xr7 r6 r7 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
-xr8 r7 0 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
+xr8 r7 r8 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
+xr9 r8 r9 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
+xr10 r9 r10 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
+xr11 r10 r11 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
+xr12 r11 0 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
 vrb rb 0 1
 xcopy vrep vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=15 nf=1 m=2 mult=2
 icopy vrep 0 2.7u

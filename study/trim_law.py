@@ -12,6 +12,7 @@ import math
 import sys
 from pathlib import Path
 
+from baocel.library import BIAS_BASE, BIAS_FIXED, RES_BIAS_SEGMENTS
 from benches.trim_sweep import targets
 from study.gm_span import OutsideSweep, gm_at, log_sweep, sweep
 from study.crossings import RES_CELLS
@@ -25,8 +26,9 @@ SWEEP = (0.3e-6, 30e-6, 41)
 
 def reference_deck(corner: str, netlist: Path) -> str:
     netlist = netlist.read_text()
-    segments = "\n".join(f"xr{k} r{k} r{k + 1} 0 sky130_fd_pr__res_high_po w=1.41 l=23.2" for k in range(8))
-    segments = segments.replace(" r8 ", " 0 ")
+    segments = "\n".join(f"xr{k} r{k} r{k + 1} 0 sky130_fd_pr__res_high_po w=1.41 l=23.2"
+                         for k in range(RES_BIAS_SEGMENTS))
+    segments = segments.replace(f" r{RES_BIAS_SEGMENTS} ", " 0 ")
     return f"""reference current of bias_cgm at {corner}
 {corner_header(corners()[corner], extra=(RES_CELLS,))}{netlist}
 vdd vdd 0 {{vdd}}
@@ -128,11 +130,11 @@ def main(argv: list[str] | None = None) -> int:
             rows.append(f"| {name} | {label} | {', '.join(f'{p:g}' for p in params[:-1])}; code 0 at "
                         f"{params[-1]:.2f} uA at tt | {100 * r['step_max']:.2f} / {100 * r['step_min']:.2f} | "
                         f"{r['low']:.2f} / {r['high']:.2f} |")
-    chosen = judge(mixed(64, 43), {c: refs[c]["tail0_ua"] * 1e-6 for c in corners()}, curves, need, ("extracted",))
+    chosen = judge(mixed(BIAS_BASE, BIAS_FIXED + CODES - 1), {c: refs[c]["tail0_ua"] * 1e-6 for c in corners()}, curves, need, ("extracted",))
     print("| law | targets | best member | worst step, largest / smallest (%) | least margin, low / high (codes) |")
     print("|---|---|---|---|---|")
     print("\n".join(rows))
-    print(f"\nbias_cgm's (64 + c) / (43 - c) from its own code-0 tails: steps {100 * chosen['step_max']:.2f} / "
+    print(f"\nbias_cgm's ({BIAS_BASE} + c) / ({BIAS_FIXED + CODES - 1} - c) from its own code-0 tails: steps {100 * chosen['step_max']:.2f} / "
           f"{100 * chosen['step_min']:.2f} %, margins {chosen['low']:.2f} / {chosen['high']:.2f} codes")
     print("reference current (uA): " + ", ".join(f"{c} {refs[c]['iref_ua']:.3f}" for c in corners()))
     return 0

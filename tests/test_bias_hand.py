@@ -1,17 +1,18 @@
 """bias_cgm's reference current, tail current and the OTA's gm_eff by hand, against ngspice at tt.
 
-In weak inversion the beta multiplier (M_a of 4 fingers, M_b of 16, R_B in M_b's source) settles where
-n U_T ln K = I R_B, so
+In weak inversion the beta multiplier (M_a of 2 fingers, M_b of 16, R_B of twelve segments in M_b's source)
+settles where n U_T ln K = I R_B, so
 
-    I_ref = n U_T ln K / R_B = 1.35 x 25.87 mV x ln 4 / 44.97 kOhm = 1.077 uA,   gm_a = ln K / R_B = 30.83 uS
+    I_ref = n U_T ln K / R_B = 1.35 x 25.87 mV x ln 8 / 67.45 kOhm = 1.076 uA,   gm_a = ln K / R_B = 30.83 uS
 
-with n = 1.35 taken as typical, not fitted. M_c (3 fingers beside M_a's 4) feeds the ratio stage, whose
-steered legs over its switched diode give (64 + c) / (43 - c); the tail array copies the master 1 : 1:
+with n = 1.35 taken as typical, not fitted. M_c (12 fingers, sixteen segments of R_C in its source) runs at
+M_b's current density and copies 3/4 of its current into the ratio stage, whose steered legs over its
+switched diode give (62 + c) / (42 - c); the tail array copies the master 1 : 1:
 
-    I_tail(15) = I_ref x 3/4 x 79/28 = 2.279 uA.
+    I_tail(15) = I_ref x 3/4 x 77/27 = 2.302 uA.
 
-The pair in weak inversion has gm = I_tail / (n U_T) = gm_a x I_tail / I_ref = 65.2 uS, and the
-degeneration of 22.48 kOhm gives gm_eff = gm / (1 + gm R / 2) = 37.6 uS. The weak-inversion gm reads high
+The pair in weak inversion has gm = I_tail / (n U_T) = gm_a x I_tail / I_ref = 65.9 uS, and the
+degeneration of 22.48 kOhm gives gm_eff = gm / (1 + gm R / 2) = 37.9 uS. The weak-inversion gm reads high
 for the 60/2 pair, which sits in moderate inversion; the band below is about a factor of 1.35 each way,
 so that half or twice any figure fails.
 """
@@ -31,8 +32,8 @@ from study.lf4_ota import corner_header, corners
 ROOT = Path(__file__).resolve().parent.parent
 N = 1.35
 UT = 1.380649e-23 * 300.15 / 1.602176634e-19
-K = 4
-R_B = 44968.10
+K = 8
+R_B = 67452.15
 R_DEG = 22484.05
 CODE = 15
 BAND = 1.35
@@ -47,9 +48,9 @@ def hand(code: int = CODE) -> dict[str, float]:
 
 def test_hand_figures():
     h = hand()
-    assert h["iref"] == pytest.approx(1.077e-6, rel=2e-3)
-    assert h["tail"] == pytest.approx(2.279e-6, rel=2e-3)
-    assert h["gm_eff"] == pytest.approx(37.6e-6, rel=2e-3)
+    assert h["iref"] == pytest.approx(1.076e-6, rel=2e-3)
+    assert h["tail"] == pytest.approx(2.302e-6, rel=2e-3)
+    assert h["gm_eff"] == pytest.approx(37.87e-6, rel=2e-3)
 
 
 @pytest.fixture(scope="module")

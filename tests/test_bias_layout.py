@@ -7,7 +7,7 @@ import pytest
 
 from baocel.blocks.bias import INNER, PORTS, PULL_UP_CELL, STARTUP_ROW, SWITCH_CELL, bias_cgm
 from baocel.checks import geometry
-from baocel.library import (BIAS_BASE, BIAS_FIXED, BIAS_MIRROR, BIAS_TAILS, PARTS, RES_BIAS, build)
+from baocel.library import (BIAS_BASE, BIAS_FIXED, BIAS_MIRROR, BIAS_TAILS, PARTS, RES_BIAS, RES_COPY, build)
 from baocel.pdk import MAG
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,9 +48,9 @@ def test_cell_labels_ports_and_inner_nets_on_metal(bias):
 
 
 @pytest.mark.parametrize("name, fingers, w, l", [
-    ("ma", 4, 5, 2), ("mb", 16, 5, 2), ("mc", 3, 5, 2), ("ms2", 4, 4, 1), ("ms", 1, 4, 1),
-    ("pu1", 1, 0.5, 20), ("pu4", 1, 0.5, 20), ("df", BIAS_FIXED, 4, 2), ("ob", BIAS_BASE, 4, 2),
-    ("ds0", 1, 4, 2), ("ds4", 16, 4, 2), ("ol0", 1, 4, 2), ("ol4", 16, 4, 2), ("ss3", 1, 4, 0.5),
+    ("ma", 2, 20, 4), ("mb", 16, 20, 4), ("mc", 12, 20, 4), ("ms2", 4, 4, 1), ("ms", 1, 4, 1),
+    ("pu1", 1, 0.5, 20), ("pu4", 1, 0.5, 20), ("df", BIAS_FIXED, 16, 2), ("ob", BIAS_BASE, 16, 2),
+    ("ds0", 1, 16, 2), ("ds4", 16, 16, 2), ("ol0", 1, 16, 2), ("ol4", 16, 16, 2), ("ss3", 1, 4, 0.5),
     ("on3", 1, 4, 0.5), ("dp3", 1, 4, 0.5), ("cb", 4, 4, 0.5), ("replica", 2, 3, 15),
 ])
 def test_netlist_device_sizes(devices, name, fingers, w, l):
@@ -62,6 +62,7 @@ def test_netlist_device_sizes(devices, name, fingers, w, l):
 
 def test_netlist_connections(devices):
     assert devices["mb"][0] == ["p", "n1", "r", "vss"]
+    assert devices["mc"][0] == ["g2", "n1", "rc", "vss"]
     assert devices["ms"][0] == ["p", "su", "vss", "vss"]
     chain = [devices[f"pu{k}"][0] for k in range(1, 5)]
     assert [(d, s) for d, _, s, _ in chain] == [("su1", "vdd"), ("su2", "su1"), ("su3", "su2"), ("su", "su3")]
@@ -70,6 +71,7 @@ def test_netlist_connections(devices):
     assert devices["on2"][0] == ["m", "m", "x2", "vdd"]
     assert devices["dp2"][0] == ["vss", "t2", "x2", "vdd"]
     assert devices["rb"][:2] == (["r", "vss", "vss"], RES_BIAS)
+    assert devices["rc"][:2] == (["rc", "vss", "vss"], RES_COPY)
     assert devices["mirror"][:2] == (["p", "vdd", "p", "n1", "vdd"], BIAS_MIRROR)
     nets, model, _ = devices["tails"]
     assert model == BIAS_TAILS and nets == ["m", "vss", "m", "ta1", "tb1", "ta2", "tb2", "ta3", "tb3", "ta4", "tb4",
@@ -106,14 +108,14 @@ def test_startup_device_has_a_finger_of_its_own(bias):
 def test_other_counts_place_and_wire_themselves(fixed, base):
     """The ratio stage's counts may be retuned: every via still lands on its track and no two nets' wires
     come too close."""
-    module, cell = bias_cgm(build(RES_BIAS), build(BIAS_MIRROR), build(BIAS_TAILS), fixed, base, name="bias_other")
+    module, cell = bias_cgm(build(RES_BIAS), build(RES_COPY), build(BIAS_MIRROR), build(BIAS_TAILS), fixed, base, name="bias_other")
     assert cell.ports() == list(PORTS) and module.name == "bias_other"
 
 
 @pytest.mark.parametrize("fixed, base", [(0, 64), (12, 1), (12.5, 64)])
 def test_build_refuses_a_bad_count(fixed, base):
     with pytest.raises(ValueError, match="fingers"):
-        bias_cgm(build(RES_BIAS), build(BIAS_MIRROR), build(BIAS_TAILS), fixed, base)
+        bias_cgm(build(RES_BIAS), build(RES_COPY), build(BIAS_MIRROR), build(BIAS_TAILS), fixed, base)
 
 
 def test_built_block_holds_its_parts(capsys):

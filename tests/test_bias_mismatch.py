@@ -49,3 +49,55 @@ def test_monotonic_in_every_sample(samples):
                                        "mismatch (docs/misses.md)")
 def test_every_step_at_most_3_pct_in_every_sample(samples):
     assert max(f["step_max_pct"] for f in samples) <= 3.0
+
+
+# the sources of the common tail mismatch (study/bias_mismatch.py)
+
+from study import bias_mismatch  # noqa: E402
+
+NETLIST = (ROOT / "netlists" / "bias_cgm.spice").read_text()
+
+
+def test_devices_read_from_the_netlist():
+    found = {m.name: m for m in bias_mismatch.devices(NETLIST)}
+    assert (found["ma"].w, found["ma"].l, found["ma"].mult) == (20, 4, 2)
+    assert (found["mb"].mult, found["mc"].mult) == (16, 12)
+    assert found["mc"].nodes == ("g2", "n1", "rc", "vss")
+    assert found["tails.mr"].kind == "n" and found["mirror.m1"].kind == "p"
+
+
+def test_netlist_without_the_bias_fails():
+    with pytest.raises(ValueError, match="bias_cgm"):
+        bias_mismatch.devices(NETLIST.replace("bias_cgm", "nokit_cell"))
+
+
+@pytest.mark.parametrize("name, volts, gate", [("ma", 1e-3, "n1"), ("mirror.mr", -1e-3, "g")])
+def test_shift_lowers_an_nfet_gate_and_raises_a_pfet_gate(name, volts, gate):
+    mos = next(m for m in bias_mismatch.devices(NETLIST) if m.name == name)
+    text = bias_mismatch.shifted(NETLIST, mos, 1e-3)
+    assert f"vshift {gate} shifted_gate {volts}" in text
+    assert text.count("shifted_gate") == 2
+
+
+def test_shift_of_a_device_not_there_fails():
+    mos = bias_mismatch.Mos(("xnone",), "n", 1, 1, 1, ("d", "g", "s", "b"))
+    with pytest.raises(ValueError, match="none"):
+        bias_mismatch.shifted(NETLIST, mos, 1e-3)
+
+
+def test_matching_constants_are_the_kits():
+    assert bias_mismatch.matching() == {"n": pytest.approx(8.2), "p": pytest.approx(12.0)}
+
+
+def test_shares_by_hand_against_the_gate_shifts(tmp_path, monkeypatch):
+    """The hand figure of each share from the operating point against a 1 mV shift of the device's gate
+    in ngspice, within 10 %; twice or half a figure fails."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    monkeypatch.setattr(bias_mismatch, "WORK", tmp_path)
+    rows = {r["device"]: r for r in bias_mismatch.contributions(NETLIST, "test", 2)}
+    for name in ("ma", "mb", "mc", "mirror.mr", "df", "ob", "tails.mr"):
+        hand, shift = rows[name]["hand_pct_mv"], rows[name]["sim_pct_mv"]
+        assert abs(hand / shift - 1) < 0.10, (name, hand, shift)
+    total = sum(r["share_pct"] ** 2 for r in rows.values()) ** 0.5
+    assert 1.2 < total < 2.0, total

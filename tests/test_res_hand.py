@@ -7,7 +7,7 @@ library (continuous/models_resistors.spice), which is one head and one body in s
 
 with rs = 325 Ohm a square at res nom (continuous/parameters_res_nom.spice), tc1 = 0.514e-3, tc2 = 1.22e-6
 and dT = 27 - 30 C. One 1.41 x 23.2 um segment is 221.01 Ohm of head and 5400.01 Ohm of body, 5621.01 Ohm;
-four make 22.48 kOhm and eight 44.97 kOhm. The terms are read from the kit by baocel.pdk.ResHighPo;
+four make 22.48 kOhm, twelve 67.45 kOhm and sixteen 89.94 kOhm. The terms are read from the kit by baocel.pdk.ResHighPo;
 test_hand_figures holds them to these literal figures.
 """
 
@@ -19,12 +19,13 @@ from pathlib import Path
 
 import pytest
 
-from baocel.library import RES_BIAS, RES_BIAS_SEGMENTS, RES_DEGENERATION, RES_DEGENERATION_SEGMENTS, RES_SEGMENT_L, RES_W
+from baocel.library import RES_BIAS, RES_BIAS_SEGMENTS, RES_COPY, RES_COPY_SEGMENTS, RES_DEGENERATION, RES_DEGENERATION_SEGMENTS, RES_SEGMENT_L, RES_W
 from baocel.pdk import COMBINED, ResHighPo
 
 ROOT = Path(__file__).resolve().parent.parent
 ROWS = {"res_deg_value": (RES_DEGENERATION, RES_DEGENERATION_SEGMENTS, "r_deg_kohm"),
-        "res_bias_value": (RES_BIAS, RES_BIAS_SEGMENTS, "r_bias_kohm")}
+        "res_bias_value": (RES_BIAS, RES_BIAS_SEGMENTS, "r_bias_kohm"),
+        "res_copy_value": (RES_COPY, RES_COPY_SEGMENTS, "r_copy_kohm")}
 BAND = 0.10
 
 
@@ -37,7 +38,8 @@ def test_hand_figures():
     assert abs(model.head_ohms(1.41) - 221.01) < 0.01
     assert abs(model.body_ohms(1.41, 23.2) - 5400.01) < 0.01
     assert abs(4 * model.ohms(1.41, 23.2) - 22484.05) < 0.01
-    assert abs(8 * model.ohms(1.41, 23.2) - 44968.10) < 0.01
+    assert abs(12 * model.ohms(1.41, 23.2) - 67452.15) < 0.01
+    assert abs(16 * model.ohms(1.41, 23.2) - 89936.20) < 0.01
 
 
 def test_kit_width_calls_the_generic_model():

@@ -1,8 +1,8 @@
 """The constant-gm bias `bias_cgm` with its 5-bit trim, the tails of the four OTAs and the cascode replica.
 
 The sub-cells stand in bands, from the bottom: the tail array, the two output rows of the ratio stage,
-the trim switches, the diode row of the ratio stage, and the core with its resistor, PMOS mirror,
-start-up and replica. Every net between sub-cells is a vertical metal3 column from one sub-cell's shape
+the trim switches, the diode row of the ratio stage, the core row with R_B, and above it the replica,
+the PMOS mirror, the start-up row and the copy's R_C. Every net between sub-cells is a vertical metal3 column from one sub-cell's shape
 to another's; a column lands on a row's metal2 track anywhere along the row, since each net of a row has
 a track of its own height, and the track is carried on metal2 to the column where it stops short.
 """
@@ -27,16 +27,17 @@ from baocel.primitives.ringed_device import ringed_device
 
 BITS = 5
 PORTS = (*(f"t{k}" for k in range(BITS)), *(f"t{s}{k}" for k in range(1, 5) for s in "ab"), "vcasc", "vdd", "vss")
-INNER = ("n1", "p", "r", "su", "g2", "m", "xb", *(f"x{k}" for k in range(BITS)), *(f"sd{k}" for k in range(BITS)))
+INNER = ("n1", "p", "r", "rc", "su", "g2", "m", "xb", *(f"x{k}" for k in range(BITS)), *(f"sd{k}" for k in range(BITS)))
 
-# sizes, um
-CORE = (5, 2)
-MA, MB, MC = 4, 16, 3
+# sizes, um; mc runs at mb's current density through R_C (16 segments against R_B's 12), so it copies
+# 3/4 of the reference without the weak-inversion copy of ma's gate that set the common tail mismatch
+CORE = (20, 4)
+MA, MB, MC = 2, 16, 12
 START = (4, 1)
 MS2 = 4
 PULL_UP = (0.5, 20)
 PULL_UP_GATES = 4
-RATIO = (4, 2)
+RATIO = (16, 2)
 SWITCH = (4, 0.5)
 CASCODE_FINGERS = 4
 REPLICA = (3, 15)
@@ -86,7 +87,7 @@ def core_row() -> Cell:
     devices = {
         "A": Device(gate="g", drain="n1", source="s", above=True),
         "B": Device(gate="g", drain="p", source="r", above=True),
-        "C": Device(gate="g", drain="g2", source="s", above=True),
+        "C": Device(gate="g", drain="g2", source="rc", above=True),
     }
     return row(CORE_ROW, "n", CORE, {"A": MA, "B": MB, "C": MC}, devices, centre="C")
 
@@ -351,21 +352,21 @@ def bias_layout(name: str, cells: dict[str, Cell]) -> Cell:
     bits, cascode = switches[:BITS], switches[BITS]
     diode = put(cell, cells["diode"], -width(cells["diode"]) // 2, max(top(i) for i in switches) + CELL_GAP)
 
-    # core band: replica, core row and resistor side by side; the mirror and start-up row above the
-    # core row, the pull-up above them, the decoupling MIM above the replica
+    # core band: the core row with R_B beside it; above them the replica, the mirror, the start-up row
+    # and R_C side by side, the pull-up over the start-up row, the decoupling MIM over the replica
     base = top(diode) + CELL_GAP
-    band = [cells["replica"], cells["core"], cells["resistor"]]
-    left = -(sum(width(c) for c in band) + 2 * CELL_GAP) // 2
-    replica = put(cell, cells["replica"], left, base)
-    core = put(cell, cells["core"], left + width(cells["replica"]) + CELL_GAP, base)
+    left = -(width(cells["core"]) + CELL_GAP + width(cells["resistor"])) // 2
+    core = put(cell, cells["core"], left, base)
     # the resistor's r0 head stands level with the core row's r track, which is carried over to it
     r_track = placed(core, pin(cells["core"], "r"))
     head = pin(cells["resistor"], "r0")
     resistor = cell.place(cells["resistor"], snap(bounds(core)[2] + CELL_GAP - cells["resistor"].bbox()[0]),
                           snap(middle(r_track)[1] - middle(head)[1]))
-    upper = top(core) + CELL_GAP
-    mirror = put(cell, cells["mirror"], bounds(core)[0], upper)
+    upper = max(top(core), top(resistor)) + CELL_GAP
+    replica = put(cell, cells["replica"], bounds(core)[0], upper)
+    mirror = put(cell, cells["mirror"], bounds(replica)[2] + CELL_GAP, upper)
     startup = put(cell, cells["startup"], bounds(mirror)[2] + CELL_GAP, upper)
+    copy = put(cell, cells["copy"], bounds(startup)[2] + CELL_GAP, upper)
     su_pad = pin(cells["pull_up"], "su")
     su_track = placed(startup, pin(cells["startup"], "su"))
     pull_up = cell.place(cells["pull_up"], snap(middle(su_track)[0] - middle(su_pad)[0]),
@@ -419,6 +420,8 @@ def bias_layout(name: str, cells: dict[str, Cell]) -> Cell:
         connect("vss", tail_ring[1], *strips(core), track(core, "s"), **limits)
     connect("vss", strips(core)[1], *strips(startup), track(startup, "s"), pad(pull_up, "g"))
     connect("vss", tail_ring[1], strips(resistor)[0], pad(resistor, "r1"))
+    connect("rc", track(core, "rc"), pad(copy, "r0"))
+    connect("vss", strips(resistor)[1], *strips(copy), pad(copy, "r1"))
     for limits in ends(out_a):
         connect("vdd", *strips(out_a), track(out_a, "s"), *strips(out_b), track(out_b, "s"), **limits)
     for limits in ends(diode):
@@ -517,7 +520,8 @@ def mos(polarity: str, size: tuple[float, float], fingers: int):
     return (s130.NMOS_5p5V_D10_STD if polarity == "n" else s130.PMOS_5p5V_D10_STD)(p)
 
 
-def bias_module(name: str, resistor: h.Module, mirror: h.Module, tails: h.Module, fixed: int, base: int) -> h.Module:
+def bias_module(name: str, resistor: h.Module, copy: h.Module, mirror: h.Module, tails: h.Module, fixed: int,
+                base: int) -> h.Module:
     m = h.Module(name=name)
     for port in PORTS:
         m.add(h.Port(name=port))
@@ -528,8 +532,9 @@ def bias_module(name: str, resistor: h.Module, mirror: h.Module, tails: h.Module
     # core
     m.add(mos("n", CORE, MA)(d=net["n1"], g=net["n1"], s=vss, b=vss), name="ma")
     m.add(mos("n", CORE, MB)(d=net["p"], g=net["n1"], s=net["r"], b=vss), name="mb")
-    m.add(mos("n", CORE, MC)(d=net["g2"], g=net["n1"], s=vss, b=vss), name="mc")
+    m.add(mos("n", CORE, MC)(d=net["g2"], g=net["n1"], s=net["rc"], b=vss), name="mc")
     m.add(resistor(r0=net["r"], r1=vss, vss=vss), name="rb")
+    m.add(copy(r0=net["rc"], r1=vss, vss=vss), name="rc")
     m.add(mirror(g=net["p"], s=vdd, dr=net["p"], d1=net["n1"], vdd=vdd), name="mirror")
 
     # start-up
@@ -561,8 +566,8 @@ def bias_module(name: str, resistor: h.Module, mirror: h.Module, tails: h.Module
     return m
 
 
-def bias_cgm(resistor, mirror, tails, fixed: int, base: int, name: str = "bias_cgm"):
-    """(hdl21 module, Cell). resistor, mirror and tails are the (module, Cell) of R_B (ports r0 r1 vss),
+def bias_cgm(resistor, copy, mirror, tails, fixed: int, base: int, name: str = "bias_cgm"):
+    """(hdl21 module, Cell). resistor, copy, mirror and tails are the (module, Cell) of R_B and R_C (ports r0 r1 vss),
     the core's PMOS mirror (g s dr d1 vdd) and the master and tail array (g s dr d1..d9 vss)."""
     # the base output is halved between the two output rows, so each must hold one finger of it
     for what, count, least in (("fixed diode", fixed, 1), ("base output", base, 2)):
@@ -572,10 +577,11 @@ def bias_cgm(resistor, mirror, tails, fixed: int, base: int, name: str = "bias_c
     cells = {
         "tails": tails[1], "out_a": out_a, "out_b": out_b, "switch": switch_cell(),
         "cascode": ringed_device("p", SWITCH[0], SWITCH[1], CASCODE_FINGERS, name=CASCODE_CELL)[1],
-        "diode": diode_row(fixed), "core": core_row(), "resistor": resistor[1], "mirror": mirror[1],
+        "diode": diode_row(fixed), "core": core_row(), "resistor": resistor[1], "copy": copy[1],
+        "mirror": mirror[1],
         "startup": startup_row(), "pull_up": pull_up_cell(),
         "replica": ringed_device("p", REPLICA[0], REPLICA[1], REPLICA_FINGERS, name=REPLICA_CELL)[1],
         "decap": mim_unit(DECAP_SIDE),
     }
     cell = bias_layout(name, cells)
-    return bias_module(name, resistor[0], mirror[0], tails[0], fixed, base), cell
+    return bias_module(name, resistor[0], copy[0], mirror[0], tails[0], fixed, base), cell
