@@ -24,7 +24,11 @@ xr4 r3 r4 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
 xr5 r4 r5 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
 xr6 r5 r6 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
 xr7 r6 r7 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
-xr8 r7 0 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
+xr8 r7 r8 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
+xr9 r8 r9 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
+xr10 r9 r10 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
+xr11 r10 r11 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
+xr12 r11 0 0 sky130_fd_pr__res_high_po w=1.41 l=23.2
 vrb rb 0 1
 .csparam high={vdd}
 xsu dsu gsu 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 m=1 mult=1

@@ -2,7 +2,7 @@ Design review
 =============
 
 Each finding of the design review stands here as one row: the case that fails, its severity, the fix
-or the reason for none, and the test or run that covers it. R1 to R26 are the findings of the document
+or the reason for none, and the test or run that covers it. R1 to R32 are the findings of the document
 "Design review of the BAOCEL plan" (its first table and its section "Later findings"). S1 and S2 are the
 cases of the issue "Cases from a second review of the plan". D rows are findings on the design that the
 project's own runs made, and G rows findings on the geometric check. A finding is closed only by the test
@@ -36,10 +36,11 @@ Findings of the plan
      - high
      - The span is sized from the measured gm_eff(I); the code law is near a constant ratio in gm_eff,
        monotonic (BAOCEL architecture, section 7.2).
-     - ``bias_cgm``'s law (64 + c) / (43 - c): the 32-code sweep with one ``ota_deg`` at seven corners on
-       the extracted cells, steps of 2.34 % to 2.79 % in gm_eff, two codes or more beyond the need at both
-       ends (rows ``bias_step_max``, ``bias_step_min``, ``bias_span_low``, ``bias_span_high``;
-       ``signoff run signoff/filter.toml``, 2026-12-24; docs/bias.md). Answered; held by the CI run.
+     - ``bias_cgm``'s law (62 + c) / (42 - c): the 32-code sweep with one ``ota_deg`` at seven corners on
+       the extracted cells, steps of 2.45 % to 2.89 % in gm_eff, 3.27 codes or more below the need at
+       code 0 and 2.97 above it at code 31 (rows ``bias_step_max``, ``bias_step_min``, ``bias_span_low``,
+       ``bias_span_high``; ``signoff run signoff/filter.toml``, 2026-12-24, after the bias repair of issue
+       23; docs/bias.md). Answered; held by the CI run.
    * - R2
      - The successive approximation keeps the largest code below 455 kHz, so fc lands up to a whole step
        low; 2.5 % low reads 0.46 dB at 455 kHz, and the gain loss takes it past 0.5 dB.
@@ -168,8 +169,9 @@ Findings of the plan
      - The step bound follows from the +-1.5 % landing: at most 3 % a code, at least 0.5 %, monotonic;
        the law is near a constant ratio in gm_eff.
      - ``bias_step_max`` (at most 3 %) and ``bias_step_min`` (at least 0.5 %) over the 32-code sweep at
-       seven corners: 2.79 % and 2.34 % at worst (``signoff run signoff/filter.toml``, 2026-12-24). The
-       steps are judged without mismatch (docs/bias.md, known weaknesses). Answered; held by the CI run.
+       seven corners: 2.89 % and 2.45 % at worst with the repaired bias (``signoff run
+       signoff/filter.toml``, 2026-12-24). The steps are judged without mismatch (D6; docs/bias.md, known
+       weaknesses). Answered; held by the CI run.
    * - R14
      - At 28 s a trimmed run, the filter's benches, offset samples and faults need 129 core-minutes, 65
        min wall at best on two cores, before the OTA's and the bias's own rows.
@@ -184,8 +186,9 @@ Findings of the plan
        1.0 mV an OTA: 10.0 mV at the filter.
      - The OTA's rows ``ota_offset_sigma`` (at most 1.75 mV) and ``ota_offset_mean`` (at most 1.0 mV):
        the mean is met (-0.208 mV), the sigma is not (1.808 mV over 40 samples, 1.622 mV over 300; D3),
-       and stands open by name. The tail array's share is ``bias_tail_offset_sigma``: 0.346 mV over 40
-       samples against 0.70 mV on the extracted bias (``signoff run signoff/filter.toml``, 2026-12-24).
+       and stands open by name. The tail array's share is ``bias_tail_offset_sigma``: 0.314 mV over 40
+       samples against 0.70 mV on the extracted bias (``signoff run signoff/filter.toml``, 2026-12-24,
+       after the bias repair; 0.346 mV before).
    * - R16
      - A PMOS switch with its gate at 0 V is open (4.2 GOhm) at an NMOS diode's 0.9 V, and a fully-on
        NMOS switch has negative noise in the kit, so switched NMOS stages never switch and fc stays off by
@@ -193,7 +196,7 @@ Findings of the plan
      - high
      - Every trim switch in the PMOS domain; the unswitched NMOS mirrors below count in the supply row.
      - ``bias_cgm`` has no NMOS switch: the bits switch PMOS diode segments of the ratio stage and steer
-       PMOS legs into the master NMOS diode. Every bit moves gm_eff by at least 2.34 % at every corner
+       PMOS legs into the master NMOS diode. Every bit moves gm_eff by at least 2.45 % at every corner
        (``bias_step_min``). Answered; held by the CI run.
    * - R17
      - ``ac dec 50 455 4.55meg`` puts its point at 455000.0000000049 Hz, so a window that ends at 455 kHz
@@ -274,18 +277,73 @@ Findings of the plan
      - The tail current spans at least 1.2 to 8.6 uA; the bias's span rows take their targets corner by
        corner from the OTA study, or judge fc of the filter at codes 0 and 31.
      - The span rows take their targets corner by corner from study/bias_targets.csv (the OTA study's
-       landing, extracted capacitor view): 2.42 codes below at ff_cold and 2.68 above at ss_hot at worst.
-       The schematic view holds -0.4 codes at ff_cold's bottom, which no law with 3 % steps can mend
-       (docs/bias.md); fc of the filter at codes 0 and 31 is issue 18's (``filter:spec:fc_error``).
+       landing, extracted capacitor view): 3.27 codes below at ff_cold and 2.97 above at ss_hot at worst
+       with the repaired bias (2.42 and 2.68 before). The schematic view holds 0.39 codes at ff_cold's
+       bottom (D5). fc of the filter at codes 0 and 31 without mismatch: 3.03 codes below at ff_cold and
+       2.30 above at ss_hot (study/bias_reach.py, extracted bias, docs/bias.md); the filter's
+       ``trim_span`` rows are issue 24's. Answered for the bias; held by the CI run.
    * - R26
      - A constant current ratio a code keeps every step at most 3 % only for r <= 1.043, which spans
        3.69 : 1 against the 4.75 : 1 needed; ss_hot then reaches 435 kHz at code 31.
      - high
      - The current ratio a code grows with the code, about 4.5 % at the bottom to 11.5 % at the top; or
        a reference that tracks the degenerated pair's gm_eff.
-     - study/trim_law.py: the best constant ratio reads 3.83 % at worst, a hyperbolic law 3.91 %, and
-       the chosen (a + c) / (n - c), whose current ratio grows from 4.0 % to 9.5 % a code, 2.69 %
-       (docs/bias.md). The built law: 2.34 % to 2.79 % at seven corners. Answered; held by the CI run.
+     - study/trim_law.py: the best constant ratio reads 3.81 % at worst, a hyperbolic law 3.89 %, and
+       (a + c) / (n - c) 2.69 % (docs/bias.md, on the repaired reference). The built law (62 + c) / (42 -
+       c), whose current ratio grows from 4.1 % to 10.3 % a code: 2.45 % to 2.89 % at seven corners.
+       Answered; held by the CI run.
+   * - R27
+     - The mean of the eight tails moves with mismatch by sigma 7.1 % (tt) and 8.8 % (ff_cold), from the
+       reference and its weak-inversion copy; four OTAs on the bias, each sample trimmed at ff_cold, miss
+       fc in 2 of 40 samples (+7.2 %, +4.1 %) because code 0 cannot bring fc down.
+     - high
+     - A row of the bias, the common tail current's sigma over 40 samples at most 2.0 %; the copy devices
+       larger or out of weak inversion. The filter's reach with mismatch is a row of the filter.
+     - Repaired in issue 23: M_c copies M_b through R_C at M_b's current density instead of copying M_a's
+       gate in weak inversion, K = 8, the core mirror 24/8 x 2, the ratio stage's fingers 16/2 (docs/bias.md,
+       common tail mismatch). ``bias_tail_mc_sigma`` reads 1.72 % on the extracted cell against 2.0 %
+       (``signoff run signoff/filter.toml``, 2026-12-24); over 40 schematic samples 7.40 % before and
+       1.77 % after at tt, 9.09 % and 2.15 % at ff_cold, 5.80 % and 1.38 % at ss_hot
+       (``study.bias_mismatch``); each device's share by hand and by a gate shift agree within 10 %
+       (tests/test_bias_mismatch.py). Trimmed to the nearest code, 38 of 40 samples landed within 1.5 %
+       at ff_cold before and 40 of 40 after, and 40 of 40 at ss_hot both times (``study.bias_reach``).
+       Answered for the bias; the filter's ``trim_reach_mc`` rows are issue 24's.
+   * - R28
+     - The filter's own need leaves 1.8 codes at each end where the span rows read 2.4 and 2.7 codes:
+       the study's need and the filter's differ by about half a code.
+     - high
+     - The law keeps at least 2.5 codes at both ends against the study's need with every step at most
+       3 %, or a run of the filter's own need shows two.
+     - Both: the law (62 + c) / (42 - c) keeps 3.27 codes at ff_cold and 2.97 at ss_hot against the
+       study's need with steps of 2.89 % at most (``bias_span_low``, ``bias_span_high``,
+       ``bias_step_max``), and four ``ota_deg`` on the extracted bias leave 3.03 and 2.30 codes of the
+       filter's own need (``study.bias_reach --nominal``; the first drawing's schematic read 2.26 and 2.14).
+       The top sits 0.67 codes under the study's figure, as the finding said. Answered for the bias; the
+       filter's ``trim_span`` rows are issue 24's.
+   * - R29
+     - An "rc" extraction of the whole block takes a trimmed run from about 5 s to 130 s.
+     - medium
+     - ``lf4_filter`` is extracted with "c"; the OTA's own rows on its "rc" extraction stay the check on
+       wiring resistance.
+     - Issue 25 (the filter's layout). Open: ``unbuilt:cell:lf4_filter``.
+   * - R30
+     - The capacitor counts leave the common scale to the trim: a scale 1.3 % off fails ``trim_span`` at
+       ff_cold, and half of 46 units cannot be placed beside C3's odd count.
+     - high
+     - Each node's total equals C_j within 0.3 %; the least ratio error among those counts; counts whose
+       half-C2 the array cannot place are refused.
+     - Issue 24 (the filter on its schematic). Open: ``unbuilt:fault:c2_half_units``.
+   * - R31
+     - The Schoeffler prediction leaves out the shared tail current and the landing error, which read 2
+       to 14 times the independent-tau terms.
+     - medium
+     - Each curve carries its common term.
+     - Issue 26 (the stretch rows and the sensitivity curve). Open: ``unbuilt:study:schoeffler_vs_mc``.
+   * - R32
+     - Pending rows of the schematic view are left behind when the layout appears (minor).
+     - low
+     - The commit that names the GDS drops every ``/schematic`` row and renames the fault rows.
+     - Issue 25. Open: ``unbuilt:cell:lf4_filter``.
 
 Findings of the project
 -----------------------
@@ -378,25 +436,29 @@ Findings of the project
      - medium
      - A row on the supply at which the reference comes up on the 1 ms ramp (``bias_start_supply``, at
        most 2.5 V, 0.5 V under the lowest supply of the specification's ranges); the design is unchanged.
-     - The fault ``startup_removed`` is caught by ``bias_start_supply`` at the three cold corners
-       (``signoff run signoff/filter.toml``, 2026-12-24); the clean bias reads 1.28 V at worst. Closed by
-       the CI run.
+     - The fault ``startup_removed`` is caught by ``bias_start_supply``: at the three cold corners in the
+       first drawing, and at tt alone (3.68 V) in the repaired cell, where the larger core starts on its
+       coupling at the other six (``signoff run signoff/filter.toml``, 2026-12-24); the clean bias reads
+       1.25 V at worst. Closed by the CI run.
    * - D5
      - The bias's trim cannot hold two codes at both ends for both capacitor views: the schematic sits
        7.5 % light, and with it the best law needs steps of 2.96 % (study/trim_law.py).
      - medium
-     - The span rows take the extracted view, the filter's sign-off view; the schematic view has -0.4
-       codes at ff_cold's bottom, where code 0 lands fc about 1 % high.
-     - ``bias_span_low`` and ``bias_span_high``; issue 18 names the view and the corner that run out
-       (its ``trim_span`` rows). Open until issue 18.
+     - The span rows take the extracted view, the filter's sign-off view. With the law of the bias repair
+       the schematic view keeps 0.39 codes at ff_cold's bottom (it had -0.42), under the two codes that
+       the rows ask of the extracted view.
+     - ``bias_span_low`` and ``bias_span_high`` (study.bias_curve's schematic column); issue 24 names the
+       view and the corner that run out (its ``trim_span`` rows). Open until issue 24.
    * - D6
-     - With mismatch the trim's steps pass 3 %: at tt over seeds 1 to 10 the largest step reaches 3.75 %
-       (seven samples over 3 %) at the binary transitions of the ratio stage; the rows, judged without
-       mismatch, read 2.79 % at worst.
+     - With mismatch the trim's steps pass 3 %: at tt over seeds 1 to 10 the largest step reached 3.75 %
+       (seven samples over 3 %) at the binary transitions of the ratio stage in the first drawing, and
+       reaches 3.42 % (five samples) with the repaired bias's 16/2 fingers; over seeds 1 to 40, 5.39 % (28
+       samples) before and 3.96 % (26) after. The rows, judged without mismatch, read 2.89 % at worst.
      - medium
-     - None yet: the nominal steps take 2.3 % to 2.8 % of the 3 %, so the transitions' sigma would have
-       to fall about fourfold (some twenty times the ratio stage's area) or the upper bits be
-       thermometer-coded. The law stays monotonic (smallest step 0.78 %).
+     - None yet: the ratio stage's fingers were quadrupled in the bias repair, which halved the
+       transitions' sigma, but the law that keeps 2.5 codes at both ends takes 2.4 % to 2.9 % of the 3 %.
+       The upper bits thermometer-coded, or the transitions' sigma cut again by half, remain. The law
+       stays monotonic (smallest step 0.93 %).
      - tests/test_bias_mismatch.py, its 3 % case an expected failure listed in docs/misses.md. Open.
    * - G1
      - The geometric check's three weaknesses named when it was first built: (1) two unconnected pieces

@@ -130,10 +130,11 @@ def summary_table(rows: list[dict], corner_names: list[str]) -> str:
         landed = sum(abs(r["error_pct"]) <= 100 * LANDING for r in mine)
         flat = sum(r["deviation_db"] <= DEVIATION_DB for r in mine)
         ends = sum(r["code"] in (0, CODES - 1) for r in mine)
-        body.append([corner, str(len(mine)), str(landed), str(flat), str(ends),
+        codes = [r["code"] for r in mine]
+        body.append([corner, str(len(mine)), str(landed), str(flat), str(ends), f"{min(codes)} to {max(codes)}",
                      f"{worst([r['error_pct'] for r in mine]):+.2f}", f"{max(r['deviation_db'] for r in mine):.3f}"])
     return table(["corner", "samples", f"fc within {100 * LANDING:g} %", f"deviation <= {DEVIATION_DB:g} dB",
-                  f"at code 0 or {CODES - 1}", "worst fc error (%)", "worst deviation (dB)"], body)
+                  f"at code 0 or {CODES - 1}", "codes used", "worst fc error (%)", "worst deviation (dB)"], body)
 
 
 def sample_table(rows: list[dict]) -> str:

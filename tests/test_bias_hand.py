@@ -100,3 +100,14 @@ def test_ngspice_within_the_band_of_the_hand_figure(simulated, figure):
 @pytest.mark.parametrize("factor", [0.5, 2.0])
 def test_band_refuses_half_and_twice(factor):
     assert not 1 / BAND < factor < BAND
+
+
+@pytest.mark.parametrize("bench", ["bias_op.sp", "bias_startup.sp"])
+def test_benches_copy_r_b_segment_for_segment(bench):
+    """The reference is V(R_B) over a copy of R_B: the copy must have R_B's segments, or every reference
+    row reads off by their ratio."""
+    from baocel.library import RES_BIAS_SEGMENTS
+
+    deck = (ROOT / "benches" / bench).read_text()
+    copy = re.findall(r"^xr\d+ \S+ \S+ 0 sky130_fd_pr__res_high_po w=1\.41 l=23\.2$", deck, re.M)
+    assert len(copy) == RES_BIAS_SEGMENTS, (bench, len(copy))

@@ -1,8 +1,8 @@
 """The trim's steps with mismatch: the 32-code sweep of benches/bias_trim.sp at tt, ten fixed seeds, on the
-schematics. Without mismatch every step lies between 2.3 % and 2.8 % (the rows); with it, the binary
-transitions of the ratio stage (codes 7 to 8, 15 to 16, 27 to 28) open steps past 3 % in most samples:
-seven of these ten seeds, at most 3.75 %, and 28 of seeds 1 to 40 (at most 5.39 %, a run of the same deck
-once). The smallest step is 0.78 %, so the law stays monotonic. Listed in docs/misses.md.
+schematics. Without mismatch every step lies between 2.4 % and 2.9 % (the rows); with it, the binary
+transitions of the ratio stage open steps past 3 % in five of these ten seeds, at most 3.42 %, and in 26 of
+seeds 1 to 40 (at most 3.96 %, a run of the same deck once). The smallest step is 0.93 %, so the law stays
+monotonic. Listed in docs/misses.md.
 """
 
 import shutil

@@ -41,8 +41,10 @@ the filter, open until the filter is built; its study, which fixed the load, the
 the current, is `docs/ota.md` (`study/`).
 
 The second is the bias `bias_cgm` (`baocel/blocks/bias.py`): a weak-inversion beta multiplier on
-`res_high_po`, its start-up, a 5-bit trim whose tail current goes as (64 + c) / (43 - c), the tail array
-of the four OTAs and their cascode replica. Its rows are in `signoff/filter.toml`, and its trim law,
+`res_high_po` (K = 8), its start-up, a copy of the reference at the core's current density through a
+second resistor, a 5-bit trim whose tail current goes as (62 + c) / (42 - c), the tail array of the four
+OTAs and their cascode replica. The tail current that all eight tails share moves by 1.7 % (sigma) with
+mismatch. Its rows are in `signoff/filter.toml`, and its trim law, mismatch, trim reach,
 characterisation and start-up are in `docs/bias.md`.
 
 `signoff/pending` lists every item of the specification that is not built or not met yet.
@@ -86,7 +88,8 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
     benches/                 ngspice decks of the project's own rows; margin.py and trim_sweep.py read their logs
     study/                   the OTA study: lf4_ota.py (candidates in the filter at seven corners),
                              network.py (the LF network in numpy), gm_span.py, crossings.py; the bias's:
-                             bias_targets.py (and its table), trim_law.py, bias_curve.py, bias_crossings.py
+                             bias_targets.py (and its table), trim_law.py, bias_curve.py, bias_crossings.py,
+                             bias_mismatch.py, bias_reach.py
     tools/                   step (CI step timer), extract_paper.py (the paper's printed numbers to fixtures)
     netlists/                schematic views (generated; each header names its generator)
     signoff/                 configurations, the locked limits, pending

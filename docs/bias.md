@@ -2,11 +2,11 @@
 
 `bias_cgm` sets the tail current of the filter's four OTAs and the gate of their cascodes. A
 weak-inversion beta multiplier with its resistor R_B of `res_high_po`, the same resistor as the OTA's
-degeneration, gives a reference current that goes as about T/R, so that gm_eff follows 1/R. A ratio
-stage multiplies the reference by a 5-bit code, and a master diode copies the result into nine equal
-outputs of one common-centroid array: the eight tails and the feed of the cascode replica. The replica, a
-diode of the OTA load's width and 2.5 times its length, decoupled to vdd by a 1 pF MIM unit, is the
-`vcasc` of the four OTAs. Every switch is a PMOS device.
+degeneration, gives a reference current that goes as about T/R, so that gm_eff follows 1/R. A copy of the
+reference feeds a ratio stage, which multiplies it by a 5-bit code, and a master diode copies the result
+into nine equal outputs of one common-centroid array: the eight tails and the feed of the cascode replica.
+The replica, a diode of the OTA load's width and 2.5 times its length, decoupled to vdd by a 1 pF MIM
+unit, is the `vcasc` of the four OTAs. Every switch is a PMOS device.
 
 | port | direction | |
 |---|---|---|
@@ -17,165 +17,323 @@ diode of the OTA load's width and 2.5 times its length, decoupled to vdd by a 1 
 
 | part | devices (um) | |
 |---|---|---|
-| core NMOS | M_a 4, M_b 16 (K = 4), M_c 3 fingers of 5/2 | M_b's source on R_B; M_c feeds the ratio stage with 3/4 of the reference |
-| R_B | `res_hpo_w1p41l23p2_x8` | 44.97 kOhm at tt |
-| core PMOS | `mirror_pfet_w4l4_2to2` | diode on M_b's drain (`p`), output into M_a |
+| core NMOS | M_a 2, M_b 16 (K = 8), M_c 12 fingers of 20/4 | M_b's source on R_B, M_c's on R_C |
+| R_B | `res_hpo_w1p41l23p2_x12` | 67.45 kOhm at tt |
+| copy | M_c with R_C, `res_hpo_w1p41l23p2_x16` (89.94 kOhm) | M_c runs at M_b's current density and gives 3/4 of the reference to the ratio stage |
+| core PMOS | `mirror_pfet_w24l8_2to2` | diode on M_b's drain (`p`), output into M_a |
 | start-up | four pfets 0.5/20 in series (pull-up), ms2 4 x 4/1, ms 4/1 | ms pulls `p` down while the core is off |
-| ratio stage, diode | 12 fixed fingers of pfet 4/2 and segments of 1, 2, 4, 8, 16 | a segment counts while its bit is low |
-| ratio stage, outputs | base of 64 fingers of pfet 4/2 and legs of 1, 2, 4, 8, 16 | a leg is steered into the master while its bit is high |
+| ratio stage, diode | 11 fixed fingers of pfet 16/2 and segments of 1, 2, 4, 8, 16 | a segment counts while its bit is low |
+| ratio stage, outputs | base of 62 fingers of pfet 16/2 and legs of 1, 2, 4, 8, 16 | a leg is steered into the master while its bit is high |
 | switches | pfet 4/0.5: segment switch, dump and steering device a bit; base cascode 4 fingers | |
 | master and tails | `mirror_nfet_w6l8_2to9x2` | 2 fingers a device, 1 : 1 |
 | replica | pfet 3/15 x 2, diode | `vcasc` |
 | decoupling | one `cap_mim_m3_1` 22 x 22 um | `vcasc` to vdd, about 1 pF |
 
-The cell is 200.0 x 83.0 um (16,670 um2), DRC- and LVS-clean; its extraction carries 1639 fF of wiring.
-It is extracted with capacitance only: the bias carries microamps at DC, and an "rc" extraction gave
-11,284 resistors and a 1 ms start-up ramp of 7 minutes a corner.
+The cell is 200.0 x 161.4 um (32,391 um2 in signoff's figure), DRC- and LVS-clean; its extraction carries
+3061 fF of wiring. The first drawing, before the mismatch repair, was 200.0 x 83.0 um (16,670 um2): the
+repair doubled the cell, most of it in the ratio stage's 16/2 fingers and the core's 20/4 fingers. The
+cell is extracted with capacitance only: the bias carries microamps at DC, and an "rc" extraction of the
+first drawing gave 11,284 resistors and a 1 ms start-up ramp of 7 minutes a corner.
 
 ## Trim law
 
 The tail current at code c is
 
-    I_tail(c) = I_ref x 3/4 x (64 + c) / (43 - c)
+    I_tail(c) = I_ref x 3/4 x (62 + c) / (42 - c)
 
-The denominator is the diode of the ratio stage, 43 fingers at code 0 and 12 at code 31: each bit's
+The denominator is the diode of the ratio stage, 42 fingers at code 0 and 11 at code 31: each bit's
 segment is switched out of the diode as the bit goes high, and the stage's gain grows as the diode
-shrinks. The numerator is the output: 64 base fingers and the legs that the bits steer into the master.
+shrinks. The numerator is the output: 62 base fingers and the legs that the bits steer into the master.
 The steered legs are dumped to ground while their bit is low, through a PMOS whose gate is the bit; the
 steering device's gate is the master's diode node, so no inverted bit is needed. Reversing the bits
 changes the law (code 1 becomes code 16), so a decoder wired in reverse moves fc.
 
-The law's current ratio a code grows with the code, from 4.0 % at code 0 to 9.5 % at code 30, as the
+The law's current ratio a code grows with the code, from 4.1 % at code 0 to 10.3 % at code 30, as the
 OTA's exponent p = d ln gm_eff / d ln I falls from about 0.67 (ff_cold, low current) to 0.26 (ss_hot, high
-current). The reference goes as T/R within 1 % at every corner (beta multiplier in weak inversion; a
-moderate-inversion core ran 4 % to 14 % high at ff_hot and low at ss_cold). The need relative to the
-reference spans 4.1 : 1, from ff_cold to ss_hot.
+current). The reference goes as T/R: I_ref R_B / T stays within 2.2 % of its value at tt over the seven
+corners (the reference currents of the trim-law run below, R_B from the kit's model at each corner's
+temperature). The need relative to the reference spans 4.1 : 1, from ff_cold to ss_hot.
 
-The law was chosen by `PYTHONPATH=. .venv/bin/python -m study.trim_law` (47 s): gm_eff(I) of the OTA at
-each corner (study.gm_span), bias_cgm's own reference current at each corner, and the need of
+The counts 62 and 11 were chosen on the schematic from a grid of base 56 to 68 and fixed part 10 to 12,
+with the 32-code sweep of `signoff sim signoff/filter.toml bias_trim --schematic` at the seven corners, as
+the pair that keeps at least 2.5 codes of 3 % against the OTA study's need at both ends with every step
+under 3 %: 3.09 codes at the bottom (ff_cold), 3.00 at the top (ss_hot) and 2.90 % at most a step. The
+counts of the first drawing, 64 and 12, read 2.89 and 2.41 codes with this reference. The law holds 2.5
+codes or more for the design review's R28, which found the filter's own need half a code from the study's;
+the filter's own need is measured below (trim reach).
+
+The law families were compared by `PYTHONPATH=. .venv/bin/python -m study.trim_law` (34 s): gm_eff(I) of
+the OTA at each corner (study.gm_span), bias_cgm's own reference current at each corner, and the need of
 study/bias_targets.csv. For each family the member and code-0 current with the smallest worst step that
 keeps two codes of 3 % at both ends of every corner:
 
 | law | targets | best member | worst step, largest / smallest (%) | least margin, low / high (codes) |
 |---|---|---|---|---|
-| constant ratio r^c | extracted | 1.055; code 0 at 1.45 uA at tt | 3.83 / 1.45 | 2.10 / 2.64 |
-| hyperbolic n / (n - c) | extracted | 38; code 0 at 1.45 uA at tt | 3.91 / 1.83 | 2.10 / 2.93 |
-| (a + c) / (n - c) | extracted | 72, 43; code 0 at 1.45 uA at tt | 2.69 / 2.46 | 2.10 / 2.40 |
-| constant ratio r^c | extracted and schematic | 1.0575; code 0 at 1.30 uA at tt | 4.14 / 1.59 | 2.00 / 2.30 |
-| hyperbolic n / (n - c) | extracted and schematic | 37; code 0 at 1.30 uA at tt | 4.50 / 1.94 | 2.00 / 3.09 |
-| (a + c) / (n - c) | extracted and schematic | 64, 42; code 0 at 1.30 uA at tt | 2.96 / 2.69 | 2.00 / 2.31 |
+| constant ratio r^c | extracted | 1.055; code 0 at 1.45 uA at tt | 3.81 / 1.48 | 2.05 / 2.57 |
+| hyperbolic n / (n - c) | extracted | 38; code 0 at 1.45 uA at tt | 3.89 / 1.85 | 2.05 / 2.86 |
+| (a + c) / (n - c) | extracted | 72, 43; code 0 at 1.45 uA at tt | 2.69 / 2.47 | 2.05 / 2.32 |
+| constant ratio r^c | extracted and schematic | 1.0575; code 0 at 1.29 uA at tt | 4.14 / 1.59 | 2.14 / 2.15 |
+| hyperbolic n / (n - c) | extracted and schematic | 37; code 0 at 1.29 uA at tt | 4.50 / 1.98 | 2.14 / 2.95 |
+| (a + c) / (n - c) | extracted and schematic | 64, 42; code 0 at 1.29 uA at tt | 2.96 / 2.73 | 2.14 / 2.16 |
 
 A constant ratio in current or a hyperbolic law alone cannot keep every step under 3 %. The mixed law
-keeps every step between 2.3 % and 2.8 % at every corner, nearly a constant ratio in gm_eff. It cannot
-also hold two codes at the low end for the schematic capacitor view, which sits 7.5 % light: both views
-together need steps of 2.96 % at best, with nothing left for the circuit. The span rows therefore take
-the extracted view, which is the filter's sign-off view; on the schematic view ff_cold has -0.4 codes at
-the bottom, so code 0 lands fc about 1 % above 455 kHz there (issue 18's `trim_span` row at ff_cold on
-the schematic). The counts 64 and 12 were set from a grid of base 56 to 68 and fixed part 12 to 14 on
-the schematic, for balanced end margins.
+keeps the steps between 2.4 % and 2.9 % at every corner, nearly a constant ratio in gm_eff. The same run
+reads 2.93 % and 2.46 % for the built (62 + c) / (42 - c) from bias_cgm's code-0 tails, with 3.11 and 3.34
+codes at the ends; the rows, on the extraction, read 2.89 % and 3.27 and 2.97 codes. Both capacitor views
+together need steps of 2.96 % at best. The span rows therefore take the extracted view, the filter's
+sign-off view. On the schematic view ff_cold keeps 0.39 codes at the bottom (it had -0.42 with the first
+reference), so code 0 lands fc below 455 kHz there.
 
 The target table, study/bias_targets.csv, is written by `PYTHONPATH=. .venv/bin/python -m
 study.bias_targets` (6 s): the tail current that lands the LF filter of four OTAs at 455 kHz at each
 corner on both capacitor views (study/lf4_ota.py), and gm_eff of one OTA at that current.
 
+## Common tail mismatch
+
+The eight tails come from one reference, one copy, one ratio stage and one master, so their common
+current moves with the mismatch of each. At ff_cold gm_eff goes as about I^0.67: a sigma of 2.0 % in the
+common current is 3 x 0.67 x 2.0 = 4.0 % of gm_eff at 3 sigma, inside the two end codes of 3 % (5.9 %).
+The row `bias_tail_mc_sigma` holds that at tt.
+
+In the first drawing the common current moved by 7.4 % (tt) and 9.1 % (ff_cold). Three terms set it: M_c
+copied M_a's gate in weak inversion, where a copy pays sigma(V_T) / (n U_T), and M_a's offset counted twice,
+in the loop and in the copy; the core's 4/4 PMOS mirror was in weak inversion at 32 um2 a device; and the
+ratio stage's 4/2 fingers in weak inversion. The repair takes each in turn:
+
+- M_c copies M_b instead of M_a: its gate is on `n1` and its source on R_C, scaled so that M_c runs at
+  M_b's current density (12 fingers on 16 segments against 16 fingers on 12). Its offset is divided by
+  1 + (gm + gmbs) R_C, and M_a's offset no longer reaches the copy.
+- K = 8 on twelve segments of R_B in place of K = 4 on eight keeps the reference current (n U_T ln K / R_B
+  is unchanged) and divides the core's offsets by ln 8 / ln 4 = 1.5 more. M_a and M_b take fingers of 20/4
+  (W/L 5, so that M_a's W/L of 10 and the start-up sense device ms2's ratio to it are kept).
+- The core mirror is 24/8 x 2 a device (384 um2), the ratio stage's fingers 16/2 (four times the area).
+
+The master and the eight tails were not changed: the OTA's margin rows were built on them.
+
+`PYTHONPATH=. .venv/bin/python -m study.bias_mismatch --corners tt,ff_cold,ss_hot` (40 samples, seeds 1
+to 40, each corner and code; about 40 s) on the schematics, before (`--bias` with the parent commit's
+netlist) and after:
+
+| corner | code | before: mean tail (uA) | before: sigma over mean (%) | after: mean tail (uA) | after: sigma over mean (%) |
+|---|---|---|---|---|---|
+| tt | 0 | 1.431 | 7.12 | 1.405 | 1.83 |
+| tt | 15 | 2.678 | 7.40 | 2.681 | 1.77 |
+| tt | 31 | 7.307 | 7.52 | 7.708 | 1.88 |
+| ff_cold | 0 | 1.317 | 8.79 | 1.298 | 2.25 |
+| ff_cold | 15 | 2.463 | 9.09 | 2.473 | 2.15 |
+| ff_cold | 31 | 6.714 | 9.24 | 7.099 | 2.26 |
+| ss_hot | 0 | 1.624 | 5.58 | 1.582 | 1.42 |
+| ss_hot | 15 | 3.033 | 5.80 | 3.013 | 1.38 |
+| ss_hot | 31 | 8.223 | 5.88 | 8.609 | 1.48 |
+
+The extracted cell reads 1.72 % at tt, code 15 (`bias_tail_mc_sigma`, `signoff run
+signoff/filter.toml`). Over seeds 1 to 200 the schematic reads 1.52 % at tt and 1.87 % at ff_cold (code
+15), so seeds 1 to 40 read about 15 % high, within two standard errors. The sigma is nearly the same at codes 0, 15 and 31, since the ratio stage's
+share moves little with the code; it is largest at ff_cold, 2.15 % to 2.26 % on the schematic.
+
+Each device's share at tt and code 15: its Pelgrom sigma of V_T from the kit's matching constants (8.2
+mV um for the nfet, 12 mV um for the pfet, over sqrt(W L m)), times the sensitivity of the mean tail to
+its V_T. The sensitivity is computed twice: by hand from the operating point, and by a 1 mV shift of the
+device's gate in ngspice. By hand, with I R_B the loop's drop:
+
+| part | d ln I_tail / d V_T |
+|---|---|
+| M_a, M_b (core) | +- (gm_b / I) / (1 - gm_b / gm_a + (gm_b + gmbs_b) R_B) |
+| core mirror, error eps | the core's term times I / gm_a, per gm_p / I of the PMOS |
+| M_c (copy) | -(gm_c / I) / (1 + (gm_c + gmbs_c) R_C); M_b gains the same with the other sign |
+| ratio stage | +- gm / I of each part, times its share of the diode's or the master's current |
+| master, tails | +gm / I of the master, -gm / I / 8 of each tail |
+
+After (shares over 0.02 %):
+
+| device | size (um) | sigma V_T (mV) | gm/I (1/V) | by hand (%/mV) | 1 mV shift (%/mV) | share (%) |
+|---|---|---|---|---|---|---|
+| tails.mr | n 6/8 x2 | 0.837 | 9.5 | +0.946 | +0.936 | +0.783 |
+| ds4 | p 16/2 x16 | 0.530 | 21.2 | +1.254 | +1.220 | +0.647 |
+| df | p 16/2 x11 | 0.640 | 21.2 | +0.862 | +0.836 | +0.535 |
+| ma | n 20/4 x2 | 0.648 | 18.1 | +0.830 | +0.814 | +0.528 |
+| ob | p 16/2 x62 | 0.269 | 21.1 | -1.698 | -1.649 | -0.444 |
+| mirror.m1 | p 24/8 x2 | 0.612 | 14.1 | -0.648 | -0.636 | -0.390 |
+| mirror.mr | p 24/8 x2 | 0.612 | 14.4 | +0.625 | +0.632 | +0.387 |
+| ol3 | p 16/2 x8 | 0.750 | 21.1 | -0.220 | -0.214 | -0.160 |
+| mc | n 20/4 x12 | 0.265 | 18.1 | -0.578 | -0.562 | -0.149 |
+| ol2 | p 16/2 x4 | 1.061 | 21.1 | -0.110 | -0.107 | -0.114 |
+| tails.m1 | n 6/8 x2 | 0.837 | 9.5 | -0.118 | -0.118 | -0.099 |
+| tails.m2 | n 6/8 x2 | 0.837 | 9.5 | -0.118 | -0.118 | -0.099 |
+| tails.m3 | n 6/8 x2 | 0.837 | 9.5 | -0.118 | -0.118 | -0.099 |
+| tails.m4 | n 6/8 x2 | 0.837 | 9.5 | -0.118 | -0.118 | -0.099 |
+| tails.m5 | n 6/8 x2 | 0.837 | 9.5 | -0.118 | -0.118 | -0.099 |
+| tails.m6 | n 6/8 x2 | 0.837 | 9.5 | -0.118 | -0.118 | -0.099 |
+| tails.m7 | n 6/8 x2 | 0.837 | 9.5 | -0.118 | -0.118 | -0.099 |
+| tails.m8 | n 6/8 x2 | 0.837 | 9.5 | -0.118 | -0.118 | -0.099 |
+| ol1 | p 16/2 x2 | 1.500 | 21.1 | -0.055 | -0.054 | -0.081 |
+| mb | n 20/4 x16 | 0.229 | 18.1 | -0.251 | -0.255 | -0.058 |
+| ol0 | p 16/2 x1 | 2.121 | 21.1 | -0.028 | -0.027 | -0.057 |
+| cb | p 4/0.5 x4 | 4.243 | 18.5 |  | -0.009 | -0.037 |
+
+Root sum of squares 1.50 % (shifts) and 1.52 % (by hand), against 1.77 % over the 40 samples; a
+40-sample sigma reads 11 % high at one standard error. Before:
+
+| device | size (um) | sigma V_T (mV) | gm/I (1/V) | by hand (%/mV) | 1 mV shift (%/mV) | share (%) |
+|---|---|---|---|---|---|---|
+| ma | n 5/2 x4 | 1.297 | 18.3 | +3.113 | +3.048 | +3.951 |
+| mirror.mr | p 4/4 x2 | 2.121 | 10.4 |  | +1.695 | +3.596 |
+| mirror.m1 | p 4/4 x2 | 2.121 | 10.3 |  | -1.691 | -3.588 |
+| mc | n 5/2 x3 | 1.497 | 18.2 | -1.823 | -1.757 | -2.631 |
+| ds4 | p 4/2 x16 | 1.061 | 19.8 | +1.129 | +1.098 | +1.165 |
+| df | p 4/2 x12 | 1.225 | 19.8 | +0.847 | +0.822 | +1.007 |
+| ob | p 4/2 x64 | 0.530 | 19.7 | -1.592 | -1.550 | -0.822 |
+| mb | n 5/2 x16 | 0.648 | 18.5 | -1.286 | -1.246 | -0.808 |
+| tails.mr | n 6/8 x2 | 0.837 | 9.4 | +0.940 | +0.931 | +0.779 |
+| ol3 | p 4/2 x8 | 1.500 | 19.7 | -0.200 | -0.195 | -0.292 |
+| ol2 | p 4/2 x4 | 2.121 | 19.7 | -0.100 | -0.098 | -0.207 |
+| ol1 | p 4/2 x2 | 3.000 | 19.7 | -0.050 | -0.049 | -0.147 |
+| ol0 | p 4/2 x1 | 4.243 | 19.6 | -0.025 | -0.025 | -0.104 |
+| tails.m1 | n 6/8 x2 | 0.837 | 9.4 | -0.117 | -0.117 | -0.098 |
+| tails.m2 | n 6/8 x2 | 0.837 | 9.4 | -0.117 | -0.117 | -0.098 |
+| tails.m3 | n 6/8 x2 | 0.837 | 9.4 | -0.117 | -0.117 | -0.098 |
+| tails.m4 | n 6/8 x2 | 0.837 | 9.4 | -0.117 | -0.117 | -0.098 |
+| tails.m5 | n 6/8 x2 | 0.837 | 9.4 | -0.117 | -0.117 | -0.098 |
+| tails.m6 | n 6/8 x2 | 0.837 | 9.4 | -0.117 | -0.117 | -0.098 |
+| tails.m7 | n 6/8 x2 | 0.837 | 9.4 | -0.117 | -0.117 | -0.098 |
+| tails.m8 | n 6/8 x2 | 0.837 | 9.4 | -0.117 | -0.117 | -0.098 |
+| cb | p 4/0.5 x4 | 4.243 | 18.4 |  | -0.008 | -0.034 |
+
+Root sum of squares 7.27 % (shifts) and 7.47 % (by hand), against 7.40 % over the 40 samples.
+tests/test_bias_mismatch.py holds the hand figures of M_a, M_b, M_c, the core mirror, the ratio stage
+and the master to the shifts within 10 %.
+
+## Trim reach with mismatch
+
+`PYTHONPATH=. .venv/bin/python -m study.bias_reach` puts four `ota_deg` (schematic) in the LF connection
+on the bias, each node on a kit MIM capacitor sized for the extracted capacitor view (C_j less the OTA's
+node capacitance, study/lf4_ota.py), runs all 32 codes in each sample and trims the sample to the code
+whose fc lies nearest 455 kHz. 40 samples at ff_cold and at ss_hot (about 40 s with six processes):
+
+| bias | corner | fc within 1.5 % | deviation at most 0.5 dB | at code 0 or 31 | codes used | worst fc error (%) | worst deviation (dB) |
+|---|---|---|---|---|---|---|---|
+| first drawing, schematic | ff_cold | 38 of 40 | 38 of 40 | 3 | 0 to 9 | +5.96 | 0.993 |
+| first drawing, schematic | ss_hot | 40 of 40 | 40 of 40 | 0 | 26 to 30 | -1.01 | 0.290 |
+| repaired, schematic | ff_cold | 40 of 40 | 40 of 40 | 0 | 2 to 5 | +1.34 | 0.418 |
+| repaired, schematic | ss_hot | 40 of 40 | 40 of 40 | 0 | 27 to 28 | +1.09 | 0.301 |
+| repaired, extracted | ff_cold | 40 of 40 | 40 of 40 | 0 | 2 to 5 | -1.25 | 0.353 |
+| repaired, extracted | ss_hot | 40 of 40 | 40 of 40 | 0 | 27 to 28 | -1.18 | 0.298 |
+
+In the first drawing seeds 15 and 40 at ff_cold stayed above 455 kHz at code 0 (+5.96 % and +2.81 %).
+
+Without mismatch (`--nominal`), the filter's own need leaves these codes of 3 % between 455 kHz and fc at
+code 0 and at code 31 (the schematic OTA, the extracted capacitor view):
+
+| bias | ff_cold, below | ss_hot, above |
+|---|---|---|
+| first drawing, schematic | 2.26 | 2.14 |
+| repaired, schematic | 3.03 | 2.37 |
+| repaired, extracted | 3.03 | 2.30 |
+
+The filter's own need thus leaves two codes or more at both ends; at the top it sits 0.6 codes short of
+the study's need (2.97 codes in `bias_span_high`), as the design review's R28 found. The filter's
+`trim_span` rows judge it again on the filter itself.
+
 ## Rows
 
 `signoff/filter.toml`, at the seven corners on the extracted cells; figures of the run `signoff run
-signoff/filter.toml` (2026-12-24). Tails not under test are held at 0.6 V, about an OTA's source voltage.
+signoff/filter.toml` (2026-12-24, this repair). Tails not under test are held at 0.6 V, about an OTA's
+source voltage.
 
 | row | figure | limit | measured (worst corner) |
 |---|---|---|---|
-| `bias_iref` | V(R_B) / R_B, code 15 | 0.6 to 2.4 uA | 0.852 (ss_cold) to 1.741 uA (ff_hot) |
-| `bias_tail_design` | mean tail current, code 15, tt | 2.565 to 2.835 uA | 2.728 uA |
-| `bias_tail` | mean tail current, code 15 | 1.35 to 5.4 uA | 1.851 (ss_cold) to 4.127 uA (tt_hot) |
+| `bias_iref` | V(R_B) / R_B, code 15 | 0.6 to 2.4 uA | 0.864 (ss_cold) to 1.734 uA (ff_hot) |
+| `bias_tail_design` | mean tail current, code 15, tt | 2.565 to 2.835 uA | 2.687 uA |
+| `bias_tail` | mean tail current, code 15 | 1.35 to 5.4 uA | 1.825 (ss_cold) to 4.033 uA |
 | `bias_tail_spread` | largest less smallest tail over the mean | at most 1 % | 0.000 % |
-| `bias_vcasc` | vcasc less a copy of the replica fed the mean tail current | -25 to 25 mV | -4.64 mV (ff_hot) |
-| `bias_step_max` | largest gm_eff step, 32 codes | at most 3 % | 2.79 % (ss_cold) |
-| `bias_step_min` | smallest gm_eff step | at least 0.5 % | 2.34 % (ff_hot) |
-| `bias_span_low` | codes of 3 % from code 0 below the need | at least 2 | 2.42 (ff_cold) |
-| `bias_span_high` | codes of 3 % from code 31 above the need | at least 2 | 2.68 (ss_hot) |
-| `bias_margin` | least V_DS - V_DSsat, 32 codes | at least 0.1 V | 0.200 V (ff_hot, a tail at code 31) |
-| `bias_start_fast` | reference 40 us after a 10 us ramp | at least 0.6 uA | 0.852 uA (ss_cold) |
-| `bias_start_slow` | reference 0.2 ms after a 1 ms ramp | at least 0.6 uA | 0.852 uA (ss_cold) |
-| `bias_start_supply` | supply where the reference reaches half its value, 1 ms ramp | at most 2.5 V | 1.28 V (ss_cold) |
-| `bias_start_dc_up`, `bias_start_dc_down` | reference at full supply after DC sweeps | at least 0.6 uA | 0.852 uA (ss_cold) |
-| `bias_startup_off` | start-up device current over the reference, full supply | at most 1 % | 0.011 % (ff_hot) |
-| `bias_tail_offset_sigma` | (I_tb1 - I_ta1) R/2, 40 samples, tt | at most 0.70 mV | 0.346 mV |
+| `bias_vcasc` | vcasc less a copy of the replica fed the mean tail current | -25 to 25 mV | -4.58 mV (ff_hot) |
+| `bias_step_max` | largest gm_eff step, 32 codes | at most 3 % | 2.89 % (ss_cold) |
+| `bias_step_min` | smallest gm_eff step | at least 0.5 % | 2.45 % (ff_hot) |
+| `bias_span_low` | codes of 3 % from code 0 below the need | at least 2 | 3.27 (ff_cold) |
+| `bias_span_high` | codes of 3 % from code 31 above the need | at least 2 | 2.97 (ss_hot) |
+| `bias_margin` | least V_DS - V_DSsat, 32 codes | at least 0.1 V | 0.195 V (ff_hot, a tail at code 31) |
+| `bias_start_fast` | reference 40 us after a 10 us ramp | at least 0.6 uA | 0.864 uA (ss_cold) |
+| `bias_start_slow` | reference 0.2 ms after a 1 ms ramp | at least 0.6 uA | 0.864 uA (ss_cold) |
+| `bias_start_supply` | supply where the reference reaches half its value, 1 ms ramp | at most 2.5 V | 1.25 V (ss_cold) |
+| `bias_start_dc_up`, `bias_start_dc_down` | reference at full supply after DC sweeps | at least 0.6 uA | 0.864 uA (ss_cold) |
+| `bias_startup_off` | start-up device current over the reference, full supply | at most 1 % | 0.007 % (ff_hot) |
+| `bias_tail_offset_sigma` | (I_tb1 - I_ta1) R/2, 40 samples, tt | at most 0.70 mV | 0.314 mV |
+| `bias_tail_mc_sigma` | sigma over mean of the eight tails' mean, code 15, 40 samples, tt | at most 2.0 % | 1.72 % |
 
-The gm_eff rows run benches/bias_trim.sp, one `ota_deg` on the first tail pair with `vcasc` from the
-bias, all 32 codes in one deck; benches/trim_sweep.py reads the log. The margin leaves out the PMOS
-4/0.5 switches and steering devices, the start-up devices and devices that carry under 1 nA (segments
-switched out); a test holds the skipped sizes to the netlist's switches. The OTA's own devices on that
-tail pair keep 0.116 V at code 31, ff_hot (11.2 uA a tail), beyond the 8.6 uA end of `ota_margin`
-(schematic run of benches/bias_trim.sp).
+The reference rows read R_B's voltage over a copy of R_B in the bench, segment for segment
+(tests/test_bias_hand.py holds the copy's count to R_B's). The gm_eff rows run benches/bias_trim.sp, one
+`ota_deg` on the first tail pair with `vcasc` from the bias, all 32 codes in one deck;
+benches/trim_sweep.py reads the log. The margin leaves out the PMOS 4/0.5 switches and steering devices,
+the start-up devices and devices that carry under 1 nA (segments switched out); a test holds the skipped
+sizes to the netlist's switches. The OTA's own devices on that tail pair carry 11.6 uA a tail at code 31,
+ff_hot, beyond the 8.6 uA end of `ota_margin`.
 
 ## Start-up
 
 The start-up device ms pulls the PMOS gate node `p` down while the sense device ms2, a leg of the core's
-NMOS mirror, is off; once the core runs, ms2 holds ms's gate at 7 to 23 mV against the pull-up's
-0.3 to 0.6 uA (schematic operating points), and ms carries at most 0.011 % of the reference. With the start-up, the reference is up
-at 1.03 to 1.28 V of supply on the 1 ms ramp.
+NMOS mirror, is off; once the core runs, ms2 holds ms's gate low against the pull-up's 0.3 to 0.6 uA, and
+ms carries at most 0.007 % of the reference. With the start-up, the reference is up at 1.02 to 1.25 V of
+supply on the 1 ms ramp.
 
-The core's zero state is unstable: in weak inversion its loop gain at vanishing current is K = 4. On the
-schematic without ms, the cold corners stayed at zero after both ramps (ss_cold 7.5 pA and 23 pA of
-reference, a schematic run). On the extraction the coupling of 18.6 fF between `n1` and `p` and the
-junctions seed the loop, and the core without ms still starts, but only near the top of the ramp, at
-2.96 V (ss_cold; 1 ms ramp), and on the 10 us ramp its start depended on the simulator's time step. The
-planted fault `startup_removed` (tests/faults/startup_removed.patch) is caught by `bias_start_supply`
-at the three cold corners; the ramp rows at full supply pass without ms on the extraction, so they do not
-catch it.
+The core's zero state is unstable: in weak inversion its loop gain at vanishing current is K. On the
+extraction the coupling between `n1` and `p` and the junctions seed the loop, and the core without ms
+still starts. In the repaired cell it starts near the start of the ramp at six corners, and at tt only
+after the ramp has ended (3.68 V of the ramp's line, 1 ms ramp), so the planted fault `startup_removed`
+(tests/faults/startup_removed.patch) is caught by `bias_start_supply` at tt alone; the first drawing was
+caught at the three cold corners. The ramp rows at full supply pass without ms on the extraction, so they
+do not catch it.
 
 ## Characterisation
 
-`PYTHONPATH=. .venv/bin/python -m study.bias_curve` (44 s on two processes) on the extracted netlists of
-bias_cgm and ota_deg: gm_eff of one OTA against the code. The study loads the kit's continuous models
-alone (study/lf4_ota.py's header), where signoff adds the corner files; its steps and margins differ
-from the rows' by up to 0.1 code and 0.08 %, and the Rows table above is signoff's.
+`PYTHONPATH=. .venv/bin/python -m study.bias_curve` (34 s on two processes) on the extracted netlists of
+bias_cgm and ota_deg: gm_eff of one OTA (uS) against the code. The study loads the kit's continuous
+models alone (study/lf4_ota.py's header), where signoff adds the corner files; its steps and margins
+differ from the rows' by up to 0.15 code and 0.05 %, and the Rows table above is signoff's.
 
 | code | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| 0 | 20.52 | 20.58 | 19.92 | 17.96 | 17.48 | 24.35 | 23.74 |
-| 1 | 21.07 | 21.14 | 20.44 | 18.46 | 17.95 | 25.01 | 24.35 |
-| 2 | 21.63 | 21.72 | 20.97 | 18.97 | 18.42 | 25.68 | 24.96 |
-| 3 | 22.21 | 22.32 | 21.52 | 19.49 | 18.90 | 26.37 | 25.59 |
-| 4 | 22.80 | 22.92 | 22.07 | 20.02 | 19.39 | 27.06 | 26.23 |
-| 5 | 23.40 | 23.54 | 22.64 | 20.57 | 19.90 | 27.78 | 26.88 |
-| 6 | 24.02 | 24.17 | 23.21 | 21.13 | 20.41 | 28.52 | 27.54 |
-| 7 | 24.64 | 24.82 | 23.80 | 21.71 | 20.94 | 29.27 | 28.21 |
-| 8 | 25.28 | 25.48 | 24.39 | 22.29 | 21.47 | 30.02 | 28.89 |
-| 9 | 25.93 | 26.16 | 25.01 | 22.89 | 22.01 | 30.80 | 29.59 |
-| 10 | 26.60 | 26.85 | 25.63 | 23.51 | 22.57 | 31.60 | 30.30 |
-| 11 | 27.29 | 27.56 | 26.27 | 24.14 | 23.14 | 32.42 | 31.03 |
-| 12 | 27.99 | 28.29 | 26.92 | 24.79 | 23.72 | 33.25 | 31.77 |
-| 13 | 28.71 | 29.03 | 27.59 | 25.45 | 24.32 | 34.11 | 32.52 |
-| 14 | 29.44 | 29.80 | 28.27 | 26.13 | 24.93 | 34.99 | 33.30 |
-| 15 | 30.19 | 30.58 | 28.96 | 26.83 | 25.55 | 35.88 | 34.08 |
-| 16 | 30.94 | 31.36 | 29.66 | 27.53 | 26.17 | 36.77 | 34.85 |
-| 17 | 31.73 | 32.19 | 30.38 | 28.26 | 26.82 | 37.71 | 35.68 |
-| 18 | 32.53 | 33.03 | 31.12 | 29.02 | 27.49 | 38.67 | 36.51 |
-| 19 | 33.36 | 33.90 | 31.89 | 29.79 | 28.17 | 39.66 | 37.37 |
-| 20 | 34.20 | 34.78 | 32.66 | 30.59 | 28.87 | 40.67 | 38.24 |
-| 21 | 35.07 | 35.69 | 33.46 | 31.40 | 29.58 | 41.71 | 39.14 |
-| 22 | 35.95 | 36.63 | 34.27 | 32.24 | 30.32 | 42.77 | 40.05 |
-| 23 | 36.86 | 37.59 | 35.10 | 33.11 | 31.07 | 43.86 | 40.99 |
-| 24 | 37.79 | 38.57 | 35.95 | 33.99 | 31.83 | 44.97 | 41.94 |
-| 25 | 38.75 | 39.58 | 36.83 | 34.90 | 32.62 | 46.12 | 42.92 |
-| 26 | 39.74 | 40.63 | 37.73 | 35.84 | 33.43 | 47.31 | 43.93 |
-| 27 | 40.75 | 41.70 | 38.65 | 36.80 | 34.27 | 48.52 | 44.96 |
-| 28 | 41.79 | 42.80 | 39.60 | 37.80 | 35.12 | 49.77 | 46.02 |
-| 29 | 42.86 | 43.94 | 40.58 | 38.83 | 36.00 | 51.06 | 47.12 |
-| 30 | 43.97 | 45.11 | 41.59 | 39.88 | 36.91 | 52.39 | 48.25 |
-| 31 | 45.11 | 46.32 | 42.63 | 40.98 | 37.85 | 53.76 | 49.41 |
+| 0 | 20.03 | 20.08 | 19.36 | 17.53 | 17.00 | 23.77 | 23.10 |
+| 1 | 20.60 | 20.65 | 19.89 | 18.04 | 17.47 | 24.44 | 23.72 |
+| 2 | 21.17 | 21.24 | 20.43 | 18.56 | 17.95 | 25.12 | 24.34 |
+| 3 | 21.76 | 21.85 | 20.99 | 19.09 | 18.45 | 25.82 | 24.98 |
+| 4 | 22.36 | 22.46 | 21.55 | 19.63 | 18.95 | 26.53 | 25.63 |
+| 5 | 22.97 | 23.09 | 22.13 | 20.19 | 19.46 | 27.27 | 26.30 |
+| 6 | 23.60 | 23.74 | 22.72 | 20.76 | 19.98 | 28.01 | 26.97 |
+| 7 | 24.24 | 24.40 | 23.32 | 21.35 | 20.52 | 28.78 | 27.67 |
+| 8 | 24.89 | 25.07 | 23.93 | 21.94 | 21.06 | 29.55 | 28.35 |
+| 9 | 25.56 | 25.76 | 24.56 | 22.55 | 21.62 | 30.35 | 29.08 |
+| 10 | 26.25 | 26.47 | 25.20 | 23.18 | 22.20 | 31.17 | 29.81 |
+| 11 | 26.96 | 27.20 | 25.86 | 23.83 | 22.79 | 32.02 | 30.56 |
+| 12 | 27.67 | 27.95 | 26.53 | 24.50 | 23.38 | 32.87 | 31.32 |
+| 13 | 28.41 | 28.72 | 27.22 | 25.18 | 24.00 | 33.75 | 32.10 |
+| 14 | 29.17 | 29.50 | 27.92 | 25.88 | 24.63 | 34.66 | 32.90 |
+| 15 | 29.95 | 30.31 | 28.64 | 26.60 | 25.27 | 35.58 | 33.72 |
+| 16 | 30.72 | 31.11 | 29.35 | 27.32 | 25.91 | 36.50 | 34.51 |
+| 17 | 31.53 | 31.97 | 30.11 | 28.08 | 26.59 | 37.47 | 35.37 |
+| 18 | 32.37 | 32.84 | 30.88 | 28.86 | 27.28 | 38.47 | 36.24 |
+| 19 | 33.22 | 33.74 | 31.67 | 29.66 | 27.99 | 39.49 | 37.13 |
+| 20 | 34.10 | 34.66 | 32.48 | 30.48 | 28.71 | 40.54 | 38.04 |
+| 21 | 35.00 | 35.60 | 33.31 | 31.33 | 29.46 | 41.62 | 38.97 |
+| 22 | 35.93 | 36.58 | 34.16 | 32.21 | 30.23 | 42.73 | 39.93 |
+| 23 | 36.88 | 37.58 | 35.03 | 33.11 | 31.01 | 43.87 | 40.91 |
+| 24 | 37.85 | 38.60 | 35.92 | 34.02 | 31.81 | 45.03 | 41.90 |
+| 25 | 38.86 | 39.67 | 36.84 | 34.98 | 32.64 | 46.23 | 42.94 |
+| 26 | 39.89 | 40.76 | 37.79 | 35.96 | 33.49 | 47.47 | 43.99 |
+| 27 | 40.96 | 41.89 | 38.76 | 36.98 | 34.37 | 48.75 | 45.09 |
+| 28 | 42.05 | 43.05 | 39.76 | 38.02 | 35.27 | 50.06 | 46.20 |
+| 29 | 43.18 | 44.25 | 40.80 | 39.10 | 36.21 | 51.42 | 47.36 |
+| 30 | 44.35 | 45.49 | 41.87 | 40.22 | 37.17 | 52.82 | 48.56 |
+| 31 | 45.56 | 46.77 | 42.98 | 41.38 | 38.17 | 54.28 | 49.80 |
 
-| corner | largest step (%) | smallest step (%) | codes below the need | codes above | schematic view: below / above |
-|---|---|---|---|---|---|
-| tt | 2.70 | 2.47 | 12.80 | 13.86 | 9.99 / 16.67 |
-| tt_cold | 2.76 | 2.55 | 12.66 | 14.80 | 9.84 / 17.61 |
-| tt_hot | 2.63 | 2.39 | 13.97 | 11.77 | 11.14 / 14.60 |
-| ss_cold | 2.79 | 2.59 | 22.10 | 5.81 | 19.17 / 8.75 |
-| ss_hot | 2.66 | 2.42 | 23.49 | 2.64 | 20.46 / 5.67 |
-| ff_cold | 2.71 | 2.47 | 2.32 | 24.48 | -0.42 / 27.22 |
-| ff_hot | 2.55 | 2.26 | 3.24 | 21.55 | 0.49 / 24.30 |
+| corner | largest step (%) | smallest step (%) | codes below the need | codes above | schematic view: below / above | least margin (V) |
+|---|---|---|---|---|---|---|
+| tt | 2.81 | 2.57 | 13.61 | 14.19 | 10.80 / 17.00 | 0.333 |
+| tt_cold | 2.87 | 2.65 | 13.48 | 15.12 | 10.67 / 17.94 | 0.365 |
+| tt_hot | 2.75 | 2.49 | 14.93 | 12.05 | 12.10 / 14.88 | 0.222 |
+| ss_cold | 2.90 | 2.69 | 22.92 | 6.14 | 19.98 / 9.08 | 0.360 |
+| ss_hot | 2.78 | 2.53 | 24.44 | 2.93 | 21.41 / 5.96 | 0.242 |
+| ff_cold | 2.82 | 2.56 | 3.13 | 24.81 | 0.39 / 27.54 | 0.365 |
+| ff_hot | 2.67 | 2.36 | 4.17 | 21.82 | 1.42 / 24.57 | 0.193 |
 
 Supply current at codes 15 and 31: the bias's own current from vdd with the tails held at 0.6 V, and
 the filter's estimate, the bias and its eight tails (each OTA draws its two tails from vdd). The supply
@@ -183,46 +341,50 @@ row judges the trimmed code; code 31 is reported here (design review R10).
 
 | corner | code 15: bias (uA) | tail (uA) | bias and 8 tails (uA) | code 31: bias (uA) | tail (uA) | bias and 8 tails (uA) |
 |---|---|---|---|---|---|---|
-| tt | 9.91 | 2.73 | 31.7 | 18.80 | 7.44 | 78.3 |
-| tt_cold | 8.04 | 2.13 | 25.1 | 15.02 | 5.84 | 61.7 |
-| tt_hot | 12.40 | 3.51 | 40.5 | 23.73 | 9.49 | 99.7 |
-| ss_cold | 7.06 | 1.85 | 21.9 | 13.16 | 5.10 | 54.0 |
-| ss_hot | 10.90 | 3.08 | 35.5 | 20.87 | 8.34 | 87.6 |
-| ff_cold | 9.46 | 2.52 | 29.6 | 17.60 | 6.86 | 72.5 |
-| ff_hot | 14.75 | 4.21 | 48.4 | 27.97 | 11.21 | 117.7 |
+| tt | 9.87 | 2.69 | 31.4 | 19.36 | 7.71 | 81.1 |
+| tt_cold | 8.02 | 2.09 | 24.8 | 15.45 | 6.04 | 63.8 |
+| tt_hot | 12.23 | 3.43 | 39.7 | 24.29 | 9.78 | 102.5 |
+| ss_cold | 7.04 | 1.83 | 21.7 | 13.54 | 5.27 | 55.7 |
+| ss_hot | 10.77 | 3.01 | 34.9 | 21.38 | 8.60 | 90.2 |
+| ff_cold | 9.43 | 2.48 | 29.3 | 18.11 | 7.10 | 74.9 |
+| ff_hot | 14.54 | 4.12 | 47.5 | 28.60 | 11.55 | 121.0 |
 
 ## Hand calculation
 
 tests/test_bias_hand.py holds the weak-inversion law against ngspice (schematic, tt, code 15): I_ref =
-n U_T ln K / R_B = 1.077 uA with n = 1.35 (ngspice 1.198 uA), I_tail = I_ref x 3/4 x 79/28 = 2.279 uA
-(2.728 uA), and gm_eff = gm / (1 + gm R/2) with gm = (ln K / R_B) I_tail / I_ref, 37.6 uS (30.23 uS). The
-weak-inversion gm reads high for the pair in moderate inversion; the test's band is 1.35 either way, so
-half or twice any figure fails.
+n U_T ln K / R_B = 1.076 uA with n = 1.35, I_tail = I_ref x 3/4 x 77/27 = 2.302 uA, and gm_eff = gm / (1 +
+gm R/2) with gm = (ln K / R_B) I_tail / I_ref, 37.9 uS. The weak-inversion gm reads high for the pair in
+moderate inversion; the test's band is 1.35 either way, so half or twice any figure fails.
 
 ## Crossings
 
-Once, outside CI: `PYTHONPATH=. .venv/bin/python -m study.bias_crossings` on the extracted cell, the
-reference-current and start-up benches at the crossings that the specification's ranges allow.
+Once, outside CI: `PYTHONPATH=. .venv/bin/python -m study.bias_crossings` (14 s) on the extracted cell,
+the reference-current and start-up benches at the crossings that the specification's ranges allow.
 
-| crossing | iref (uA) | tail, code 15 (uA) | vcasc (V) | vcasc error (mV) | after 10 us / 1 ms ramp (uA) | start-up supply (V) | start-up device (%) |
-|---|---|---|---|---|---|---|---|
-| ss_cold_3v0 | 0.846 | 1.751 | 1.383 | -1.7 | 0.846 / 0.846 | 1.28 | 0.0002 |
-| ff_hot_3v0 | 1.731 | 4.015 | 1.239 | -3.8 | 1.731 / 1.731 | 1.03 | 0.0106 |
-| ss_low_rc_cold | 1.135 | 2.446 | 1.591 | -2.3 | 1.135 / 1.135 | 1.29 | 0.0002 |
-| ss_low_rc_hot | 1.765 | 4.066 | 1.427 | -4.5 | 1.765 / 1.765 | 1.12 | 0.0041 |
-| ff_high_rc_cold | 0.843 | 1.917 | 1.751 | -2.2 | 0.843 / 0.843 | 1.19 | 0.0003 |
-| ff_high_rc_hot | 1.302 | 3.200 | 1.653 | -4.0 | 1.302 / 1.302 | 1.00 | 0.0150 |
+| crossing | iref_ua | tail_ua | tail_spread_pct | vcasc_v | vcasc_error_mv | ref_fast_ua | ref_slow_ua | start_vdd_v | ref_up_ua | ref_down_ua | startup_pct | misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_3v0 | 0.8559 | 1.732 | 1.602e-09 | 1.385 | -1.677 | 1.284 | 1.284 | 1.247 | 1.284 | 1.284 | 0.0001384 | none |
+| ff_hot_3v0 | 1.724 | 3.942 | 3.52e-10 | 1.249 | -3.814 | 2.586 | 2.586 | 1.021 | 2.586 | 2.586 | 0.007121 | none |
+| ss_low_rc_cold | 1.146 | 2.406 | 5.767e-10 | 1.596 | -2.272 | 1.719 | 1.719 | 1.26 | 1.719 | 1.719 | 0.0001199 | none |
+| ss_low_rc_hot | 1.756 | 3.979 | 0 | 1.439 | -4.421 | 2.634 | 2.634 | 1.047 | 2.634 | 2.634 | 0.00284 | none |
+| ff_high_rc_cold | 0.8544 | 1.886 | 7.358e-10 | 1.755 | -2.179 | 1.282 | 1.281 | 1.167 | 1.282 | 1.282 | 0.0001688 | none |
+| ff_high_rc_hot | 1.301 | 3.13 | 1.109e-09 | 1.663 | -3.989 | 1.952 | 1.952 | 1.056 | 1.952 | 1.952 | 0.01005 | none |
 
 Every crossing meets the rows' limits.
 
 ## Known weaknesses
 
 - The step rows run without mismatch. With mismatch (tt, the schematics, seeds 1 to 10 of
-  tests/test_bias_mismatch.py) the largest step exceeds 3 % in seven samples, at most 3.75 %, at the
-  binary transitions 7 to 8, 15 to 16 and 27 to 28; over seeds 1 to 40 it did in 28, at most 5.39 %. The
-  smallest step stays at 0.78 % or more, so the law is monotonic. The binary segments are single 4/2
-  fingers in weak inversion, and the nominal steps leave only 0.2 % to 0.7 % of the 3 %. The test is an
-  expected failure, listed in docs/misses.md.
+  tests/test_bias_mismatch.py) the largest step exceeds 3 % in five samples, at most 3.42 %, at the
+  binary transitions of the ratio stage; over seeds 1 to 40 it does in 26, at most 3.96 %. The smallest
+  step stays at 0.93 % or more, so the law is monotonic. The first drawing read seven of ten, at most
+  3.75 %, and 28 of 40, at most 5.39 %: the 16/2 fingers halved the transitions' sigma, but the nominal
+  steps now take 2.4 % to 2.9 % of the 3 %. The test is an expected failure, listed in docs/misses.md.
+- The common current's sigma is 2.15 % at ff_cold on the schematic over seeds 1 to 40, and 1.87 % at
+  code 15 (2.02 % at code 0) over seeds 1 to 200 (`study.bias_mismatch --samples 200 --corners
+  tt,ff_cold`, where tt reads 1.52 %), about the 2.0 % that the row holds at tt. The bottom end keeps
+  3.27 codes of 3 % at ff_cold, so 3 sigma of gm_eff there (3 x 0.67 x 2.15 % = 4.3 %) takes under half of
+  it, and the trim reach at ff_cold lands every sample within 1.5 %.
 - `bias_tail_spread` on a capacitance-only extraction sees no IR drop; it catches a wrong finger count
   or a miswired output, not wiring resistance.
 - `bias_startup_off` reads a copy of ms driven at ms's gate and drain voltages, so it reads the current

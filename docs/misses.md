@@ -17,4 +17,4 @@ commit that added this file 57.
 
 | test | what fails | why it stays |
 |---|---|---|
-| tests/test_bias_mismatch.py::test_every_step_at_most_3_pct_in_every_sample | With mismatch (tt, seeds 1 to 10, schematics) the trim's largest gm_eff step exceeds 3 % in seven samples, at most 3.75 %, at the binary transitions of the ratio stage (codes 7 to 8, 15 to 16, 27 to 28); the rows, without mismatch, read 2.79 % at worst. | The nominal steps already take 2.3 % to 2.8 % of the 3 %, since five bits must span the need with two codes at each end; the 0.2 % to 0.7 % left would need the transitions' sigma cut about fourfold, some twenty times the ratio stage's area, or thermometer-coded upper bits. Not attempted in issue 17 (docs/bias.md, D6). |
+| tests/test_bias_mismatch.py::test_every_step_at_most_3_pct_in_every_sample | With mismatch (tt, seeds 1 to 10, schematics) the trim's largest gm_eff step exceeds 3 % in five samples, at most 3.42 %, at the binary transitions of the ratio stage; over seeds 1 to 40 in 26, at most 3.96 %. The rows, without mismatch, read 2.89 % at worst. The first drawing read seven of ten, at most 3.75 %. | The bias repair of issue 23 quadrupled the ratio stage's fingers (16/2), which halved the transitions' sigma, but the law that keeps 2.5 codes at both ends takes 2.4 % to 2.9 % of the 3 %. Thermometer-coded upper bits, or the transitions' sigma halved again, remain; not attempted (docs/bias.md, D6). |
