@@ -42,8 +42,9 @@ def capacitors(name: str) -> dict[str, int]:
 
 
 # res_high_po resistors in segments of the kit's 1.41 um width. The OTA's degeneration, four segments
-# of 23.2 um, is 22.5 kOhm at tt by the kit's model; the bias's resistor is eight of them. The cells are
-# named by these sizes.
+# of 23.2 um, is 22.5 kOhm at tt by the kit's model; the bias's R_B is twelve of them and its copy's R_C
+# sixteen. Eight, R_B of the first bias, stays signed off as a size between. The cells are named by these
+# sizes.
 RES_W = 1.41
 RES_SEGMENT_L = 23.2
 RES_DEGENERATION_SEGMENTS = 4
@@ -78,10 +79,11 @@ PRIMITIVES: dict[str, Callable] = {
     "mirror_pfet_w4l4_2to1_2_4_8_16": lambda: mirror_array("p", 4, 4, 2, [1, 2, 4, 8, 16]),
     # the OTA's load as its study now stands: reference and output of two 3/6 fingers each
     "mirror_pfet_w3l6_2to2": lambda: mirror_array("p", 3, 6, 2, [2]),
-    # the bias: the core's PMOS mirror, and the master with the eight tails and the replica's feed
-    "mirror_pfet_w4l4_2to2": lambda: mirror_array("p", 4, 4, 2, [2]),
+    # the bias: the master with the eight tails and the replica's feed, and the core's PMOS mirror, 24/8
+    # (384 um2 a device) since the 4/4 of the first bias set 3.6 % of the common tail current's mismatch
     "mirror_nfet_w6l8_2to9x2": lambda: mirror_array("n", 6, 8, 2, [2] * 9),
     "mirror_pfet_w24l8_2to2": lambda: mirror_array("p", 24, 8, 2, [2]),
+    "mirror_pfet_w4l4_2to2": lambda: mirror_array("p", 4, 4, 2, [2]),
     RES_DEGENERATION: lambda: res_high_po(RES_W, RES_SEGMENT_L, RES_DEGENERATION_SEGMENTS),
     "res_hpo_w1p41l23p2_x8": lambda: res_high_po(RES_W, RES_SEGMENT_L, 8),
     RES_BIAS: lambda: res_high_po(RES_W, RES_SEGMENT_L, RES_BIAS_SEGMENTS),

@@ -2,9 +2,10 @@
 
 The sub-cells stand in bands, from the bottom: the tail array, the two output rows of the ratio stage,
 the trim switches, the diode row of the ratio stage, the core row with R_B, and above it the replica,
-the PMOS mirror, the start-up row and the copy's R_C. Every net between sub-cells is a vertical metal3 column from one sub-cell's shape
-to another's; a column lands on a row's metal2 track anywhere along the row, since each net of a row has
-a track of its own height, and the track is carried on metal2 to the column where it stops short.
+the PMOS mirror, the start-up row and the copy's R_C. Every net between sub-cells is a vertical metal3
+column from one sub-cell's shape to another's; a column lands on a row's metal2 track anywhere along the
+row, since each net of a row has a track of its own height, and the track is carried on metal2 to the
+column where it stops short.
 """
 
 from __future__ import annotations
@@ -567,8 +568,8 @@ def bias_module(name: str, resistor: h.Module, copy: h.Module, mirror: h.Module,
 
 
 def bias_cgm(resistor, copy, mirror, tails, fixed: int, base: int, name: str = "bias_cgm"):
-    """(hdl21 module, Cell). resistor, copy, mirror and tails are the (module, Cell) of R_B and R_C (ports r0 r1 vss),
-    the core's PMOS mirror (g s dr d1 vdd) and the master and tail array (g s dr d1..d9 vss)."""
+    """(hdl21 module, Cell). resistor, copy, mirror and tails are the (module, Cell) of R_B and R_C (ports
+    r0 r1 vss), the core's PMOS mirror (g s dr d1 vdd) and the master and tail array (g s dr d1..d9 vss)."""
     # the base output is halved between the two output rows, so each must hold one finger of it
     for what, count, least in (("fixed diode", fixed, 1), ("base output", base, 2)):
         if not isinstance(count, int) or count < least:
@@ -578,8 +579,7 @@ def bias_cgm(resistor, copy, mirror, tails, fixed: int, base: int, name: str = "
         "tails": tails[1], "out_a": out_a, "out_b": out_b, "switch": switch_cell(),
         "cascode": ringed_device("p", SWITCH[0], SWITCH[1], CASCODE_FINGERS, name=CASCODE_CELL)[1],
         "diode": diode_row(fixed), "core": core_row(), "resistor": resistor[1], "copy": copy[1],
-        "mirror": mirror[1],
-        "startup": startup_row(), "pull_up": pull_up_cell(),
+        "mirror": mirror[1], "startup": startup_row(), "pull_up": pull_up_cell(),
         "replica": ringed_device("p", REPLICA[0], REPLICA[1], REPLICA_FINGERS, name=REPLICA_CELL)[1],
         "decap": mim_unit(DECAP_SIDE),
     }

@@ -256,7 +256,7 @@ source voltage.
 | `bias_start_slow` | reference 0.2 ms after a 1 ms ramp | at least 0.6 uA | 0.864 uA (ss_cold) |
 | `bias_start_supply` | supply where the reference reaches half its value, 1 ms ramp | at most 2.5 V | 1.25 V (ss_cold) |
 | `bias_start_dc_up`, `bias_start_dc_down` | reference at full supply after DC sweeps | at least 0.6 uA | 0.864 uA (ss_cold) |
-| `bias_startup_off` | start-up device current over the reference, full supply | at most 1 % | 0.007 % (ff_hot) |
+| `bias_startup_off` | start-up device current over the reference, full supply | at most 1 % | 0.011 % (ff_hot) |
 | `bias_tail_offset_sigma` | (I_tb1 - I_ta1) R/2, 40 samples, tt | at most 0.70 mV | 0.314 mV |
 | `bias_tail_mc_sigma` | sigma over mean of the eight tails' mean, code 15, 40 samples, tt | at most 2.0 % | 1.72 % |
 
@@ -272,7 +272,7 @@ ff_hot, beyond the 8.6 uA end of `ota_margin`.
 
 The start-up device ms pulls the PMOS gate node `p` down while the sense device ms2, a leg of the core's
 NMOS mirror, is off; once the core runs, ms2 holds ms's gate low against the pull-up's 0.3 to 0.6 uA, and
-ms carries at most 0.007 % of the reference. With the start-up, the reference is up at 1.02 to 1.25 V of
+ms carries at most 0.011 % of the reference. With the start-up, the reference is up at 1.02 to 1.25 V of
 supply on the 1 ms ramp.
 
 The core's zero state is unstable: in weak inversion its loop gain at vanishing current is K. On the

@@ -1,8 +1,11 @@
 # Listed misses
 
 Test cases that fail and stay in, each an expected failure with its reason. None fails CI.
-With the bias `bias_cgm`, its benches' reader, layout, hand calculation and mismatch sweep, `make test`
-runs 366 tests: 365 pass and one is an expected failure, listed below (local run, 2026-12-24). With the OTA `ota_deg`, its
+With the repair of the bias's common tail mismatch (its shares by hand and by gate shift, the trim reach
+study's reader, the copies of R_B in the benches), `make test` runs 392 tests: 391 pass and one is an
+expected failure, listed below (clean-clone `.ci/run` pinned to two cores, 2026-12-24). With the bias
+`bias_cgm`, its benches' reader, layout, hand calculation and mismatch sweep, it ran 366: 365 passed and
+the same one was an expected failure (local run, 2026-12-24). With the OTA `ota_deg`, its
 resistor, benches and study, it ran 302, all passing (clean-clone `.ci/run` pinned to two cores, 2026-12-24). Two rows of
 `signoff/filter.toml` are unmet and stand open by name in `signoff/pending`, with their attempts
 (`ota_offset_sigma`, `mirror_load_w3l6_mismatch`; docs/attempts/); they are rows, not test cases.
