@@ -41,7 +41,7 @@ def matching() -> dict[str, float]:
 @dataclass(frozen=True)
 class Mos:
     path: tuple[str, ...]      # instance names from bias_cgm down
-    kind: str                  # n or p
+    model: str
     w: float
     l: float
     mult: int
@@ -52,8 +52,12 @@ class Mos:
         return ".".join(p.removeprefix("x") for p in self.path)
 
     @property
+    def kind(self) -> str:
+        return MODELS[self.model]
+
+    @property
     def probe(self) -> str:
-        return "m.xdut." + ".".join(self.path) + f".m{next(m for m, k in MODELS.items() if k == self.kind)}"
+        return "m.xdut." + ".".join(self.path) + f".m{self.model}"
 
 
 def subcircuits(text: str) -> dict[str, list[tuple[str, list[str], str, dict[str, str]]]]:
@@ -89,7 +93,7 @@ def devices(text: str, top: str = "bias_cgm") -> list[Mos]:
     def walk(cell: str, path: tuple[str, ...]) -> None:
         for name, nodes, master, params in cells[cell]:
             if master in MODELS:
-                found.append(Mos(path + (name,), MODELS[master], float(params["w"]), float(params["l"]),
+                found.append(Mos(path + (name,), master, float(params["w"]), float(params["l"]),
                                  int(float(params.get("mult", "1"))), tuple(nodes)))
             elif master in cells:
                 walk(master, path + (name,))

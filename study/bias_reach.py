@@ -16,7 +16,7 @@ from pathlib import Path
 
 from study.crossings import RES_CELLS
 from study.gm_span import table
-from study.lf4_ota import (CANDIDATES, FC, LANDING, ROOT, WORK, capacitors, corner_header, corners, deviation,
+from study.lf4_ota import (CANDIDATES, FC, LANDING, ROOT, TAPS, WORK, capacitors, corner_header, corners, deviation,
                            fc_of, mim_side, read_response, run)
 
 CODES = 32
@@ -26,7 +26,6 @@ DEVIATION_DB = 0.5
 MAX_JOBS = 6
 END_CORNERS = ("ff_cold", "ss_hot")
 REACH = WORK.parent / "bias" / "reach"
-TAPS = (("in", "v2", "v1"), ("v1", "v3", "v2"), ("v2", "v4", "v3"), ("v3", "v4", "v4"))
 
 
 def response_name(code: int) -> str:

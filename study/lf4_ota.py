@@ -125,6 +125,9 @@ def replica(k: Candidate, node: str = "vcasc", sink: str = "irep", current: str 
             f"nf=1 m={k.nl} mult={k.nl}\n{sink} {node} 0 {current}\n")
 
 
+# OTA j: non-inverting input, inverting input, output (the LF connection, F: f12 = f23 = f34 = f44 = 1)
+TAPS = (("in", "v2", "v1"), ("v1", "v3", "v2"), ("v2", "v4", "v3"), ("v3", "v4", "v4"))
+
 # node j: OTA j's output, and the inputs that V_j drives
 NODE_LOAD = {1: ("out1", "inp2"), 2: ("out2", "inn1", "inp3"), 3: ("out3", "inn2", "inp4"),
              4: ("out4", "inn3", "inn4")}
@@ -163,10 +166,9 @@ print c_out_ff
 
 
 def lf_deck(k: Candidate, corner: str, itail: float, caps_f: list[float], points: int = 200) -> str:
-    taps = [("in", "v2", "v1"), ("v1", "v3", "v2"), ("v2", "v4", "v3"), ("v3", "v4", "v4")]
     otas = "\n".join(f"xo{j + 1} {p} {n} {o} ta{j + 1} tb{j + 1} vcasc vdd 0 ota_{k.name}\n"
                      f"ita{j + 1} ta{j + 1} 0 {{itail}}\nitb{j + 1} tb{j + 1} 0 {{itail}}"
-                     for j, (p, n, o) in enumerate(taps))
+                     for j, (p, n, o) in enumerate(TAPS))
     caps = "\n".join(f"xc{j + 1} v{j + 1} 0 sky130_fd_pr__cap_mim_m3_1 w={mim_side(c):.4f} l={mim_side(c):.4f}"
                      for j, c in enumerate(caps_f))
     return f"""LF filter of four ota_{k.name}

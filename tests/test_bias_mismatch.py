@@ -80,7 +80,7 @@ def test_shift_lowers_an_nfet_gate_and_raises_a_pfet_gate(name, volts, gate):
 
 
 def test_shift_of_a_device_not_there_fails():
-    mos = bias_mismatch.Mos(("xnone",), "n", 1, 1, 1, ("d", "g", "s", "b"))
+    mos = bias_mismatch.Mos(("xnone",), "sky130_fd_pr__nfet_g5v0d10v5", 1, 1, 1, ("d", "g", "s", "b"))
     with pytest.raises(ValueError, match="none"):
         bias_mismatch.shifted(NETLIST, mos, 1e-3)
 
