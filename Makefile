@@ -57,7 +57,7 @@ geometry: setup
 	$(PY) -m baocel geometry
 
 # -v lists every item (each cell, row and fault) in the log
-signoff: setup netlists-now size-now
+signoff: setup netlists-now size-now benches-now
 	@for c in $(CONFIGS); do $(STEP) "signoff $$c" signoff run $$c -v || exit 1; done
 
 pytest: setup
@@ -69,17 +69,25 @@ test:
 	@$(STEP) pytest $(MAKE) --no-print-directory pytest
 	@$(STEP) netlists-now $(MAKE) --no-print-directory netlists-now
 	@$(STEP) size-now $(MAKE) --no-print-directory size-now
+	@$(STEP) benches-now $(MAKE) --no-print-directory benches-now
 	@$(STEP) geometry $(MAKE) --no-print-directory geometry
 	@$(MAKE) --no-print-directory signoff
 
 # The schematic views and the sizing report as the generators write them now; signoff's [[rebuilt]]
 # compares the committed ones.
-.PHONY: netlists-now size-now
+.PHONY: netlists-now size-now benches benches-now
 netlists-now: setup
 	rm -rf build/netlists && $(PY) -m baocel netlist --out build/netlists
 
 size-now: setup
 	rm -f build/sizing/sizing.md && $(PY) -m baocel size --out build/sizing/sizing.md
+
+# The filter's benches (committed): benches/lf4/*.sp from benches/filter_decks.py, one trim search in all.
+benches: setup
+	$(PY) benches/filter_decks.py
+
+benches-now: setup
+	rm -rf build/benches/lf4 && $(PY) benches/filter_decks.py --out build/benches/lf4
 
 clean:
 	rm -rf build

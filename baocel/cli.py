@@ -83,7 +83,7 @@ def size(out: Path, workdir: Path) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from baocel.library import BLOCKS, PRIMITIVES
+    from baocel.library import BLOCKS, PRIMITIVES, SCHEMATICS
 
     ap = argparse.ArgumentParser(prog="python -m baocel")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -100,7 +100,7 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     if args.cmd == "size":
         return size(args.out, args.workdir)
-    names = args.cells or list(PRIMITIVES) + list(BLOCKS)
+    names = args.cells or list(PRIMITIVES) + list(BLOCKS) + (list(SCHEMATICS) if args.cmd == "netlist" else [])
     if args.cmd == "netlist":
         netlist(names, args.out)
     elif args.cmd == "layout":

@@ -6,6 +6,7 @@ from functools import lru_cache
 from typing import Callable
 
 from baocel.blocks import bias
+from baocel.blocks.lf4_filter import lf4_filter
 from baocel.blocks.ota import cascode_name, mim_unit_name, ota_deg
 from baocel.primitives.mim_array import capacitor_nets, mim_array
 from baocel.primitives.mirror_array import mirror_array
@@ -17,18 +18,21 @@ from baocel.primitives.ringed_device import ringed_device
 @lru_cache(maxsize=None)
 def lf4_units():
     """The MIM unit side and counts of C1..C4 of the 455 kHz design, as baocel.sizing.design gives them
-    (docs/sizing.md, section 4): no node parasitic is subtracted yet, since the OTA is not built."""
-    from baocel.sizing.design import lf_design, quantise
+    (docs/sizing.md, section 4): each node's total with the array's wiring, the extracted OTA at tt,
+    the block's wiring and the middle of the output load."""
+    from baocel.sizing import design
 
-    return quantise(lf_design().c)
+    return design.quantise(design.lf_design().c, design.node_parasitics(), wiring=design.array_wiring,
+                           bound=design.LF_BOUND, halved=design.HALVED)
 
 
 # The filter's capacitor array is named by its sizes; a test holds the name to the sizing's counts.
-LF4_MIM = "mim_u14p09_40_41_28_10"
+LF4_MIM = "mim_u12p06_50_50_34_10"
 
 # MIM arrays: the unit side (um) and the unit counts of c1, c2, ... Both views are built from these, and
 # the geometric check holds the layout's capacitors to them. The second array holds 4 and 2 units of
-# the filter's unit; the unit's value is measured on it.
+# 14.09 um, the unit of the OTA's lead capacitor and of the filter's first counts; the unit's value is
+# measured on it.
 MIM_ARRAYS: dict[str, Callable[[], tuple[float, list[int]]]] = {
     LF4_MIM: lambda: (lf4_units().side_um, lf4_units().counts),
     "mim_u14p09_4_2": lambda: (14.09, [4, 2]),
@@ -120,6 +124,11 @@ BLOCKS: dict[str, Callable] = {
     "bias_cgm": lambda: bias.bias_cgm(build(RES_BIAS), build(RES_COPY), build(BIAS_MIRROR), build(BIAS_TAILS), BIAS_FIXED, BIAS_BASE),
 }
 
+# Cells with a schematic and no layout yet: build gives (module, None), and only netlists are written.
+SCHEMATICS: dict[str, Callable] = {
+    "lf4_filter": lambda: (lf4_filter(build("ota_deg")[0], build("bias_cgm")[0], build(LF4_MIM)[0]), None),
+}
+
 # The sub-cells of each block and how often each is placed.
 PARTS: dict[str, dict[str, int]] = {
     "ota_deg": {OTA_PAIR: 1, OTA_DEGENERATION: 1, OTA_LOAD: 1,
@@ -161,13 +170,13 @@ DEVICES: dict[str, str] = {
 
 
 def build(name: str):
-    """(hdl21 module, Cell) of a listed cell; the cell's own name must equal its key."""
-    factories = PRIMITIVES | BLOCKS
+    """(hdl21 module, Cell) of a listed cell, Cell None for a schematic alone; the names must equal the key."""
+    factories = PRIMITIVES | BLOCKS | SCHEMATICS
     try:
         factory = factories[name]
     except KeyError:
         raise KeyError(f"no cell {name!r}; cells: {', '.join(factories)}") from None
     module, cell = factory()
-    if cell.name != name or module.name != name:
-        raise ValueError(f"cell {name!r} was built as {cell.name!r} / {module.name!r}")
+    if (cell is not None and cell.name != name) or module.name != name:
+        raise ValueError(f"cell {name!r} was built as {getattr(cell, 'name', None)!r} / {module.name!r}")
     return module, cell

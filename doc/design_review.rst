@@ -47,17 +47,19 @@ Findings of the plan
      - high
      - One run at code + 1 after the five decisions, and the nearer code is kept (architecture, section
        7.3).
-     - The filter bench issue's trim test on the ideal network. Open: built in Release 3
-       (``unbuilt:trim:per_corner``).
+     - Issue 24: the search of ``benches/filter_decks.py``, in every filter bench. On the ideal network
+       (tests/test_filter_benches.py) it keeps code 13 with 455 kHz 0.2 % below the midpoint between
+       codes 13 and 14 and code 14 with it 0.2 % above. At seven corners of the schematic it picks the
+       code that a 32-code sweep finds nearest (``study.filter_sweep``, 2026-12-24 10:45 UTC), and fc
+       lands from -1.13 % to +0.86 % (``signoff run signoff/filter.toml``, 2026-12-24 10:39 UTC). Answered; held by CI.
    * - R3
      - At 50 points a decade from 1 kHz the grid steps from 436.5 to 457.1 kHz, so a true 0.55 dB reads
        0.46 dB and passes.
      - high
      - The sweep starts at 455 Hz, so 455 kHz is a grid point; every measure is tested on the ideal
        network with every tau scaled by 1/0.97.
-     - The filter bench issue. The sizing's ideal-network measure (``baocel.sizing.design.deviation_db``,
-       1 kHz to 455 kHz with 455 kHz a grid point) reads 0.56 dB with every tau scaled by 1/0.97
-       (tests/test_sizing.py). Open: the bench is built in Release 3 (``filter:spec:deviation``).
+     - Issue 24: the ac bench sweeps from 455 Hz; on the ideal network with every tau scaled by 1/0.97 it
+       reads 0.561 dB and -3.00 % (tests/test_filter_benches.py). Answered; held by CI.
    * - R4
      - The ABBA pair had one common source. A resistor between two ends of one net leaves gm_eff at
        45.6 uS and fc near 690 kHz untrimmed, or LVS fails against a merged layout.
@@ -114,7 +116,10 @@ Findings of the plan
        crossing it reads 1.8 dB of deviation and 3.8 dB at 910 kHz, not the predicted 3.2 dB.
      - medium
      - Two fault entries, deviation and atten_910k; fc is the first crossing everywhere.
-     - The filter fault issue. Open: built in Release 3 (``unbuilt:fault:c2_half_units``).
+     - Issue 24: the entries ``c2_half_units`` (``atten_910k/schematic``, 4.12 to 8.48 dB faulty) and
+       ``c2_half_units_deviation`` (``deviation/schematic``, 1.73 to 2.26 dB faulty), both caught
+       (``signoff run signoff/filter.toml``, 2026-12-24 10:39 UTC); on the ideal network the search takes the first of the three crossings
+       (tests/test_filter_benches.py). Answered on the schematic; the layout issue renames the entries.
    * - R8
      - Three spec faults that each rebuild, re-extract and rerun a row take 31.6 min; CI runs about
        75 min on 8 cores and 90 min or more on 2.
@@ -139,9 +144,10 @@ Findings of the plan
      - At ff_hot the constant-gm current is 1.5 to 1.7 times typical; code 31 there draws 86 to 148 uA.
      - medium
      - The row is judged at the corner's trim code; code 31 is characterised in the datasheet.
-     - The filter bench issue. Open: built in Release 3 (``filter:spec:supply_current``). The bias's
-       characterisation gives the estimate at code 31: 117.7 uA at ff_hot, bias and eight tails
-       (study/bias_curve.py, docs/bias.md).
+     - Issue 24: the supply bench prints the current at the corner's code (the row) and at code 31.
+       On the schematic, 17.6 to 57.8 uA at the corner's code and 55.7 to 121.6 uA at code 31, the
+       most at ff_hot (``signoff run signoff/filter.toml``, 2026-12-24 10:39 UTC; docs/filter.md). Answered on the schematic; the row on the extraction
+       is the layout issue's (``filter:spec:supply_current``).
    * - R11
      - A load mirror of 160 um2 at 2.5 uA puts its pole near 35 fc; that pole-zero pair costs 0.46 dB of
        deviation untrimmed and 0.18 dB after retrim, beside up to 0.25 dB of trim quantisation.
@@ -204,23 +210,27 @@ Findings of the plan
      - high
      - The window ends between 455 kHz and the next point; the bench voids the run unless the last
        point it used is 455 kHz within 1 Hz; the 1/0.97 case is a pytest case.
-     - The filter's schematic issue (18, ``lf4_filter``): its ac bench and pytest case. Open: built in
-       Release 3 (``filter:spec:deviation``).
+     - Issue 24: the window ends at 455.5 kHz, and the run prints "Error: the deviation window ends ..."
+       and no deviation unless its last point is 455 kHz within 1 Hz, which signoff counts as a void run
+       (tried on a sweep moved by 2 Hz); the pytest cases move the sweep by 0.5 Hz, which passes, and
+       by 2 Hz, which voids (tests/test_filter_benches.py). Answered; held by CI.
    * - R18
      - A fault planted on a row with no margin cannot be told from a miss: if a corner misses deviation,
        ``c2_half_units`` on deviation can never count as caught.
      - medium
      - ``c2_half_units`` is caught on atten_910k (24.1 dB clean, 3.76 dB faulty); its deviation entry
        stands by name while deviation is open; each fault names a row passed with margin.
-     - Issue 18: the fault entries. Open: built in Release 3 (``unbuilt:fault:c2_half_units``).
+     - Issue 24: ``deviation/schematic`` passes at 0.258 dB at worst, so both entries count, and both
+       are caught (``signoff run signoff/filter.toml``, 2026-12-24 10:39 UTC). Answered on the schematic.
    * - R19
      - The offset row and its fault are 80 of 129 trimmed runs, 60 of the 120 core-minutes that two
        cores give in an hour.
      - medium
      - The offset bench trims on the coarse grid alone; the ac bench runs at one end of the output load
        range and ``deviation_loaded`` at the other.
-     - Issue 18: its closing note's core-minutes. Open: built in Release 3 (``filter:spec:offset``,
-       ``unbuilt:bench:deviation_loaded``).
+     - Issue 24: the offset bench makes the five coarse decisions only; the ac bench runs at 0.5 pF and
+       ``deviation_loaded`` at none. A trimmed run of the schematic takes about 2 s; the closing note of
+       issue 24 gives the core-minutes. Answered; held by CI.
    * - R20
      - Unit counts that leave out the array's wiring leave every extracted node 7.5 % heavy: at ss_hot the
        search reaches code 31, fc lands 0.3 % to 2.3 % low and the filter reads 0.55 dB; the code + 1
@@ -228,8 +238,14 @@ Findings of the plan
      - high
      - The counts take each unit with its share of the wiring and each node's OTA capacitance; the trim's
        end margins hold on both views, or the view that runs out is named; no code + 1 run at code 31.
-     - Issue 18 and the filter's layout issue. Open: built in Release 3 (``unbuilt:trim:per_corner``,
-       ``unbuilt:cell:lf4_filter``).
+     - Issue 24: the counts (50, 50, 34, 10 of 12.06 um) take each unit's share of the extracted
+       array's wiring and each node's extracted OTA capacitance: the totals are 0.993 to 1.007 C_j
+       (docs/sizing.md). The search skips code + 1 at code 31 (tests/test_filter_benches.py). The
+       schematic sits 8 % light and runs out at the low end at ff_cold and ff_hot
+       (``filter:spec:trim_span_low/schematic``, ``filter:spec:trim_reach_low/schematic``); an
+       extracted view assembled from the extracted cells holds 2.53 and 2.49 codes at the ends
+       (``study.filter_assembled``, docs/filter.md). Open on the extraction: the layout issue
+       (``unbuilt:cell:lf4_filter``).
    * - R21
      - The weak-inversion 20/8 x 4 load lags the mirrored half of the current 7.4 deg at 455 kHz; the
        trimmed filter reads 0.72 (tt), 0.58 (ss_hot) and 0.87 dB (ff_cold) of deviation.
@@ -280,8 +296,11 @@ Findings of the plan
        landing, extracted capacitor view): 3.27 codes below at ff_cold and 2.97 above at ss_hot at worst
        with the repaired bias (2.42 and 2.68 before). The schematic view holds 0.39 codes at ff_cold's
        bottom (D5). fc of the filter at codes 0 and 31 without mismatch: 3.03 codes below at ff_cold and
-       2.30 above at ss_hot (study/bias_reach.py, extracted bias, docs/bias.md); the filter's
-       ``trim_span`` rows are issue 24's. Answered for the bias; held by the CI run.
+       2.30 above at ss_hot (study/bias_reach.py, extracted bias, docs/bias.md). The filter's own rows
+       ``trim_span_low`` and ``trim_span_high`` judge fc at codes 0 and 31: on the schematic 4.50 codes
+       at ss_hot and -0.001 at ff_cold (open by name, the schematic's light nodes); on the assembled
+       extracted view 2.53 and 2.49 (docs/filter.md). Answered for the bias; the filter's rows on the
+       extraction are the layout issue's.
    * - R26
      - A constant current ratio a code keeps every step at most 3 % only for r <= 1.043, which spans
        3.69 : 1 against the 4.75 : 1 needed; ss_hot then reaches 435 kHz at code 31.
@@ -307,7 +326,11 @@ Findings of the plan
        (``study.bias_mismatch``); each device's share by hand and by a gate shift agree within 10 %
        (tests/test_bias_mismatch.py). Trimmed to the nearest code, 38 of 40 samples landed within 1.5 %
        at ff_cold before and 40 of 40 after, and 40 of 40 at ss_hot both times (``study.bias_reach``).
-       Answered for the bias; the filter's ``trim_reach_mc`` rows are issue 24's.
+       The filter's rows ``trim_reach_low`` (code 0 at ff_cold) and ``trim_reach_high`` (code 31 at
+       ss_hot), 40 samples: on the schematic 38 of 40 under one code at ff_cold (open by name, the light
+       schematic) and every sample over 4.17 codes at ss_hot; on the assembled extracted view 1.70 and
+       2.23 codes at worst, every sample holds (docs/filter.md). Answered for the bias; the filter's rows
+       on the extraction are the layout issue's.
    * - R28
      - The filter's own need leaves 1.8 codes at each end where the span rows read 2.4 and 2.7 codes:
        the study's need and the filter's differ by about half a code.
@@ -318,8 +341,11 @@ Findings of the plan
        study's need with steps of 2.89 % at most (``bias_span_low``, ``bias_span_high``,
        ``bias_step_max``), and four ``ota_deg`` on the extracted bias leave 3.03 and 2.30 codes of the
        filter's own need (``study.bias_reach --nominal``; the first drawing's schematic read 2.26 and 2.14).
-       The top sits 0.67 codes under the study's figure, as the finding said. Answered for the bias; the
-       filter's ``trim_span`` rows are issue 24's.
+       The top sits 0.67 codes under the study's figure, as the finding said. The filter's own need now
+       stands as the rows ``trim_span_low`` and ``trim_span_high`` (see R25). At the crossings of low R/C
+       with slow transistors the schematic misses ``trim_span_low`` too (0.69 and 1.79 codes;
+       ``study.filter_crossings``, docs/filter.md), to be rerun on the extraction. Answered for the bias;
+       the filter's rows on the extraction are the layout issue's.
    * - R29
      - An "rc" extraction of the whole block takes a trimmed run from about 5 s to 130 s.
      - medium
@@ -332,7 +358,13 @@ Findings of the plan
      - high
      - Each node's total equals C_j within 0.3 %; the least ratio error among those counts; counts whose
        half-C2 the array cannot place are refused.
-     - Issue 24 (the filter on its schematic). Open: ``unbuilt:fault:c2_half_units``.
+     - Issue 24: within 200 sites no counts bring every node within 0.3 % (the least worst node is
+       0.72 %, since no ratio error there is under 0.5 %), so ``baocel.sizing.design`` holds each node
+       within 0.75 % and the common scale within 0.3 %, and takes the least ratio error among those
+       counts (tests/test_sizing.py holds both); the 0.3 % a node is a listed miss (docs/misses.md).
+       The counts 50, 50, 34, 10 of 12.06 um give a common scale of 1.0000 and a ratio error of 0.72 %
+       on the extraction (docs/sizing.md); half of C2 is 25, beside three even counts, and the array
+       places it. Answered, the 0.3 % a node excepted.
    * - R31
      - The Schoeffler prediction leaves out the shared tail current and the landing error, which read 2
        to 14 times the independent-tau terms.
@@ -380,8 +412,12 @@ Findings of the project
      - ``.venv/bin/python docs/calc/output_load.py`` (run 2026-12-23, on the design of
        ``baocel.sizing.design``) gives a largest deviation from 1 kHz to 455 kHz of 0.330 dB at 1 pF and
        0.657 dB at 2 pF, and -3.010 dB at fc in both (the first run, on C1..C4 rounded to the paper's
-       printed digits, read 0.331 dB and -3.011 dB); tests/test_sizing.py holds the 1 pF figure. Open:
-       built in Release 3 (``unbuilt:bench:deviation_loaded``).
+       printed digits, read 0.331 dB and -3.011 dB); tests/test_sizing.py holds the 1 pF figure. Issue
+       24: the published range is 0 to 0.5 pF, C4's total counts 0.25 pF, the ac bench runs at 0.5 pF
+       and ``deviation_loaded`` at none: 0.258 and 0.428 dB at worst on the schematic (``signoff run signoff/filter.toml``, 2026-12-24 10:39 UTC). An
+       extracted view assembled from the extracted cells reads 0.523 dB at ff_cold without load
+       (``study.filter_assembled``, docs/filter.md), which the layout issue judges on the real
+       extraction. Open on the extraction.
    * - D1
      - The MIM unit counts that minimise the worst ratio error are not the ones that cost the least
        deviation: the ratio error weighs C1..C4 alike, the response does not. Counts 40, 41, 28, 10
@@ -399,8 +435,8 @@ Findings of the project
        trimmed deviation with all of it (0.176 dB with the sizing's scale), within the 0.10 dB left for
        capacitor ratios, wiring and load. The first drawing's extraction (2026-12-23 23:31 UTC) read
        0.036 dB (0.192 dB with the sizing's scale). Array: answered. The OTA's node capacitances are
-       measured (``ota_c_in`` 193 to 204 fF, ``ota_c_out`` 78 to 84 fF on the extracted cell); the filter
-       issue (18) subtracts them from the counts (``unbuilt:cell:lf4_filter``).
+       measured (``ota_c_in`` 193 to 204 fF, ``ota_c_out`` 78 to 84 fF on the extracted cell); issue 24
+       subtracts them and the array's wiring from the counts, now 50, 50, 34, 10 of 12.06 um (R30).
    * - D2
      - The 40/4 PMOS load that R5 and R11 assume (160 um2) reads 2.0 % of current mismatch in the kit,
        over the 1.5 % that the offset budget leaves the load; at 160 um2 a longer device meets it but

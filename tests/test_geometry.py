@@ -508,17 +508,20 @@ def test_built_filter_array_without_one_capm_fails(tmp_path, capsys, filter_unit
 
 
 def test_built_filter_array_with_an_inner_hole_fails(tmp_path, capsys, filter_units):
-    """One of the two inner dummies taken out whole (capm, its via3 and its metal4 plate). The check
-    passed with 49 dummies."""
-    from baocel.library import LF4_MIM
+    """An inner unit taken out whole (capm, its via3 and its metal4 plate): a dummy where the array has
+    one inside its ring, else a unit of a capacitor. The check passed with 49 dummies when the array of
+    40, 41, 28, 10 units lost one of its two inner dummies."""
+    from baocel.library import LF4_MIM, capacitors
 
-    xs, ys = {u.x2 for u in filter_units}, {u.y2 for u in filter_units}
-    inner = [u for u in filter_units if u.dummy and u.x2 not in (min(xs), max(xs)) and u.y2 not in (min(ys), max(ys))]
-    assert len(inner) == 2, len(inner)
-    assert geometry.main([LF4_MIM], _mutated_filter_array(tmp_path, [(inner[0], ("capm", "via3", "m4"))])) == 1
+    xs, ys = sorted({u.x2 for u in filter_units}), sorted({u.y2 for u in filter_units})
+    inner = [u for u in filter_units if u.x2 not in (xs[0], xs[-1]) and u.y2 not in (ys[0], ys[-1])]
+    unit = min(inner, key=lambda u: (not u.dummy, u.y2, u.x2))
+    assert geometry.main([LF4_MIM], _mutated_filter_array(tmp_path, [(unit, ("capm", "via3", "m4"))])) == 1
     out = capsys.readouterr().out
-    assert "FAIL dummies: hole in the array: no unit at the inner site in row 11 from the bottom, column 2" in out, out
-    assert "capacitors ok: units c1 40, c2 41, c3 28, c4 10" in out, out
+    assert (f"FAIL dummies: hole in the array: no unit at the inner site in row {ys.index(unit.y2) + 1} from the "
+            f"bottom, column {xs.index(unit.x2) + 1}") in out, out
+    if unit.dummy:
+        assert f"capacitors ok: units {', '.join(f'{net} {n}' for net, n in capacitors(LF4_MIM).items())}" in out, out
 
 
 # Resistors (kind "resistor"): no centroid to compare; the poly stands inside a closed ring. The faulty

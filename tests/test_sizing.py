@@ -317,20 +317,132 @@ def test_ratio_error_takes_the_worst_in_either_order():
 
 def test_quantise_keeps_the_budget_and_subtracts_parasitics():
     d = design.lf_design()
-    u = design.quantise(d.c)
-    assert u.sites <= design.SITE_BUDGET and u.ratio_error < 0.01
+    # no parasitics: 40, 41, 28, 10 units of 14.09 um, 0.52 % the worst node
+    u = design.quantise(d.c, bound=0.015)
+    assert u.counts == [40, 41, 28, 10] and u.side_um == 14.09
+    assert u.sites <= design.SITE_BUDGET and u.ratio_error < 0.01 and u.total_error <= 0.015
     p = [1e-12, 1e-12, 1e-12, 1e-12]
-    up = design.quantise(d.c, p)
+    up = design.quantise(d.c, p, bound=0.015)
     # with 1 pF already at each node, the units hold less: fewer of them, or smaller ones
     assert sum(n * up.unit_f for n in up.counts) < sum(n * u.unit_f for n in u.counts)
-    tight = design.quantise(d.c, budget=u.sites - 1)     # one site short of the best: another design
+    tight = design.quantise(d.c, budget=u.sites - 1, bound=0.015)     # one site short of the best: another design
     assert tight.sites <= u.sites - 1 and tight.ratio_error >= u.ratio_error
     with pytest.raises(ValueError, match="fits"):
-        design.quantise(d.c, budget=20)
+        design.quantise(d.c, budget=20, bound=0.015)
     with pytest.raises(ValueError, match="parasitic"):
         design.quantise(d.c, [5e-12] * 4)
-    with pytest.raises(ValueError):
-        design.quantise(d.c, [0.0] * 3)
+
+
+# two unit sides 5 nm apart: the second's unit is (14.245 / 14.240)^2 = 1.0007 times the first's
+SIDE_A, SIDE_B = 14090, 14095
+COUNTS = [40, 42, 28, 10]
+
+
+def _exact(counts=COUNTS, side_nm=SIDE_A) -> list[float]:
+    unit = design.mim_unit(side_nm / 1000)
+    return [n * unit for n in counts]
+
+
+def _heavy(c_f: list[float], by: dict[int, dict[int, float]]):
+    """A wiring that puts node j of the side in nm by[side][j] heavy, relative to C_j."""
+    return lambda side_um, counts: [by.get(round(side_um * 1000), {}).get(j, 0.0) * c for j, c in enumerate(c_f)]
+
+
+@pytest.mark.parametrize("heavy, kept", [(0.0029, True), (0.0031, False)])
+def test_a_node_just_outside_the_bound_is_refused(heavy, kept):
+    c = _exact()
+    wiring = _heavy(c, {SIDE_A: {3: heavy}})
+    if kept:
+        u = design.quantise(c, wiring=wiring, side_range_nm=(SIDE_A, SIDE_A))
+        assert u.counts == COUNTS and abs(u.total_error - heavy) < 1e-9
+    else:
+        with pytest.raises(ValueError, match="within 0.3 % of C_j"):
+            design.quantise(c, wiring=wiring, side_range_nm=(SIDE_A, SIDE_A))
+
+
+def test_the_bound_comes_before_the_ratio_error():
+    c = _exact()
+    # side A: every node 0.31 % heavy, no ratio error; side B: 0.07 % heavy, C4 0.1 % more
+    wiring = _heavy(c, {SIDE_A: dict.fromkeys(range(4), 0.0031), SIDE_B: {3: 0.001}})
+    u = design.quantise(c, wiring=wiring, side_range_nm=(SIDE_A, SIDE_B))
+    assert u.side_um * 1000 == SIDE_B and u.counts == COUNTS and u.ratio_error > 4e-4
+    wiring = _heavy(c, {SIDE_A: dict.fromkeys(range(4), 0.0029), SIDE_B: {3: 0.001}})
+    assert design.quantise(c, wiring=wiring, side_range_nm=(SIDE_A, SIDE_B)).side_um * 1000 == SIDE_A
+
+
+@pytest.mark.parametrize("heavy_a, heavy_b, side", [(0.001, 0.002, SIDE_A), (0.002, 0.001, SIDE_B)])
+def test_the_lesser_ratio_error_wins_in_either_order(heavy_a, heavy_b, side):
+    c = _exact()
+    wiring = _heavy(c, {SIDE_A: {3: heavy_a}, SIDE_B: {3: heavy_b}})
+    found = list(design.candidates(c, wiring=wiring, side_range_nm=(SIDE_A, SIDE_B)))
+    assert sorted(round(u.side_um * 1000) for u in found) == [SIDE_A, SIDE_B]
+    u = design.quantise(c, wiring=wiring, side_range_nm=(SIDE_A, SIDE_B))
+    assert u.side_um * 1000 == side and u.counts == COUNTS
+    assert u.ratio_error == min(x.ratio_error for x in found)
+    # by hand: C4 0.1 % heavy alone, r = 1, 1, 1, 1.001: 0.001 / 2.001
+    assert abs(u.ratio_error - 0.001 / (2 + 0.001) * (1 if side == SIDE_A else 1 / 1.0007)) < 2e-7
+
+
+@pytest.mark.parametrize("counts, says", [
+    ([40, 46, 31, 10], "half of capacitor 2"),     # C2's half is 23, odd beside C3's 31 (design review R30)
+    ([40, 41, 28, 10], "half of capacitor 2"),     # C2 odd: no half
+])
+def test_counts_whose_half_c2_the_array_cannot_place_are_refused(counts, says):
+    c = _exact(counts)
+    assert design.quantise(c, side_range_nm=(SIDE_A, SIDE_A)).counts == counts
+    assert not design.placeable(counts, design.HALVED)
+    with pytest.raises(ValueError, match=says):
+        design.quantise(c, side_range_nm=(SIDE_A, SIDE_A), halved=design.HALVED)
+    assert design.placeable([40, 46, 30, 10], design.HALVED) and design.placeable([40, 46, 31, 10])
+
+
+@pytest.mark.parametrize("kwargs, says", [
+    ({"parasitic_f": [1e-13, -1e-15, 0, 0]}, "parasitic"),
+    ({"parasitic_f": [0.0] * 3}, "3 parasitic values"),
+    ({"parasitic_f": [0.0] * 5}, "5 parasitic values"),
+    ({"parasitic_f": [float("nan"), 0, 0, 0]}, "parasitic"),
+    ({"bound": 0}, "bound"),
+    ({"bound": -0.003}, "bound"),
+    ({"halved": 4}, "halved"),
+    ({"wiring": lambda side_um, counts: [0.0] * 3}, "wiring"),
+    ({"wiring": lambda side_um, counts: [-1e-15] * 4}, "wiring"),
+])
+def test_garbled_sizing_input_fails(kwargs, says):
+    with pytest.raises(ValueError, match=says):
+        design.quantise(_exact(), side_range_nm=(SIDE_A, SIDE_A), **kwargs)
+
+
+def test_node_parasitics_against_the_hand_figure():
+    # tt: one input 199.78 fF, the output 81.029 fF, 20 fF of block wiring; node 4 also 250 fF of load
+    p = design.node_parasitics()
+    assert p == pytest.approx([300.809e-15, 500.589e-15, 500.589e-15, 750.589e-15], abs=1e-20)
+    assert design.node_parasitics(load_f=0.5e-12)[3] == pytest.approx(1000.589e-15, abs=1e-20)
+
+
+@pytest.mark.parametrize("side, counts, extracted", [
+    (14.09, [40, 41, 28, 10], [1130.9, 1204.5, 913.9, 380.7]),
+    (11.935, [50, 50, 34, 10], [1025.6, 1081.8, 797.3, 294.4]),
+])
+def test_array_wiring_against_the_extractions_it_was_fitted_to(side, counts, extracted):
+    # build/signoff/primitives/netlists/mim_u*.spice of each array: each net's wiring to ground and its
+    # couplings to the other capacitors' nets, fF
+    model = design.array_wiring(side, counts)
+    assert all(abs(m * 1e15 - e) < 9 for m, e in zip(model, extracted)), model
+
+
+def test_the_filters_counts_hold_every_node():
+    from baocel.library import lf4_units
+
+    d = design.lf_design()
+    u = lf4_units()
+    p = design.node_parasitics()
+    totals = [n * u.unit_f + w + q for n, w, q in zip(u.counts, u.wiring_f, p)]
+    assert all(abs(t / c - 1) <= design.LF_BOUND for t, c in zip(totals, d.c))
+    assert u.counts[design.HALVED] % 2 == 0 and u.sites <= design.SITE_BUDGET
+    design.sites([n // 2 if j == design.HALVED else n for j, n in enumerate(u.counts)])
+    # R30's 0.3 % admits no counts within the budget
+    with pytest.raises(ValueError, match="within 0.3 %"):
+        design.quantise(d.c, p, wiring=design.array_wiring, halved=design.HALVED)
 
 
 def test_deviation_of_a_shifted_fc_is_the_reviews_figure():
@@ -350,3 +462,29 @@ def test_missing_paper_design_fails(tmp_path):
     with pytest.raises(ValueError, match="gm"):
         read_paper_design(bad)
 
+
+
+@pytest.mark.parametrize("heavy, kept", [(0.0029, True), (0.0031, False)])
+def test_a_common_scale_just_outside_its_bound_is_refused(heavy, kept):
+    # every node alike heavy: no ratio error, and the node bound opened so that only the scale decides
+    c = _exact()
+    wiring = _heavy(c, {SIDE_A: dict.fromkeys(range(4), heavy)})
+    found = list(design.candidates(c, wiring=wiring, side_range_nm=(SIDE_A, SIDE_A), bound=0.015))
+    assert [u.counts for u in found] == ([COUNTS] if kept else [])
+    if kept:
+        assert abs(found[0].scale - 1 - heavy) < 1e-9
+
+
+@pytest.mark.xfail(strict=True, reason="no counts within 200 sites bring every node within 0.3 %: the least "
+                   "worst node error is 0.72 % (docs/misses.md)")
+def test_every_filter_node_within_0p3_pct():
+    from baocel.library import lf4_units
+
+    assert lf4_units().total_error <= design.BOUND
+
+
+def test_filter_counts_hold_the_common_scale():
+    from baocel.library import lf4_units
+
+    u = lf4_units()
+    assert abs(u.scale - 1) <= design.SCALE_BOUND and u.total_error <= design.LF_BOUND

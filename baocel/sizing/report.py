@@ -10,7 +10,6 @@ of a solver.
 from __future__ import annotations
 
 import csv
-import itertools
 import math
 from pathlib import Path
 
@@ -175,42 +174,77 @@ def design_section(lines: list[str]) -> tuple[design.Units, bool]:
         ok = errata.within_printed_digits(cn, pn) and errata.within_printed_digits(cp, pp)
         ok_all = ok_all and ok
         lines.append(f"| {j + 1} | {d.tau[j]:.6f} | {cn:.4f} | {pn} | {cp:.4f} | {pp} | {_tick(ok)} |")
-    u = design.quantise(d.c)
+    from baocel.library import lf4_units
+
+    u = lf4_units()
     ca, dw = design.mim_area_model()
-    real = [n * u.unit_f / u.scale for n in u.counts]
-    lines += ["", f"MIM unit counts (`design.quantise`): the kit's cap_mim_m3_1 model, C = {ca * 1e15:.2f} fF/um2 x "
-              f"(w + {dw:.2f} um)^2 at the nominal corner; no parasitic subtracted yet (the OTA's extraction, "
-              f"issue of `ota_deg`, gives it); budget {design.SITE_BUDGET} sites with the dummy ring.", "",
-              f"- unit: {u.side_um:.3f} um square, {u.unit_f * 1e15:.2f} fF",
+    parasitic = design.node_parasitics()
+    found = sorted(design.candidates(d.c, parasitic, wiring=design.array_wiring, bound=design.LF_BOUND,
+                                     halved=design.HALVED), key=design.rank)
+    same = bool(found) and found[0] == u
+    ok_all = ok_all and same
+    least = min(c.total_error for c in found)
+    c_in, c_out = design.OTA_C_FF["tt"]
+    totals = [n * u.unit_f + w + q for n, w, q in zip(u.counts, u.wiring_f, parasitic)]
+    lines += ["", f"MIM unit counts (`design.quantise`, as `baocel.library.lf4_units` calls it): the kit's cap_mim_m3_1 "
+              f"model, C = {ca * 1e15:.2f} fF/um2 x (w + {dw:.2f} um)^2 at the nominal corner; budget "
+              f"{design.SITE_BUDGET} sites with the dummy ring.", "",
+              "Node j's total T_j = n_j C_unit + W_j + P_j is held to C_j. W_j is the array's own wiring on net c_j, "
+              "with its couplings to the other capacitors' nets counted in full: a coupling loads node j as a "
+              "capacitor to ground when the other node is held, and the part that no count subtracts, the "
+              "coupling's share of the other node's voltage, is left to the response (docs/calc/mim_parasitics.py). "
+              f"W_j = n_j ({design.WIRING_AREA_F * 1e15:.4f} fF/um2 x w^2 + {design.WIRING_SLOT_F * 1e15:.2f} fF "
+              f"x (j - 1)) + {design.WIRING_TRACK_F * 1e15:.4f} fF a um of the capacitor's tracks, w the unit's side, "
+              "fitted to the extractions of the arrays of 40, 41, 28, 10 units of 14.09 um and 50, 50, 34, 10 of "
+              "11.935 um (`design.array_wiring`). P_j holds the extracted OTA "
+              f"at tt (one input {c_in:.2f} fF, the output {c_out:.2f} fF; node 1 holds one output and one input, "
+              f"nodes 2 to 4 one output and two inputs), {design.BLOCK_WIRING_F * 1e15:.0f} fF of wiring between the "
+              "OTAs and the array, not drawn yet (the middle of design review R30's 0 to 40 fF), and "
+              f"{design.LOAD_F * 1e12:.2f} pF at node 4, the middle of the 0 to 0.5 pF output load.", "",
+              f"R30 asks each T_j within {design.BOUND * 100:g} % of C_j. "
+              + (f"No counts within the budget reach it: the least worst node error is {least * 100:.2f} %, so the "
+                 f"filter's bound is {design.LF_BOUND * 100:g} %. " if least > design.BOUND else "")
+              + f"The common scale (r_max + r_min) / 2 must also lie within {design.SCALE_BOUND * 100:g} % of 1. "
+              "Inside the bounds the least worst ratio error is taken, then the least worst node error, the fewest "
+              "sites and the smaller side. The C2 fault builds C2 from half its units, so counts whose half-C2 the "
+              "array cannot place are refused: C2's count is even, and its half leaves at most one odd count.", "",
+              "| j | C_j (pF) | units | n_j C_unit (pF) | W_j (fF) | P_j (fF) | T_j (pF) | T_j / C_j |",
+              "|---|---|---|---|---|---|---|---|"]
+    for j in range(4):
+        lines.append(f"| {j + 1} | {d.c[j] * 1e12:.4f} | {u.counts[j]} | {u.counts[j] * u.unit_f * 1e12:.4f} | "
+                     f"{u.wiring_f[j] * 1e15:.1f} | {parasitic[j] * 1e15:.1f} | {totals[j] * 1e12:.4f} | "
+                     f"{totals[j] / d.c[j]:.4f} |")
+    lines += ["", f"- unit: {u.side_um:.3f} um square, {u.unit_f * 1e15:.2f} fF",
               f"- counts C1..C4: {', '.join(map(str, u.counts))} ({sum(u.counts)} units), grid {u.grid[0]} x "
-              f"{u.grid[1]}, {u.sites} sites with the ring",
-              f"- worst ratio error {u.ratio_error * 100:.3f} %, common scale {u.scale:.5f} (the trim absorbs it)",
-              f"- deviation from the Butterworth, 1 kHz to 455 kHz, ideal integrators with these capacitors "
-              f"(common scale out): {design.deviation_db(real):.3f} dB", ""]
+              f"{u.grid[1]}, {u.sites} sites with the ring; half-C2 {', '.join(map(str, _halved(u.counts)))}",
+              f"- worst ratio error {u.ratio_error * 100:.3f} %, worst node error {u.total_error * 100:.3f} %, "
+              f"common scale {u.scale:.5f}",
+              f"- deviation from the Butterworth, 1 kHz to 455 kHz, ideal integrators with the totals "
+              f"(common scale out): {design.deviation_db([t / u.scale for t in totals]):.3f} dB",
+              f"- the first candidate by this order is the library's: {_tick(same)}", ""]
     lines += ["The worst ratio error is the figure minimised; it weighs every capacitor alike, and the "
-              "deviation row does not. Other count sets within the budget, by worst ratio error:", "",
-              "| counts | sites | worst ratio error | deviation (dB) |", "|---|---|---|---|"]
-    for err, cnt, total in alternatives(d.c)[:5]:
-        scale = design.ratio_error(cnt, 1.0, d.c, [0.0] * 4)[1]
-        lines.append(f"| {', '.join(map(str, cnt))} | {total} | {err * 100:.3f} % | "
-                     f"{design.deviation_db([n * 1.0 / scale for n in cnt]):.3f} |")
+              f"deviation row does not. The count sets within {2 * design.LF_BOUND * 100:g} %, twice the bound, "
+              "each at the side of its least worst node error:", "",
+              "| counts | side (um) | sites | worst ratio error | worst node error | deviation (dB) |",
+              "|---|---|---|---|---|---|"]
+    wide: dict[tuple[int, ...], design.Units] = {}
+    for c in design.candidates(d.c, parasitic, wiring=design.array_wiring, bound=2 * design.LF_BOUND,
+                               halved=design.HALVED):
+        key = tuple(c.counts)
+        if key not in wide or c.total_error < wide[key].total_error:
+            wide[key] = c
+    for c in sorted(wide.values(), key=lambda c: c.ratio_error):
+        t = [n * c.unit_f + w + q for n, w, q in zip(c.counts, c.wiring_f, parasitic)]
+        lines.append(f"| {', '.join(map(str, c.counts))} | {c.side_um:.3f} | {c.sites} | {c.ratio_error * 100:.3f} % | "
+                     f"{c.total_error * 100:.3f} % | {design.deviation_db([x / c.scale for x in t]):.3f} |")
     lines += [""]
     return u, ok_all
 
 
-def alternatives(c_f) -> list:
-    """Count sets near the ratios of c_f within the budget, by worst ratio error (no parasitics)."""
-    out = set()
-    for n4 in range(4, 40):
-        base = [round(n4 * c / c_f[3]) for c in c_f]
-        for dd in itertools.product(range(-2, 3), repeat=3):
-            cnt = (base[0] + dd[0], base[1] + dd[1], base[2] + dd[2], n4)
-            if min(cnt) < 1 or sum(x % 2 for x in cnt) > 1:
-                continue
-            total = design.sites(list(cnt))[2]
-            if total <= design.SITE_BUDGET:
-                out.add((design.ratio_error(cnt, 1.0, c_f, [0.0] * 4)[0], cnt, total))
-    return sorted(out)
+def _halved(counts: list[int]) -> list[int]:
+    half = list(counts)
+    half[design.HALVED] //= 2
+    return half
 
 
 def ac_section(lines: list[str], workdir: Path) -> tuple[float, bool]:

@@ -1,9 +1,9 @@
 """Design review D1: what the filter's MIM array, as extracted, costs the leapfrog network's response.
 
-Reads signoff's extraction of the array (build/signoff/primitives/netlists/mim_u14p09_40_41_28_10.spice,
-written by `signoff run signoff/primitives.toml`; parasitics "c"): its MIM devices, each net's wiring
-capacitance to ground (vss and the substrate, one node in the filter) and the couplings between the
-capacitors' nets. Node j of the network is net c_j, the top plates of C_j.
+Reads signoff's extraction of the array (build/signoff/primitives/netlists/NAME.spice, NAME the
+library's LF4_MIM, written by `signoff run signoff/primitives.toml`; parasitics "c"): its MIM devices,
+each net's wiring capacitance to ground (vss and the substrate, one node in the filter) and the
+couplings between the capacitors' nets. Node j of the network is net c_j, the top plates of C_j.
 
 The network is the ideal LF integrator chain of docs/calc/output_load.py with a capacitance matrix in
 place of the grounded C_j: gm (V_(j-1) - V_fj) = s sum_k K_jk V_k, K_jj the total at node j, K_jk = -C_jk.

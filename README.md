@@ -47,6 +47,12 @@ OTAs and their cascode replica. The tail current that all eight tails share move
 mismatch. Its rows are in `signoff/filter.toml`, and its trim law, mismatch, trim reach,
 characterisation and start-up are in `docs/bias.md`.
 
+The filter `lf4_filter` (`baocel/blocks/lf4_filter.py`) joins four `ota_deg` in the leapfrog
+connection on `bias_cgm`, with C1..C4 of one MIM array whose unit counts hold each node's extracted total
+to the design. It has a schematic and no layout yet, so signoff judges its rows on the schematic. Every
+filter bench trims by one successive-approximation search, which `benches/filter_decks.py` writes into
+the decks of `benches/lf4/`. Its rows, trim, views, crossings and faults are in `docs/filter.md`.
+
 `signoff/pending` lists every item of the specification that is not built or not met yet.
 
 ## Commands
@@ -60,8 +66,9 @@ On a fresh machine, from the project's root:
 PYTHON=/path/to/python3.11` names another), from the pinned `requirements.txt`. It remakes `.venv` when
 either the requirements or the interpreter's version differ from what it was made with, and stops with
 one line when Python 3.11 or a tool is missing. Other targets: `size` (rewrites the committed
-`docs/sizing.md`), `netlists` (rewrites the committed `netlists/*.spice`), `layout`, `geometry`,
-`signoff`, `clean`. signoff's `[[rebuilt]]` fails a committed report or netlist that differs from the one the code writes now.
+`docs/sizing.md`), `netlists` (rewrites the committed `netlists/*.spice`), `benches` (rewrites the
+committed `benches/lf4/*.sp`), `layout`, `geometry`,
+`signoff`, `clean`. signoff's `[[rebuilt]]` fails a committed report, netlist or bench that differs from the one the code writes now.
 
 ## Tools it needs
 
@@ -82,14 +89,18 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
                              mirror_array.py, mim_array.py, ringed_device.py (each ring around one
                              device, as it is signed off)
     baocel/library.py        the cells signed off, with their sizes
-    baocel/blocks/           ota.py (ota_deg) and bias.py (bias_cgm), both views, from the primitives
+    baocel/blocks/           ota.py (ota_deg) and bias.py (bias_cgm), both views, from the primitives;
+                             lf4_filter.py, the filter's schematic
     baocel/checks/           the geometric check (python -m baocel geometry): cell.py (the reading of a
                              built GDS), centroid.py, ring.py, mim.py, geometry.py (the driver)
-    benches/                 ngspice decks of the project's own rows; margin.py and trim_sweep.py read their logs
+    benches/                 ngspice decks of the project's own rows; margin.py and trim_sweep.py read their logs;
+                             filter_decks.py writes the filter's decks, lf4/, around its trim search
     study/                   the OTA study: lf4_ota.py (candidates in the filter at seven corners),
                              network.py (the LF network in numpy), gm_span.py, crossings.py; the bias's:
                              bias_targets.py (and its table), trim_law.py, bias_curve.py, bias_crossings.py,
-                             bias_mismatch.py, bias_reach.py
+                             bias_mismatch.py, bias_reach.py; the filter's: filter_sweep.py (the trim by a
+                             32-code sweep), filter_crossings.py, filter_assembled.py (an extracted view
+                             joined from the extracted cells)
     tools/                   step (CI step timer), extract_paper.py (the paper's printed numbers to fixtures)
     netlists/                schematic views (generated; each header names its generator)
     signoff/                 configurations, the locked limits, pending
@@ -97,5 +108,5 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
                              design, extracted from the paper's text), faults/ (planted-bug patches)
     doc/design_review.rst    the design review's findings: failing case, severity, fix, the test or run
                              that covers each
-    docs/                    sizing.md (generated), ota.md (the OTA study), bias.md, misses.md, calc/, attempts/
+    docs/                    sizing.md (generated), ota.md (the OTA study), bias.md, filter.md, misses.md, calc/, attempts/
                              (the records of rows out of reach)
