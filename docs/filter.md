@@ -30,15 +30,16 @@ the filter on the schematic (the items `ROW/schematic`).
 Each node's total, with the array's wiring, the OTAs that hang on it, the block's wiring and the middle
 of the output load, is held to the design's C_j (docs/sizing.md, section 4, which `baocel.sizing.design`
 writes). C1..C4 are 50, 50, 34 and 10 units of 12.06 um (298.2 fF a unit at the nominal corner), 196
-sites with the dummy ring. The extracted array (`signoff run signoff/primitives.toml`, 2026-12-24
-10:25 UTC) gives these totals:
+sites with the dummy ring. The array's wiring is the sizing's model, fitted to two extracted arrays; the
+last column puts the extracted array of these counts (`signoff run signoff/primitives.toml`, 2026-12-24
+10:25 UTC) in its place:
 
-| node | C_j (pF) | units (pF) | array wiring (fF) | OTAs (fF) | block wiring and load (fF) | total / C_j |
-|---|---|---|---|---|---|---|
-| V1 | 16.138 | 14.908 | 1045 | 281 (one output, one input) | 20 | 1.0070 |
-| V2 | 16.628 | 14.908 | 1099 | 481 (one output, two inputs) | 20 | 0.9928 |
-| V3 | 11.411 | 10.138 | 819 | 481 | 20 | 1.0032 |
-| V4 | 4.035 | 2.982 | 296 | 481 | 270 | 0.9990 |
+| node | C_j (pF) | units (pF) | array wiring (fF) | OTAs (fF) | block wiring and load (fF) | total / C_j | with the extracted array |
+|---|---|---|---|---|---|---|---|
+| V1 | 16.138 | 14.908 | 1045 | 281 (one output, one input) | 20 | 1.0072 | 1.0070 |
+| V2 | 16.628 | 14.908 | 1099 | 481 (one output, two inputs) | 20 | 0.9928 | 0.9928 |
+| V3 | 11.411 | 10.138 | 819 | 481 | 20 | 1.0040 | 1.0032 |
+| V4 | 4.035 | 2.982 | 296 | 481 | 270 | 0.9984 | 0.9990 |
 
 The OTA's input and output capacitance are the extracted cell's at tt (199.8 and 81.0 fF, rows
 `ota_c_in` and `ota_c_out`). The common scale is 1.0000 and the worst node 0.72 % off, which is also the
@@ -101,7 +102,9 @@ The deviation is the largest |H| against the Butterworth at 455 kHz from 1 kHz t
 normalised. Its window ends at 455.5 kHz, between the 455 kHz point and the next (476.4 kHz), and the run
 is void unless its last point is 455 kHz within 1 Hz: ngspice places that point at 455000.0000000049 Hz,
 so a window that ended at 455e3 would stop one point short (design review R17). Spans count codes of
-3 % between 455 kHz and fc at code 0 (below) and code 31 (above).
+3 % between 455 kHz and fc at code 0 (below) and code 31 (above). The reach rows judge the `trim_span`
+bench over 40 mismatch samples, `span_low_codes` at ff_cold and `span_high_codes` at ss_hot; each sample
+runs both end codes, one AC run more than the reach needs, for one deck.
 
 The measures are tested in CI on the ideal LF network, an `lf4_filter` of ideal integrators
 (`tests/cases/lf4_ideal.py`, `tests/test_filter_benches.py`). With every tau scaled by 1/0.97 the ac
@@ -205,8 +208,10 @@ lower, and the extracted ss_hot then keeps under 2 codes at code 31.
 
 The assembled view misses one row: `deviation_loaded` at ff_cold, 0.523 dB against 0.5, with the trim
 landed 1.16 % high and C4 0.25 pF light. It is an estimate (the block's wiring is not drawn, and the
-cells are joined without it); the layout issue judges it on the real extraction, where the remedy, if
-it is still needed, is a published load range whose light end is above 0 pF.
+cells are joined without it); the layout issue judges it on the real extraction. On the assembled view
+the ac bench at ff_cold reads 0.503, 0.483, 0.462 and 0.292 dB with 0.05, 0.1, 0.15 and 0.6 pF at `out`
+(0.392 dB at ff_hot with 0.1 pF; a run of the assembled netlist with the bench's load changed,
+2026-12-24 11:05 UTC), so a published range whose light end is 0.1 pF would hold it.
 
 ## Crossings
 
@@ -226,6 +231,17 @@ The filter works at every crossing: every specification row holds. The two cross
 slow transistors miss the span row at the low end, as ff_cold and ff_hot do, on the light schematic;
 `deviation_loaded` reads 0.491 dB at ss_low_rc_cold, where the trim lands 1.2 % high. They are listed
 here and in the review table (R28), and are to be rerun on the extraction with the layout.
+
+## Cost
+
+On one core (`taskset` and `signoff sim ... --schematic -j 1`, 2026-12-24 11:20 UTC) a trimmed run of the
+schematic takes 1.8 s, of which the search is about 1.5 s; the seven corners of `ac` take 12.7 s,
+`deviation_loaded` 9.7 s, `supply` 11.6 s, `trim_span` with its 80 mismatch samples 82.8 s, and the 40
+samples of `offset` 47.0 s. With the four fault entries, about 110 s more (the offset fault 50 s), the
+filter adds about 4.6 core-minutes to CI. The clean-clone `.ci/run` pinned to two cores took 731.9 s,
+against 526 s before the filter (2026-12-24 11:15 UTC). A trimmed run of the assembled extracted view
+takes 13.9 s with the OTA's "rc" extraction; with "c" throughout, as the layout will be extracted
+(design review R29: 5.2 to 5.5 s a run), the same rows and faults cost about 14 core-minutes.
 
 ## Faults
 

@@ -2,8 +2,8 @@
 
 Test cases that fail and stay in, each an expected failure with its reason. None fails CI.
 With the filter `lf4_filter` on its schematic (its block, benches, trim search, capacitor counts, faults
-and studies) `make test` runs 451 tests: 449 pass and two are expected failures, listed below (local run,
-2026-12-24 11:13 UTC).
+and studies) `make test` runs 451 tests: 449 pass and two are expected failures, listed below
+(clean-clone `.ci/run` pinned to two cores, 2026-12-24 11:15 UTC).
 With the repair of the bias's common tail mismatch (its shares by hand and by gate shift, the trim reach
 study's reader, the copies of R_B in the benches), `make test` runs 392 tests: 391 pass and one is an
 expected failure, listed below (clean-clone `.ci/run` pinned to two cores, 2026-12-24). With the bias
