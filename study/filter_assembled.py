@@ -18,10 +18,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from baocel.sizing.design import BLOCK_WIRING_F
-from study.crossings import RES_CELLS
-from study.filter_crossings import BENCHES, CONFIG, judge, limit, rows
+from study.filter_crossings import BENCHES, CONFIG, bench_deck, judge, limit, rows
 from study.gm_span import table
-from study.lf4_ota import ROOT, corner_header, corners, run
+from study.lf4_ota import ROOT, corners, run
 
 SCHEMATIC = ROOT / "netlists" / "lf4_filter.spice"
 TOP = "lf4_filter"
@@ -174,10 +173,7 @@ def fresh(cells: tuple[str, ...] = ("ota_deg", "bias_cgm")) -> None:
 
 
 def deck(netlist: Path, corner: str, bench: str, seed: int | None = None) -> str:
-    lines = (ROOT / "benches" / "lf4" / f"{bench}.sp").read_text().split("\n")
-    head = corner_header(corners()[corner], mismatch=seed is not None, extra=(RES_CELLS,)).rstrip()
-    sample = [] if seed is None else [f".option seed={seed}"]
-    return "\n".join([f"{lines[0]}, at {corner}", head, *sample, f".include {netlist}", *lines[1:]])
+    return bench_deck(bench, corners()[corner], f"at {corner}", netlist, seed)
 
 
 def one(point: tuple[str, Path, str, str, int | None]) -> dict[str, float]:

@@ -49,10 +49,16 @@ def judge(row: dict, figures: dict[str, float]) -> tuple[bool, str]:
     return True, ""
 
 
-def deck(name: str, bench: str) -> str:
+def bench_deck(bench: str, corner: dict, where: str, netlist=NETLIST, seed: int | None = None) -> str:
+    """A bench of benches/lf4 on the netlist, with the kit's models at the corner, as signoff would run it."""
     lines = (ROOT / "benches" / "lf4" / f"{bench}.sp").read_text().split("\n")
-    head = corner_header(CROSSINGS[name], extra=(RES_CELLS,)).rstrip()
-    return "\n".join([f"{lines[0]}, at the crossing {name}", head, f".include {NETLIST}", *lines[1:]])
+    head = corner_header(corner, mismatch=seed is not None, extra=(RES_CELLS,)).rstrip()
+    sample = [] if seed is None else [f".option seed={seed}"]
+    return "\n".join([f"{lines[0]}, {where}", head, *sample, f".include {netlist}", *lines[1:]])
+
+
+def deck(name: str, bench: str) -> str:
+    return bench_deck(bench, CROSSINGS[name], f"at the crossing {name}")
 
 
 def crossing_bench(point: tuple[str, str]) -> dict[str, float]:

@@ -20,6 +20,7 @@ from dataclasses import asdict, dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
+from baocel.blocks import lf4_filter
 from baocel.pdk import PDK_ROOT, mim_area_model
 from baocel.sizing.butterworth import butterworth, magnitude_db
 
@@ -126,7 +127,7 @@ def replica(k: Candidate, node: str = "vcasc", sink: str = "irep", current: str 
 
 
 # OTA j: non-inverting input, inverting input, output (the LF connection, F: f12 = f23 = f34 = f44 = 1)
-TAPS = (("in", "v2", "v1"), ("v1", "v3", "v2"), ("v2", "v4", "v3"), ("v3", "v4", "v4"))
+TAPS = lf4_filter.TAPS
 
 # node j: OTA j's output, and the inputs that V_j drives
 NODE_LOAD = {1: ("out1", "inp2"), 2: ("out2", "inn1", "inp3"), 3: ("out3", "inn2", "inp4"),

@@ -14,9 +14,11 @@ import re
 import subprocess
 from pathlib import Path
 
+from baocel.blocks.lf4_filter import TAPS as BLOCK_TAPS
 from baocel.sizing.design import GM, lf_design
 
-TAPS = (("in", "v2", "v1"), ("v1", "v3", "v2"), ("v2", "out", "v3"), ("v3", "out", "out"))
+# the block's connection, V4 being the port out
+TAPS = tuple(tuple("out" if node == "v4" else node for node in tap) for tap in BLOCK_TAPS)
 
 
 def subckt(scale: float = 1.0, c2: float = 1.0, load_pf: float = 0.0, gm0: float = GM, ratio: float = 1.0,
