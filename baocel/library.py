@@ -6,7 +6,7 @@ from functools import lru_cache
 from typing import Callable
 
 from baocel.blocks import bias
-from baocel.blocks.lf4_filter import lf4_filter
+from baocel.blocks.lf4_filter import lf4_filter, lf4_layout
 from baocel.blocks.ota import cascode_name, mim_unit_name, ota_deg
 from baocel.primitives.mim_array import capacitor_nets, mim_array
 from baocel.primitives.mirror_array import mirror_array
@@ -31,8 +31,8 @@ LF4_MIM = "mim_u12p06_50_50_34_10"
 
 # MIM arrays: the unit side (um) and the unit counts of c1, c2, ... Both views are built from these, and
 # the geometric check holds the layout's capacitors to them. The second array holds 4 and 2 units of
-# 14.09 um, the unit of the OTA's lead capacitor and of the filter's first counts; the unit's value is
-# measured on it.
+# 14.09 um, the unit of the filter's first counts and of the OTA's first lead capacitor; the unit's value
+# is measured on it.
 MIM_ARRAYS: dict[str, Callable[[], tuple[float, list[int]]]] = {
     LF4_MIM: lambda: (lf4_units().side_um, lf4_units().counts),
     "mim_u14p09_4_2": lambda: (14.09, [4, 2]),
@@ -98,14 +98,17 @@ PRIMITIVES: dict[str, Callable] = {
 
 # The degenerated OTA. Its pair, load and degeneration are the signed-off cells above, by name; the
 # cascodes (two pfets of OTA_CASCODE_FINGERS fingers of W/L um) and the lead capacitor (two anti-parallel
-# MIM units of the filter's unit side, 0.81 pF together) are drawn by baocel.blocks.ota.
+# MIM units of 14.7 um, 0.88 pF together) are drawn by baocel.blocks.ota. The lead was 14.09 um (0.81 pF)
+# until the filter was laid out: there the ff corners, which trim at codes 3 to 5, peaked 0.504 dB over the
+# Butterworth with no load on out. 15.5 um cut that to 0.443 dB but drooped ss_hot until the trim kept
+# 1.80 codes above it; 14.7 um keeps both rows (docs/filter.md, the lead).
 OTA_PAIR = "pair_abba_w60l2_split"
 OTA_LOAD = "mirror_pfet_w3l6_2to2"
 OTA_DEGENERATION = RES_DEGENERATION
 OTA_CASCODE_W = 8
 OTA_CASCODE_L = 0.5
 OTA_CASCODE_FINGERS = 2
-OTA_LEAD_SIDE = 14.09
+OTA_LEAD_SIDE = 14.7
 
 # The constant-gm bias's ratio stage, in fingers of 16/2 um: BIAS_FIXED in the diode beside its switched
 # segments of 1 to 16 fingers, BIAS_BASE in the base output beside its steered legs of 1 to 16. The layout
@@ -122,12 +125,18 @@ BLOCKS: dict[str, Callable] = {
     "ota_deg": lambda: ota_deg(build(OTA_PAIR), build(OTA_DEGENERATION), build(OTA_LOAD), OTA_CASCODE_W,
                                OTA_CASCODE_L, OTA_CASCODE_FINGERS, OTA_LEAD_SIDE),
     "bias_cgm": lambda: bias.bias_cgm(build(RES_BIAS), build(RES_COPY), build(BIAS_MIRROR), build(BIAS_TAILS), BIAS_FIXED, BIAS_BASE),
+    "lf4_filter": lambda: filter_block(build("ota_deg"), build("bias_cgm"), build(LF4_MIM)),
 }
 
+
+def filter_block(ota, bias_cell, array):
+    """(module, Cell) of lf4_filter from the (module, Cell) of its OTA, bias and capacitor array."""
+    return (lf4_filter(ota[0], bias_cell[0], array[0]),
+            lf4_layout("lf4_filter", ota[1], bias_cell[1], array[1]))
+
+
 # Cells with a schematic and no layout yet: build gives (module, None), and only netlists are written.
-SCHEMATICS: dict[str, Callable] = {
-    "lf4_filter": lambda: (lf4_filter(build("ota_deg")[0], build("bias_cgm")[0], build(LF4_MIM)[0]), None),
-}
+SCHEMATICS: dict[str, Callable] = {}
 
 # The sub-cells of each block and how often each is placed.
 PARTS: dict[str, dict[str, int]] = {
@@ -137,6 +146,7 @@ PARTS: dict[str, dict[str, int]] = {
                  bias.PULL_UP_CELL: 1, bias.DIODE_ROW: 1, bias.OUTPUT_ROWS[0]: 1, bias.OUTPUT_ROWS[1]: 1,
                  bias.SWITCH_CELL: bias.BITS, bias.CASCODE_CELL: 1, bias.REPLICA_CELL: 1,
                  mim_unit_name(bias.DECAP_SIDE): 1},
+    "lf4_filter": {"bias_cgm": 1, "ota_deg": 4, LF4_MIM: 1},
 }
 
 # What the geometric check expects of each cell's devices: "matched", a matched set whose groups share
@@ -166,6 +176,7 @@ DEVICES: dict[str, str] = {
     "mim_u14p09_4_2": "mim",
     "ota_deg": "block",
     "bias_cgm": "block",
+    "lf4_filter": "block",
 }
 
 

@@ -17,7 +17,6 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from baocel.sizing.design import BLOCK_WIRING_F
 from study.filter_crossings import BENCHES, CONFIG, bench_deck, judge, limit, rows
 from study.gm_span import table
 from study.lf4_ota import ROOT, corners, run
@@ -36,6 +35,9 @@ ASSEMBLED = WORK / "assembled" / "lf4_filter.spice"
 REACH = {"ff_cold": "span_low_codes", "ss_hot": "span_high_codes"}
 REACH_MIN = 1.0
 MAX_JOBS = 3
+# the block's wiring as estimated before the layout: 20 fF a node (the laid-out filter measures 12.6 to
+# 20.2 fF, baocel.sizing.design.BLOCK_WIRING_F)
+BLOCK_WIRING_F = 20e-15
 
 
 def cards(text: str) -> list[str]:

@@ -392,7 +392,8 @@ def offset_sigma(k: Candidate, samples: int = 200, jobs: int = 2) -> tuple[float
 
 CANDIDATES = {
     "review_2l6": Candidate("review_2l6", wl=2, ll=6, replica=2.5),
-    "load_3l6": Candidate("load_3l6"),
+    # the built cell: its lead grew from 0.81 to 0.88 pF (two units of 14.7 um) when the filter was laid out
+    "load_3l6": Candidate("load_3l6", lead_pf=0.88),
     "load_3l6_r3": Candidate("load_3l6_r3", segments=3),
     "pair120_3l6": Candidate("pair120_3l6", pair_fingers=12),
     "load_2l10": Candidate("load_2l10", wl=2, ll=10, replica=2.0),

@@ -128,4 +128,5 @@ def test_built_block_holds_its_parts(capsys):
 def test_block_with_a_switch_missing_fails():
     parts = dict(PARTS["bias_cgm"]) | {SWITCH_CELL: 4}
     f = geometry.check_cell("bias_cgm", BUILT, "block", parts=parts)
-    assert len(f) == 1 and not f[0].ok and f"{SWITCH_CELL} 5 times, not 4" in f[0].text, f[0].text
+    assert not f[0].ok and f"{SWITCH_CELL} 5 times, not 4" in f[0].text, f[0].text
+    assert all(x.ok for x in f[1:]), f

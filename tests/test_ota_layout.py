@@ -70,4 +70,5 @@ def test_built_block_holds_its_parts(capsys):
 def test_block_with_a_part_missing_fails():
     parts = dict(PARTS["ota_deg"]) | {"nokit_cell": 1}
     f = geometry.check_cell("ota_deg", BUILT, "block", parts=parts)
-    assert len(f) == 1 and not f[0].ok and "nokit_cell 0 times, not 1" in f[0].text, f[0].text
+    assert not f[0].ok and "nokit_cell 0 times, not 1" in f[0].text, f[0].text
+    assert all(x.ok for x in f[1:]), f

@@ -413,10 +413,11 @@ def test_garbled_sizing_input_fails(kwargs, says):
 
 
 def test_node_parasitics_against_the_hand_figure():
-    # tt: one input 199.78 fF, the output 81.029 fF, 20 fF of block wiring; node 4 also 250 fF of load
+    # tt: one input 199.84 fF, the output 81.049 fF; block wiring 12.6, 20.0, 20.2 and 12.8 fF; node 4
+    # also 250 fF of load
     p = design.node_parasitics()
-    assert p == pytest.approx([300.809e-15, 500.589e-15, 500.589e-15, 750.589e-15], abs=1e-20)
-    assert design.node_parasitics(load_f=0.5e-12)[3] == pytest.approx(1000.589e-15, abs=1e-20)
+    assert p == pytest.approx([293.489e-15, 500.729e-15, 500.929e-15, 743.529e-15], abs=1e-20)
+    assert design.node_parasitics(load_f=0.5e-12)[3] == pytest.approx(993.529e-15, abs=1e-20)
 
 
 @pytest.mark.parametrize("side, counts, extracted", [

@@ -24,6 +24,7 @@ class Finding:
 
     ok: bool
     text: str
+    cell: str = ""   # a block's sub-cell, by its path below the block; empty for the cell itself
 
 
 class UnreadableCell(Exception):
@@ -51,7 +52,9 @@ class CellGeometry:
         return net.expanded_name()
 
 
-def read_cell(name: str, gds: Path) -> CellGeometry:
+def read_cell(name: str, gds: Path, cell: str | None = None) -> CellGeometry:
+    """The geometry of the file's one top cell, or of the cell named `cell` and what is placed under it,
+    wherever that cell stands in the file's hierarchy."""
     if not gds.is_file():
         raise UnreadableCell(f"no GDS at {gds}")
     layout = db.Layout()
@@ -62,10 +65,15 @@ def read_cell(name: str, gds: Path) -> CellGeometry:
     # coordinates are read as integer nm: a different database unit would scale every figure
     if abs(layout.dbu - 0.001) > 1e-12:
         raise UnreadableCell(f"{gds.name} has a database unit of {layout.dbu} um, not 0.001 um")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise UnreadableCell(f"{gds.name} holds {len(tops)} top cells, not one")
-    top = tops[0]
+    if cell is None:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise UnreadableCell(f"{gds.name} holds {len(tops)} top cells, not one")
+        top = tops[0]
+    else:
+        top = layout.cell(cell)
+        if top is None:
+            raise UnreadableCell(f"{gds.name} holds no cell {cell}")
     if top.bbox().empty():
         raise UnreadableCell(f"{gds.name}: cell {top.name} holds no shapes")
     index = {key: layout.layer(*gds_layer) for key, gds_layer in GDS.items()}   # an absent layer is empty

@@ -64,6 +64,7 @@ class Instance:
     cell: "Cell"
     x: int
     y: int
+    name: str = ""
 
     def __post_init__(self) -> None:
         _on_grid(self.x, self.y)
@@ -92,8 +93,9 @@ class Cell:
         cy = (r.y0 + r.y1) // 2 // GRID * GRID
         return self.label(r.layer, cx, cy, text, port)
 
-    def place(self, cell: "Cell", x: int, y: int) -> Instance:
-        inst = Instance(cell, x, y)
+    def place(self, cell: "Cell", x: int, y: int, name: str = "") -> Instance:
+        """`name`, where given, is the instance's name in Magic and so in the extracted netlist."""
+        inst = Instance(cell, x, y, name)
         self.instances.append(inst)
         return inst
 

@@ -24,6 +24,8 @@ def _cell_body(cell: Cell) -> list[str]:
         out.append(f"box {_um(inst.x)} {_um(inst.y)} {_um(inst.x)} {_um(inst.y)}")
         # without a reference point Magic puts the child's bounding box, not its origin, at the box
         out.append(f"getcell {inst.cell.name} child 0 0")
+        if inst.name:
+            out.append(f"identify {inst.name}")
     index = 0
     for lab in cell.labels:
         out.append(f"box {_um(lab.x)} {_um(lab.y)} {_um(lab.x)} {_um(lab.y)}")

@@ -26,10 +26,10 @@ even, and its half must leave at most one odd count too.
 The filter's node capacitance, measured: W_j by array_wiring, fitted to the extractions of two arrays
 (40, 41, 28, 10 units of 14.09 um; 50, 50, 34, 10 of 11.935 um); the OTA's by
 `signoff sim signoff/filter.toml ota_small --corner CORNER` on build/extracted/ota_deg.spice
-(2026-12-24 10:05 UTC). Node 1 holds one OTA output and one input, nodes 2 to 4 one output and two
-inputs; node 4 also holds the middle of the 0 to 0.5 pF output load. The wiring between the OTAs and
-the array is not drawn yet; 20 fF a node stands for it, the middle of the 0 to 40 fF of design review
-R30. A coupling between two nodes counts in full at each: it loads the node as a capacitor to ground
+(2026-12-24 14:40 UTC). Node 1 holds one OTA output and one input, nodes 2 to 4 one output and two
+inputs; node 4 also holds the middle of the 0 to 0.5 pF output load. The block's wiring between the OTAs
+and the array is measured on the laid-out filter's extraction, 12.6 to 20.2 fF a node, where the schematic
+issue had taken 20 fF a node. A coupling between two nodes counts in full at each: it loads the node as a capacitor to ground
 while the other node is held, and what it carries from the other node's voltage no count can subtract
 (docs/calc/mim_parasitics.py weighs it on the response).
 """
@@ -60,18 +60,21 @@ SCALE_BOUND = 0.003     # the common scale (r_max + r_min) / 2 against 1 (design
 LF_BOUND = 0.0075
 
 # OTA capacitance by corner, fF: (one input, the other input and the output held; the output), 455 kHz,
-# extracted ota_deg (`signoff sim signoff/filter.toml ota_small --corner CORNER`, 2026-12-24 10:05 UTC)
+# extracted ota_deg with its lead of 14.7 um units (`signoff sim signoff/filter.toml ota_small`,
+# 2026-12-24 14:40 UTC)
 OTA_C_FF = {
-    "tt": (199.78, 81.029),
-    "tt_cold": (197.94, 80.427),
-    "tt_hot": (198.33, 81.641),
-    "ss_cold": (192.79, 82.37),
-    "ss_hot": (193.75, 83.693),
-    "ff_cold": (204.38, 78.3),
-    "ff_hot": (203.91, 79.391),
+    "tt": (199.84, 81.049),
+    "tt_cold": (198.0, 80.448),
+    "tt_hot": (198.4, 81.662),
+    "ss_cold": (192.86, 82.395),
+    "ss_hot": (193.83, 83.719),
+    "ff_cold": (204.43, 78.316),
+    "ff_hot": (203.97, 79.406),
 }
 OTA_INPUTS = (1, 2, 2, 2)       # OTA inputs on node j; each node holds one output
-BLOCK_WIRING_F = 20e-15         # OTAs to the array, not drawn yet: the middle of R30's 0 to 40 fF
+# the block's wiring at each node, OTAs to the array, beyond the array's and the OTAs' own: the laid-out
+# lf4_filter's extraction (`python -m study.filter_nodes`, 2026-12-24 14:45 UTC)
+BLOCK_WIRING_F = (12.6e-15, 20.0e-15, 20.2e-15, 12.8e-15)
 LOAD_F = 0.25e-12               # on node 4: the middle of the published 0 to 0.5 pF
 HALVED = 1                      # C2: the fault c2_half_units builds it from half its units
 
@@ -141,7 +144,7 @@ def _grid(n: int, odd: bool) -> tuple[int, int, int]:
 def node_parasitics(corner: str = "tt", load_f: float = LOAD_F) -> list[float]:
     """P_j of the filter's nodes in F: the OTAs' capacitance at the corner, the block's wiring, the load."""
     c_in, c_out = OTA_C_FF[corner]
-    p = [(c_out + k * c_in) * 1e-15 + BLOCK_WIRING_F for k in OTA_INPUTS]
+    p = [(c_out + k * c_in) * 1e-15 + w for k, w in zip(OTA_INPUTS, BLOCK_WIRING_F)]
     p[-1] += load_f
     return p
 

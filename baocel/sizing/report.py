@@ -198,8 +198,9 @@ def design_section(lines: list[str]) -> tuple[design.Units, bool]:
               "fitted to the extractions of the arrays of 40, 41, 28, 10 units of 14.09 um and 50, 50, 34, 10 of "
               "11.935 um (`design.array_wiring`). P_j holds the extracted OTA "
               f"at tt (one input {c_in:.2f} fF, the output {c_out:.2f} fF; node 1 holds one output and one input, "
-              f"nodes 2 to 4 one output and two inputs), {design.BLOCK_WIRING_F * 1e15:.0f} fF of wiring between the "
-              "OTAs and the array, not drawn yet (the middle of design review R30's 0 to 40 fF), and "
+              f"nodes 2 to 4 one output and two inputs), the block's wiring between the OTAs and the array, "
+              f"{', '.join(f'{w * 1e15:.1f}' for w in design.BLOCK_WIRING_F)} fF at nodes 1 to 4 as the laid-out "
+              "filter's extraction gives it (`python -m study.filter_nodes`), and "
               f"{design.LOAD_F * 1e12:.2f} pF at node 4, the middle of the 0 to 0.5 pF output load.", "",
               f"R30 asks each T_j within {design.BOUND * 100:g} % of C_j. "
               + (f"No counts within the budget reach it: the least worst node error is {least * 100:.2f} %, so the "

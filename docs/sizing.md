@@ -154,31 +154,31 @@ Equal transconductance g_m = 30.14 uS (section VI-C prints 30.14 uS), f_c = 455 
 
 MIM unit counts (`design.quantise`, as `baocel.library.lf4_units` calls it): the kit's cap_mim_m3_1 model, C = 2.00 fF/um2 x (w + 0.15 um)^2 at the nominal corner; budget 200 sites with the dummy ring.
 
-Node j's total T_j = n_j C_unit + W_j + P_j is held to C_j. W_j is the array's own wiring on net c_j, with its couplings to the other capacitors' nets counted in full: a coupling loads node j as a capacitor to ground when the other node is held, and the part that no count subtracts, the coupling's share of the other node's voltage, is left to the response (docs/calc/mim_parasitics.py). W_j = n_j (0.1141 fF/um2 x w^2 + 1.15 fF x (j - 1)) + 0.1300 fF a um of the capacitor's tracks, w the unit's side, fitted to the extractions of the arrays of 40, 41, 28, 10 units of 14.09 um and 50, 50, 34, 10 of 11.935 um (`design.array_wiring`). P_j holds the extracted OTA at tt (one input 199.78 fF, the output 81.03 fF; node 1 holds one output and one input, nodes 2 to 4 one output and two inputs), 20 fF of wiring between the OTAs and the array, not drawn yet (the middle of design review R30's 0 to 40 fF), and 0.25 pF at node 4, the middle of the 0 to 0.5 pF output load.
+Node j's total T_j = n_j C_unit + W_j + P_j is held to C_j. W_j is the array's own wiring on net c_j, with its couplings to the other capacitors' nets counted in full: a coupling loads node j as a capacitor to ground when the other node is held, and the part that no count subtracts, the coupling's share of the other node's voltage, is left to the response (docs/calc/mim_parasitics.py). W_j = n_j (0.1141 fF/um2 x w^2 + 1.15 fF x (j - 1)) + 0.1300 fF a um of the capacitor's tracks, w the unit's side, fitted to the extractions of the arrays of 40, 41, 28, 10 units of 14.09 um and 50, 50, 34, 10 of 11.935 um (`design.array_wiring`). P_j holds the extracted OTA at tt (one input 199.84 fF, the output 81.05 fF; node 1 holds one output and one input, nodes 2 to 4 one output and two inputs), the block's wiring between the OTAs and the array, 12.6, 20.0, 20.2, 12.8 fF at nodes 1 to 4 as the laid-out filter's extraction gives it (`python -m study.filter_nodes`), and 0.25 pF at node 4, the middle of the 0 to 0.5 pF output load.
 
 R30 asks each T_j within 0.3 % of C_j. No counts within the budget reach it: the least worst node error is 0.72 %, so the filter's bound is 0.75 %. The common scale (r_max + r_min) / 2 must also lie within 0.3 % of 1. Inside the bounds the least worst ratio error is taken, then the least worst node error, the fewest sites and the smaller side. The C2 fault builds C2 from half its units, so counts whose half-C2 the array cannot place are refused: C2's count is even, and its half leaves at most one odd count.
 
 | j | C_j (pF) | units | n_j C_unit (pF) | W_j (fF) | P_j (fF) | T_j (pF) | T_j / C_j |
 |---|---|---|---|---|---|---|---|
-| 1 | 16.1381 | 50 | 14.9084 | 1045.5 | 300.8 | 16.2548 | 1.0072 |
-| 2 | 16.6275 | 50 | 14.9084 | 1098.7 | 500.6 | 16.5077 | 0.9928 |
-| 3 | 11.4113 | 34 | 10.1377 | 818.8 | 500.6 | 11.4571 | 1.0040 |
-| 4 | 4.0345 | 10 | 2.9817 | 295.8 | 750.6 | 4.0281 | 0.9984 |
+| 1 | 16.1381 | 50 | 14.9084 | 1045.5 | 293.5 | 16.2474 | 1.0068 |
+| 2 | 16.6275 | 50 | 14.9084 | 1098.7 | 500.7 | 16.5079 | 0.9928 |
+| 3 | 11.4113 | 34 | 10.1377 | 818.8 | 500.9 | 11.4574 | 1.0040 |
+| 4 | 4.0345 | 10 | 2.9817 | 295.8 | 743.5 | 4.0210 | 0.9967 |
 
 - unit: 12.060 um square, 298.17 fF
 - counts C1..C4: 50, 50, 34, 10 (144 units), grid 12 x 12, 196 sites with the ring; half-C2 50, 25, 34, 10
-- worst ratio error 0.722 %, worst node error 0.723 %, common scale 1.00001
-- deviation from the Butterworth, 1 kHz to 455 kHz, ideal integrators with the totals (common scale out): 0.062 dB
+- worst ratio error 0.699 %, worst node error 0.720 %, common scale 0.99979
+- deviation from the Butterworth, 1 kHz to 455 kHz, ideal integrators with the totals (common scale out): 0.059 dB
 - the first candidate by this order is the library's: agrees
 
 The worst ratio error is the figure minimised; it weighs every capacitor alike, and the deviation row does not. The count sets within 1.5 %, twice the bound, each at the side of its least worst node error:
 
 | counts | side (um) | sites | worst ratio error | worst node error | deviation (dB) |
 |---|---|---|---|---|---|
-| 50, 50, 34, 10 | 12.060 | 196 | 0.722 % | 0.723 % | 0.062 |
-| 40, 40, 27, 8 | 13.510 | 165 | 0.782 % | 0.783 % | 0.067 |
-| 44, 44, 30, 9 | 12.850 | 187 | 1.140 % | 1.155 % | 0.070 |
-| 30, 30, 20, 6 | 15.670 | 130 | 1.207 % | 1.209 % | 0.167 |
+| 50, 50, 34, 10 | 12.060 | 196 | 0.699 % | 0.720 % | 0.059 |
+| 40, 40, 27, 8 | 13.520 | 165 | 0.861 % | 0.880 % | 0.068 |
+| 44, 44, 30, 9 | 12.855 | 187 | 1.047 % | 1.052 % | 0.066 |
+| 30, 30, 20, 6 | 15.670 | 130 | 1.183 % | 1.201 % | 0.163 |
 
 ## 5. AC proof in ngspice
 
