@@ -119,7 +119,9 @@ Findings of the plan
      - Issue 24: the entries ``c2_half_units`` (``atten_910k/schematic``, 4.12 to 8.48 dB faulty) and
        ``c2_half_units_deviation`` (``deviation/schematic``, 1.73 to 2.26 dB faulty), both caught
        (``signoff run signoff/filter.toml``, 2026-12-24 10:39 UTC); on the ideal network the search takes the first of the three crossings
-       (tests/test_filter_benches.py). Answered on the schematic; the layout issue renames the entries.
+       (tests/test_filter_benches.py). Issue 25, on the layout's extraction with both views patched:
+       ``atten_910k`` 4.96 to 11.12 dB and ``deviation`` 1.72 to 2.43 dB faulty, both caught
+       (``signoff run signoff/filter.toml``, 2026-12-24 14:50 UTC). Answered.
    * - R8
      - Three spec faults that each rebuild, re-extract and rerun a row take 31.6 min; CI runs about
        75 min on 8 cores and 90 min or more on 2.
@@ -221,7 +223,9 @@ Findings of the plan
      - ``c2_half_units`` is caught on atten_910k (24.1 dB clean, 3.76 dB faulty); its deviation entry
        stands by name while deviation is open; each fault names a row passed with margin.
      - Issue 24: ``deviation/schematic`` passes at 0.258 dB at worst, so both entries count, and both
-       are caught (``signoff run signoff/filter.toml``, 2026-12-24 10:39 UTC). Answered on the schematic.
+       are caught (``signoff run signoff/filter.toml``, 2026-12-24 10:39 UTC). On the layout's
+       extraction ``deviation`` passes at 0.350 dB and ``atten_910k`` at 23.08 dB, and all four entries
+       are caught (2026-12-24 14:50 UTC). Answered.
    * - R19
      - The offset row and its fault are 80 of 129 trimmed runs, 60 of the 120 core-minutes that two
        cores give in an hour.
@@ -240,12 +244,10 @@ Findings of the plan
        end margins hold on both views, or the view that runs out is named; no code + 1 run at code 31.
      - Issue 24: the counts (50, 50, 34, 10 of 12.06 um) take each unit's share of the extracted
        array's wiring and each node's extracted OTA capacitance: the totals are 0.993 to 1.007 C_j
-       (docs/sizing.md). The search skips code + 1 at code 31 (tests/test_filter_benches.py). The
-       schematic sits 8 % light and runs out at the low end at ff_cold and ff_hot
-       (``filter:spec:trim_span_low/schematic``, ``filter:spec:trim_reach_low/schematic``); an
-       extracted view assembled from the extracted cells holds 2.53 and 2.49 codes at the ends
-       (``study.filter_assembled``, docs/filter.md). Open on the extraction: the layout issue
-       (``unbuilt:cell:lf4_filter``).
+       (docs/sizing.md). The search skips code + 1 at code 31 (tests/test_filter_benches.py). Issue 25:
+       the laid-out block's extraction holds every node at 0.993 to 1.007 C_j with its own wiring
+       (``study.filter_nodes``), and the trim keeps 2.68 codes at ff_cold and 2.20 at ss_hot
+       (``signoff run signoff/filter.toml``, 2026-12-24 14:50 UTC). The schematic, 8 % light, is no longer judged. Answered.
    * - R21
      - The weak-inversion 20/8 x 4 load lags the mirrored half of the current 7.4 deg at 455 kHz; the
        trimmed filter reads 0.72 (tt), 0.58 (ss_hot) and 0.87 dB (ff_cold) of deviation.
@@ -298,9 +300,8 @@ Findings of the plan
        bottom (D5). fc of the filter at codes 0 and 31 without mismatch: 3.03 codes below at ff_cold and
        2.30 above at ss_hot (study/bias_reach.py, extracted bias, docs/bias.md). The filter's own rows
        ``trim_span_low`` and ``trim_span_high`` judge fc at codes 0 and 31: on the schematic 4.50 codes
-       at ss_hot and -0.001 at ff_cold (open by name, the schematic's light nodes); on the assembled
-       extracted view 2.53 and 2.49 (docs/filter.md). Answered for the bias; the filter's rows on the
-       extraction are the layout issue's.
+       at ss_hot and -0.001 at ff_cold on the schematic; on the layout's extraction 2.68 codes at ff_cold
+       and 2.20 at ss_hot (``signoff run signoff/filter.toml``, 2026-12-24 14:50 UTC; docs/filter.md). Answered.
    * - R26
      - A constant current ratio a code keeps every step at most 3 % only for r <= 1.043, which spans
        3.69 : 1 against the 4.75 : 1 needed; ss_hot then reaches 435 kHz at code 31.
@@ -328,9 +329,8 @@ Findings of the plan
        at ff_cold before and 40 of 40 after, and 40 of 40 at ss_hot both times (``study.bias_reach``).
        The filter's rows ``trim_reach_low`` (code 0 at ff_cold) and ``trim_reach_high`` (code 31 at
        ss_hot), 40 samples: on the schematic 38 of 40 under one code at ff_cold (open by name, the light
-       schematic) and every sample over 4.17 codes at ss_hot; on the assembled extracted view 1.70 and
-       2.23 codes at worst, every sample holds (docs/filter.md). Answered for the bias; the filter's rows
-       on the extraction are the layout issue's.
+       schematic) and every sample over 4.17 codes at ss_hot; on the layout's extraction every sample
+       holds, 1.50 and 1.96 codes at worst (``signoff run signoff/filter.toml``, 2026-12-24 14:50 UTC; docs/filter.md). Answered.
    * - R28
      - The filter's own need leaves 1.8 codes at each end where the span rows read 2.4 and 2.7 codes:
        the study's need and the filter's differ by about half a code.
@@ -344,14 +344,18 @@ Findings of the plan
        The top sits 0.67 codes under the study's figure, as the finding said. The filter's own need now
        stands as the rows ``trim_span_low`` and ``trim_span_high`` (see R25). At the crossings of low R/C
        with slow transistors the schematic misses ``trim_span_low`` too (0.69 and 1.79 codes;
-       ``study.filter_crossings``, docs/filter.md), to be rerun on the extraction. Answered for the bias;
-       the filter's rows on the extraction are the layout issue's.
+       ``study.filter_crossings``). On the layout's extraction they keep 3.22 and 4.35 codes, and every
+       row holds at all six crossings, ``trim_span_high`` 2.02 codes at ff_high_rc_hot the thinnest
+       (``study.filter_crossings --extracted``, 2026-12-24 14:46 UTC, docs/filter.md). Answered.
    * - R29
      - An "rc" extraction of the whole block takes a trimmed run from about 5 s to 130 s.
      - medium
      - ``lf4_filter`` is extracted with "c"; the OTA's own rows on its "rc" extraction stay the check on
        wiring resistance.
-     - Issue 25 (the filter's layout). Open: ``unbuilt:cell:lf4_filter``.
+     - Issue 25: ``lf4_filter`` is extracted with "c" (``parasitics = "c"`` in signoff/filter.toml);
+       ``ota_deg``'s own rows stay on its "rc" extraction. On two cores the filter's sign-off, its rows,
+       offset samples and fault entries took 751.6 s on two cores, and a trimmed run of the extraction about 6.5 s (docs/filter.md, cost; the closing note of issue 25 gives each part).
+       Answered; held by CI.
    * - R30
      - The capacitor counts leave the common scale to the trim: a scale 1.3 % off fails ``trim_span`` at
        ff_cold, and half of 46 units cannot be placed beside C3's odd count.
@@ -364,7 +368,10 @@ Findings of the plan
        counts (tests/test_sizing.py holds both); the 0.3 % a node is a listed miss (docs/misses.md).
        The counts 50, 50, 34, 10 of 12.06 um give a common scale of 1.0000 and a ratio error of 0.72 %
        on the extraction (docs/sizing.md); half of C2 is 25, beside three even counts, and the array
-       places it. Answered, the 0.3 % a node excepted.
+       places it. Issue 25: with the laid-out block's own wiring (12.6 to 20.2 fF a node, from its
+       extraction, ``study.filter_nodes``) the sizing recounts the same units, and the extracted totals are
+       0.9928 to 1.0066 C_j, common scale 0.9997, ratio error 0.69 % (docs/filter.md). Answered, the 0.3 %
+       a node excepted.
    * - R31
      - The Schoeffler prediction leaves out the shared tail current and the landing error, which read 2
        to 14 times the independent-tau terms.
@@ -375,7 +382,10 @@ Findings of the plan
      - Pending rows of the schematic view are left behind when the layout appears (minor).
      - low
      - The commit that names the GDS drops every ``/schematic`` row and renames the fault rows.
-     - Issue 25. Open: ``unbuilt:cell:lf4_filter``.
+     - Issue 25: the commit that names the GDS (``lf4_filter``'s [[cell]] takes ``build/gds/lf4_filter.gds``)
+       drops both ``/schematic`` rows and ``unbuilt:cell:lf4_filter``; the four fault entries name
+       ``spec:atten_910k``, ``spec:deviation``, ``spec:offset`` and ``spec:fc_error``, and each is caught
+       (``signoff run signoff/filter.toml``, 2026-12-24 14:50 UTC). Answered.
 
 Findings of the project
 -----------------------
@@ -414,10 +424,11 @@ Findings of the project
        0.657 dB at 2 pF, and -3.010 dB at fc in both (the first run, on C1..C4 rounded to the paper's
        printed digits, read 0.331 dB and -3.011 dB); tests/test_sizing.py holds the 1 pF figure. Issue
        24: the published range is 0 to 0.5 pF, C4's total counts 0.25 pF, the ac bench runs at 0.5 pF
-       and ``deviation_loaded`` at none: 0.258 and 0.428 dB at worst on the schematic (``signoff run signoff/filter.toml``, 2026-12-24 10:39 UTC). An
-       extracted view assembled from the extracted cells reads 0.523 dB at ff_cold without load
-       (``study.filter_assembled``, docs/filter.md), which the layout issue judges on the real
-       extraction. Open on the extraction.
+       and ``deviation_loaded`` at none: 0.258 and 0.428 dB at worst on the schematic (``signoff run signoff/filter.toml``, 2026-12-24 10:39 UTC).
+       Issue 25, on the layout's extraction: 0.504 dB at ff_cold without load with the OTA's lead of
+       0.81 pF; with 0.88 pF (two units of 14.7 um) 0.350 dB at 0.5 pF (ss_hot) and 0.479 dB without
+       load (ff_cold), so the 0 to 0.5 pF range holds without a buffer (``signoff run signoff/filter.toml``, 2026-12-24 14:50 UTC; docs/filter.md,
+       the lead). Answered, with 0.021 dB of margin at ff_cold.
    * - D1
      - The MIM unit counts that minimise the worst ratio error are not the ones that cost the least
        deviation: the ratio error weighs C1..C4 alike, the response does not. Counts 40, 41, 28, 10

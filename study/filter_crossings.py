@@ -1,7 +1,8 @@
 """lf4_filter's ac, deviation_loaded and trim_span benches at the crossings that lie between the seven corners,
 judged against the filter's rows.
 
-PYTHONPATH=. .venv/bin/python -m study.filter_crossings writes build/study/filter/crossings.md.
+PYTHONPATH=. .venv/bin/python -m study.filter_crossings [--extracted] writes build/study/filter/crossings.md, or
+crossings_extracted.md on signoff's extraction of the laid-out block (build/extracted/lf4_filter.spice).
 """
 
 from __future__ import annotations
@@ -19,6 +20,7 @@ from study.gm_span import table
 from study.lf4_ota import ROOT, corner_header, run
 
 NETLIST = ROOT / "netlists" / "lf4_filter.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "lf4_filter.spice"
 CONFIG = ROOT / "signoff" / "filter.toml"
 BENCHES = ("ac", "deviation_loaded", "trim_span")
 WORK = ROOT / "build" / "study" / "filter"
@@ -57,13 +59,14 @@ def bench_deck(bench: str, corner: dict, where: str, netlist=NETLIST, seed: int 
     return "\n".join([f"{lines[0]}, {where}", head, *sample, f".include {netlist}", *lines[1:]])
 
 
-def deck(name: str, bench: str) -> str:
-    return bench_deck(bench, CROSSINGS[name], f"at the crossing {name}")
+def deck(name: str, bench: str, netlist=NETLIST) -> str:
+    return bench_deck(bench, CROSSINGS[name], f"at the crossing {name}", netlist)
 
 
-def crossing_bench(point: tuple[str, str]) -> dict[str, float]:
-    name, bench = point
-    values, _ = run(deck(name, bench), WORK / "crossings" / name / bench)
+def crossing_bench(point: tuple[str, str, Path]) -> dict[str, float]:
+    name, bench, netlist = point
+    view = "crossings" if netlist == NETLIST else "crossings_extracted"
+    values, _ = run(deck(name, bench, netlist), WORK / view / name / bench)
     return {f"{bench}.{k}": v for k, v in values.items()}
 
 
@@ -74,7 +77,8 @@ def limit(row: dict) -> str:
     return f">= {row['min']:g} {unit}" if "min" in row else f"<= {row['max']:g} {unit}"
 
 
-def report(figures: dict[str, dict[str, float]], judged: dict[str, list[str]], elapsed: float) -> str:
+def report(figures: dict[str, dict[str, float]], judged: dict[str, list[str]], elapsed: float,
+           netlist: Path = NETLIST) -> str:
     def value(name: str, figure: str, form: str) -> str:
         v = figures[name].get(figure)
         return "none" if v is None else format(v, form)
@@ -91,7 +95,7 @@ def report(figures: dict[str, dict[str, float]], judged: dict[str, list[str]], e
                      ", ".join(judged[name]) or "none"])
     counts = re.search(r"^\.subckt (mim_\S+)", NETLIST.read_text(), re.M | re.I)
     limits = ", ".join(f"{r['name']} {limit(r)}" for r in rows())
-    lead = (f"The benches of benches/lf4 on {NETLIST.relative_to(ROOT)} "
+    lead = (f"The benches of benches/lf4 on {netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist} "
             f"({counts[1] if counts else 'no MIM array found'}), the kit's continuous models at each crossing. "
             f"The rows judged: {limits}. Each bench runs its own trim search.")
     head = ["crossing", "conditions", "trim code", "fc error (%)", "gain 10 kHz (dB)", "atten 910 kHz (dB)",
@@ -104,27 +108,29 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="study.filter_crossings")
     ap.add_argument("--crossings", default=",".join(CROSSINGS))
     ap.add_argument("--jobs", type=int, default=MAX_JOBS)
+    ap.add_argument("--extracted", action="store_true", help=f"on {EXTRACTED.relative_to(ROOT)}")
     args = ap.parse_args(argv)
+    netlist = EXTRACTED if args.extracted else NETLIST
     names = args.crossings.split(",")
     unknown = [n for n in names if n not in CROSSINGS]
     if unknown:
         raise ValueError(f"no crossing {', '.join(unknown)} in study/crossings.py")
-    if not NETLIST.is_file():
-        raise FileNotFoundError(f"{NETLIST} is missing (make netlists CELLS=lf4_filter)")
+    if not netlist.is_file():
+        raise FileNotFoundError(f"{netlist} is missing (make netlists CELLS=lf4_filter, or signoff extract)")
     judged_rows = rows()
 
     start = time.monotonic()
-    points = [(n, b) for n in names for b in BENCHES]
+    points = [(n, b, netlist) for n in names for b in BENCHES]
     with ThreadPoolExecutor(min(max(args.jobs, 1), MAX_JOBS)) as ex:
         results = list(ex.map(crossing_bench, points))
     figures = {n: {} for n in names}
-    for (n, _), values in zip(points, results):
+    for (n, _, _), values in zip(points, results):
         figures[n].update(values)
     judged = {n: [note for met, note in (judge(r, figures[n]) for r in judged_rows) if not met] for n in names}
 
-    text = report(figures, judged, time.monotonic() - start)
+    text = report(figures, judged, time.monotonic() - start, netlist)
     WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / "crossings.md").write_text(text)
+    (WORK / ("crossings_extracted.md" if args.extracted else "crossings.md")).write_text(text)
     print(text)
     return 0
 

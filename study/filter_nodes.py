@@ -14,7 +14,6 @@ the node beyond the array's and the OTAs' own extractions, so that nothing is co
 from __future__ import annotations
 
 import argparse
-import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -24,6 +23,7 @@ import numpy as np
 from baocel.blocks.lf4_filter import TAPS
 from baocel.library import LF4_MIM
 from baocel.sizing import design
+from study import load
 
 ROOT = Path(__file__).resolve().parent.parent
 FILTER = ROOT / "build" / "extracted" / "lf4_filter.spice"
@@ -39,11 +39,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 def _calc():
     """docs/calc/mim_parasitics.py: the LF network with a capacitance matrix, and the trim's scale."""
-    path = ROOT / "docs" / "calc" / "mim_parasitics.py"
-    spec = importlib.util.spec_from_file_location("mim_parasitics", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("mim_parasitics", ROOT / "docs" / "calc" / "mim_parasitics.py")
 
 
 def net_of(name: str) -> str:

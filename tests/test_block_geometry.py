@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -8,17 +7,14 @@ import pytest
 
 from baocel.checks import geometry
 from baocel.library import DEVICES, LF4_MIM, OTA_PAIR, PARTS, capacitors
+from study import load
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "gds"
 
 
 def _load_block_cases():
-    spec = importlib.util.spec_from_file_location("block_cases", ROOT / "tests" / "cases" / "block_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules["block_cases"] = module
-    spec.loader.exec_module(module)
-    return module
+    return load("block_cases", ROOT / "tests" / "cases" / "block_cases.py")
 
 
 CASES = _load_block_cases()

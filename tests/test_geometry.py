@@ -6,7 +6,6 @@ build/gds/*.gds from `python -m baocel layout`, which must run before these test
 
 from __future__ import annotations
 
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -14,17 +13,14 @@ from pathlib import Path
 import pytest
 
 from baocel.checks import centroid, geometry
+from study import load
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "gds"
 
 
 def _load_make_cases():
-    spec = importlib.util.spec_from_file_location("make_cases", ROOT / "tests" / "cases" / "make_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules["make_cases"] = module   # its dataclasses look their module up by name
-    spec.loader.exec_module(module)
-    return module
+    return load("make_cases", ROOT / "tests" / "cases" / "make_cases.py")
 
 
 MAKE = _load_make_cases()

@@ -1,9 +1,7 @@
 """docs/calc/mim_parasitics.py, the study behind design review D1: its reading of an extracted array,
 its capacitance-matrix network against the sizing's own network, and its trim."""
 
-import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,16 +9,13 @@ import pytest
 
 from baocel.sizing.design import FC, GM, LF, deviation_db, lf_design
 from baocel.sizing.mlf import response
+from study import load
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def _load():
-    spec = importlib.util.spec_from_file_location("mim_parasitics", ROOT / "docs" / "calc" / "mim_parasitics.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules["mim_parasitics"] = module
-    spec.loader.exec_module(module)
-    return module
+    return load("mim_parasitics", ROOT / "docs" / "calc" / "mim_parasitics.py")
 
 
 calc = _load()

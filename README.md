@@ -35,9 +35,9 @@ the filter's capacitor array and a small one, the OTA's and the bias's resistors
 ratio error, the MIM unit's value, the resistances) are in `signoff/primitives.toml`.
 
 The first block cell is the degenerated OTA `ota_deg` (`baocel/blocks/ota.py`, release 3): the 60/2 pair,
-a 22.5 kOhm degeneration with a 0.81 pF lead across it, and a cascoded 3/6 x 2 PMOS load. Its rows at the
+a 22.5 kOhm degeneration with a 0.88 pF lead across it, and a cascoded 3/6 x 2 PMOS load. Its rows at the
 specification's seven corners are in `signoff/filter.toml`, which also holds the specification's rows of
-the filter, open until the filter is built; its study, which fixed the load, the lead, the resistor and
+the filter; its study, which fixed the load, the lead, the resistor and
 the current, is `docs/ota.md` (`study/`).
 
 The second is the bias `bias_cgm` (`baocel/blocks/bias.py`): a weak-inversion beta multiplier on
@@ -49,9 +49,12 @@ characterisation and start-up are in `docs/bias.md`.
 
 The filter `lf4_filter` (`baocel/blocks/lf4_filter.py`) joins four `ota_deg` in the leapfrog
 connection on `bias_cgm`, with C1..C4 of one MIM array whose unit counts hold each node's extracted total
-to the design. It has a schematic and no layout yet, so signoff judges its rows on the schematic. Every
+to the design. It is laid out whole, 496 x 273 um: the array at the bottom, the four OTAs in a row over its
+capacitor buses and the bias at the left; signoff judges its rows on the layout's extraction. Every
 filter bench trims by one successive-approximation search, which `benches/filter_decks.py` writes into
-the decks of `benches/lf4/`. Its rows, trim, views, crossings and faults are in `docs/filter.md`.
+the decks of `benches/lf4/`. Its floorplan, node capacitances, rows, trim, crossings and faults are in
+`docs/filter.md`. The geometric check reads a block's sub-cells from the block's own GDS, so a block
+built with a drifted copy of a cell fails.
 
 `signoff/pending` lists every item of the specification that is not built or not met yet.
 
@@ -90,7 +93,7 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
                              device, as it is signed off)
     baocel/library.py        the cells signed off, with their sizes
     baocel/blocks/           ota.py (ota_deg) and bias.py (bias_cgm), both views, from the primitives;
-                             lf4_filter.py, the filter's schematic
+                             lf4_filter.py, the filter, both views
     baocel/checks/           the geometric check (python -m baocel geometry): cell.py (the reading of a
                              built GDS), centroid.py, ring.py, mim.py, geometry.py (the driver)
     benches/                 ngspice decks of the project's own rows; margin.py and trim_sweep.py read their logs;
@@ -99,9 +102,11 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
                              network.py (the LF network in numpy), gm_span.py, crossings.py; the bias's:
                              bias_targets.py (and its table), trim_law.py, bias_curve.py, bias_crossings.py,
                              bias_mismatch.py, bias_reach.py; the filter's: filter_sweep.py (the trim by a
-                             32-code sweep), filter_crossings.py, filter_assembled.py (an extracted view
-                             joined from the extracted cells)
-    tools/                   step (CI step timer), extract_paper.py (the paper's printed numbers to fixtures)
+                             32-code sweep), filter_crossings.py (schematic or extraction), filter_nodes.py
+                             (each node's total and couplings from the extraction), filter_assembled.py (the
+                             extracted view joined from the extracted cells, before the layout)
+    tools/                   step (CI step timer), extract_paper.py (the paper's printed numbers to fixtures),
+                             layout_png.py (docs/lf4_filter.png from the built GDS)
     netlists/                schematic views (generated; each header names its generator)
     signoff/                 configurations, the locked limits, pending
     tests/                   pytest; cases/ (inputs the project wrote), fixtures/ (Table I and the 455 kHz

@@ -5,9 +5,9 @@ leapfrog (LF) connection of section V of "Structure Generation and Design of Mul
 OTA-Grounded Capacitor Filters" (Sun and Fidler), F: f12 = f23 = f34 = f44 = 1, each integrator node
 grounded through its capacitor of one MIM array, and `bias_cgm` feeding the eight tails and the cascode
 gate. At DC every node follows the input, so no common-mode loop is needed, and the output offset is
-that of OTA1 plus that of OTA3. The block has a schematic only (`baocel/blocks/lf4_filter.py`,
-`netlists/lf4_filter.spice`); its layout is the next step, and until then signoff judges every row of
-the filter on the schematic (the items `ROW/schematic`).
+that of OTA1 plus that of OTA3. Both views are built by `baocel/blocks/lf4_filter.py`: the schematic
+`netlists/lf4_filter.spice` and the layout `build/gds/lf4_filter.gds` (`make layout`). signoff judges
+every row of the filter on the layout's extraction, with capacitance only (design review R29).
 
 | port | direction | |
 |---|---|---|
@@ -25,32 +25,110 @@ the filter on the schematic (the items `ROW/schematic`).
 | `caps` | `mim_u12p06_50_50_34_10` | C1..C4 on V1..V4, bottom plates on `vss` |
 | `bias` | `bias_cgm` | tails `ta1`/`tb1` .. `ta4`/`tb4`, `vcasc`, trim `t0` .. `t4` |
 
+## Layout
+
+![lf4_filter](lf4_filter.png)
+
+The block is 496.4 x 272.8 um, 135,410 um2 (`lf4_filter.area_um2`, inside the stretch row's 150,000 um2),
+DRC-clean in Magic's and KLayout's decks and LVS-clean with pins and device sizes
+(`signoff run signoff/filter.toml`, 2026-12-24 14:50 UTC). The picture is drawn from the built GDS by
+`tools/layout_png.py`. The top cell places the library cells as instances and adds wiring only; every
+sub-cell keeps its own rings.
+
+| part | where | size |
+|---|---|---|
+| `caps`, the C1..C4 array | bottom right, lower left corner at the origin | 285.6 x 196.3 um |
+| `ota1` .. `ota4` | a row over the array's capacitor buses, in signal order from the left, 61.6 um apart (three array columns) | 46.9 x 68.4 um each |
+| `bias` | at the left, its pull-up's top ring level with the OTAs' top rings | 200.0 x 161.4 um |
+
+The array's capacitor buses, c1 lowest and c4 highest, run along its top edge, so they are the nodes'
+horizontal wires. Each integrator node drops to its bus on metal3 from the OTA pins that it joins: an
+output comes down the middle of its OTA on metal4, over the degeneration resistor where the OTA has no
+metal4, and goes on to its bus on metal3; an input's stub is carried out on metal2 into the channel left
+of its OTA, and drops from there. Every drop lands over a column of MIM units, where the array has no
+tracks, so no drop passes beside a track of another capacitor. The row's place is the first that lands
+all eleven drops so (`lf4_layout` searches it on the 5 nm grid); c4 is carried on to the block's right
+edge, where `out` is labelled. In each channel the two inputs stand 3.5 um apart with the tail and `vcasc`
+columns between them.
+
+The eight tails and `vcasc` leave the bias downwards from its tail array's tracks, run under the bias on
+metal2, climb a gap at the array's left edge on metal3 and run under the OTA row on metal2, `vcasc`
+lowest, next to the buses, as a quiet line between them and the tails. `vss` is one metal3 spine in that
+gap from the array's ground bus to a metal2 strap under the OTA row, which takes each OTA at its
+resistor's ring; a strap along the bias's bottom takes the bias at its tail array's ring. `vdd` is one
+metal2 strap along the OTAs' and the pull-up's top rings. `in` is a metal3 column from OTA1's
+non-inverting input to the block's top edge; `t0` .. `t4` are labelled on the bias's switch gate pads,
+inside the block (a LEF, in Release 4, will need them at an edge). Only `vss` taps the substrate.
+
+### Integrator nodes
+
+Each node's total, from the extraction (`PYTHONPATH=. .venv/bin/python -m study.filter_nodes`,
+2026-12-24 14:52 UTC). The block's wiring is what the filter's extraction puts on the node beyond the
+array's own extraction and the extracted OTA's pins, so that nothing is counted twice; the OTAs' share is
+`ota_small`'s input and output capacitance at tt on the extracted OTA; couplings count in full at each
+node, as the sizing counts them.
+
+| node | C_j (pF) | units | units (pF) | OTAs (fF) | array wiring (fF) | block wiring (fF) | load (fF) | total (pF) | total / C_j |
+|---|---|---|---|---|---|---|---|---|---|
+| V1 | 16.138 | 50 x 298.2 fF | 14.908 | 280.9 (one input, one output) | 1042.1 | 12.6 | 0 | 16.244 | 1.0066 |
+| V2 | 16.628 | 50 x 298.2 fF | 14.908 | 480.7 (two inputs, one output) | 1098.7 | 20.0 | 0 | 16.508 | 0.9928 |
+| V3 | 11.411 | 34 x 298.2 fF | 10.138 | 480.7 | 809.3 | 20.2 | 0 | 11.448 | 1.0032 |
+| V4 | 4.035 | 10 x 298.2 fF | 2.982 | 480.7 | 298.4 | 12.8 | 250 | 4.024 | 0.9973 |
+
+The common scale is 0.9997 and the worst ratio error 0.69 %. The block's own wiring is 12.6 to 20.2 fF a
+node, where the schematic issue took 20 fF. With these values in `baocel.sizing.design.BLOCK_WIRING_F`
+the sizing recounts the same 50, 50, 34, 10 units of 12.06 um (docs/sizing.md), so both views keep the
+one array. The 0.3 % a node of design review R30 stays out of reach in 200 sites (docs/misses.md).
+
+Couplings of more than 1 fF between two of V1..V4, `in` and `t0` .. `t4`, and what each costs: the
+deviation of the LF network of these totals (docs/calc/mim_parasitics.py) with the coupling floating,
+less with it counted as capacitance to ground at both nodes, each trimmed to 455 kHz.
+
+| coupling | extracted (fF) | the array's own (fF) | deviation cost (dB) |
+|---|---|---|---|
+| V1-V2 | 38.3 | 32.2 | +0.0000 |
+| V2-V3 | 36.8 | 30.6 | +0.0000 |
+| V3-V4 | 25.4 | 16.8 | -0.0000 |
+| V1-V3 | 13.2 | 11.9 | -0.0076 |
+| V2-V4 | 9.5 | 8.1 | +0.0020 |
+| V1-V4 | 6.4 | 5.9 | -0.0000 |
+
+The block adds 0.5 to 8.6 fF to the array's couplings; no coupling costs 0.01 dB. `in` couples to V1 by
+0.75 fF and to V2 by 0.99 fF, and no trim bit couples to a node by more than 1 fF.
+
+### The lead
+
+On the first extraction every row held but `deviation_loaded`, 0.504 dB at ff_cold (0.485 at ff_hot):
+with no load the response peaks about 0.5 dB near 300 kHz. The ff corners trim at codes 3 to 5, the
+lowest tail currents, where the load mirror's lag is largest, and C4 is 6 % light there. The lead
+capacitor across each OTA's degeneration answers the lag, and the trim's top end answers the lead at
+ss_hot, whose response droops and whose fc falls. Runs of `signoff sim signoff/filter.toml` on the
+extraction (2026-12-24):
+
+| OTA lead | bias base | `deviation` (ss_hot) | `deviation_loaded` (ff_cold) | `trim_span_high` (ss_hot) | `trim_span_low` (ff_cold) | `ota_phase` (ff_hot) | run (UTC) |
+|---|---|---|---|---|---|---|---|
+| 2 x 14.09 um, 0.81 pF | 62 | 0.287 dB | 0.504 dB | 2.48 codes | 2.63 codes | -1.496 deg | 13:05 |
+| 2 x 15.5 um, 0.98 pF | 62 | 0.441 dB | 0.443 dB | 1.80 codes | 2.75 codes | -1.308 deg | 14:23 |
+| 2 x 15.5 um | 63 | 0.433 dB | 0.498 dB | 1.87 codes | 2.38 codes | | 14:27 |
+| 2 x 14.7 um, 0.88 pF | 62 | 0.350 dB | 0.479 dB | 2.20 codes | 2.68 codes | -1.417 deg | 14:32 |
+
+A larger bias base shifts the whole law up, and moved the top end little. The lead of 14.7 um units is
+built: every row holds, with 0.021 dB of margin on `deviation_loaded` and 0.20 codes on
+`trim_span_high`.
+
 ## Capacitors
 
 Each node's total, with the array's wiring, the OTAs that hang on it, the block's wiring and the middle
 of the output load, is held to the design's C_j (docs/sizing.md, section 4, which `baocel.sizing.design`
 writes). C1..C4 are 50, 50, 34 and 10 units of 12.06 um (298.2 fF a unit at the nominal corner), 196
-sites with the dummy ring. The array's wiring is the sizing's model, fitted to two extracted arrays; the
-last column puts the extracted array of these counts (`signoff run signoff/primitives.toml`, 2026-12-24
-10:25 UTC) in its place:
-
-| node | C_j (pF) | units (pF) | array wiring (fF) | OTAs (fF) | block wiring and load (fF) | total / C_j | with the extracted array |
-|---|---|---|---|---|---|---|---|
-| V1 | 16.138 | 14.908 | 1045 | 281 (one output, one input) | 20 | 1.0072 | 1.0070 |
-| V2 | 16.628 | 14.908 | 1099 | 481 (one output, two inputs) | 20 | 0.9928 | 0.9928 |
-| V3 | 11.411 | 10.138 | 819 | 481 | 20 | 1.0040 | 1.0032 |
-| V4 | 4.035 | 2.982 | 296 | 481 | 270 | 0.9984 | 0.9990 |
-
-The OTA's input and output capacitance are the extracted cell's at tt (199.8 and 81.0 fF, rows
-`ota_c_in` and `ota_c_out`). The common scale is 1.0000 and the worst node 0.72 % off, which is also the
-least ratio error that 200 sites allow: the 0.3 % a node that design review R30 asks is not reached
-(docs/misses.md). Over the seven corners the OTA's capacitance moves the ratio error from 0.70 % to
-0.73 %, which costs at most 0.002 dB of trimmed deviation on the network of docs/calc/mim_parasitics.py
-(0.055 to 0.056 dB). The block's wiring, 20 fF a node, is an estimate until the layout exists.
+sites with the dummy ring. The sizing counts the array's wiring by its model, fitted to two extracted
+arrays, and the block's wiring as measured on the layout (the node table above). Over the seven corners
+the OTA's capacitance moves the ratio error from 0.70 % to 0.73 %, which costs at most 0.002 dB of
+trimmed deviation on the network of docs/calc/mim_parasitics.py.
 
 The schematic holds the units and the OTAs' schematic capacitance only, and sits light: totals of 0.938,
 0.921, 0.924 and 0.901 C_j with the middle load, a common scale of 0.919 and a ratio error of 2.0 %. Its
-fc lies about 8 %, 2 to 3 codes, above the extracted view's at every code (see the two views, below).
+fc lies about 8 % above the extraction's at every code.
 
 ## Trim
 
@@ -83,8 +161,8 @@ picks the same code as the search at all seven corners:
 | ff_cold | 0 | +0.41 | none / 469.5 |
 | ff_hot | 1 | +0.03 | 443.5 / 466.9 |
 
-These are the schematic's codes with the 0.5 pF of the ac bench. On the extracted view each lies 2 to 3
-codes higher.
+These are the schematic's codes with the 0.5 pF of the ac bench and the former lead; on the extraction
+the search picks codes 2 to 5 higher (next section).
 
 ## Benches
 
@@ -112,145 +190,112 @@ bench reads 0.561 dB of deviation and -3.00 % of fc error. The search lands on t
 455 kHz lies 0.2 % below or above the midpoint between two codes, skips code 32, takes the first of the
 three crossings of a halved C2, and the offset bench keeps the coarse decision.
 
-## Rows on the schematic
+## Rows on the extraction
 
-`signoff run signoff/filter.toml` (2026-12-24 10:39 UTC), each row on the schematic:
+`signoff run signoff/filter.toml` (2026-12-24 14:50 UTC), every row on the layout's extraction at the
+seven corners, beside the schematic's worst figure with the former lead (10:39 UTC):
 
-| row | limit | worst of seven corners | |
-|---|---|---|---|
-| `fc_error` | -4 to 4 % | -1.13 % (tt_cold) | |
-| `gain_10k` | -0.3 to 0.3 dB | -0.019 dB (ss_hot) | |
-| `atten_910k` | 21 dB or more | 23.34 dB (ss_hot) | |
-| `deviation` | 0.5 dB at most | 0.258 dB (ss_hot) | 0.5 pF |
-| `deviation_loaded` | 0.5 dB at most | 0.428 dB (ff_cold) | no load |
-| `supply_current` | 150 uA at most | 57.8 uA (ss_hot) | |
-| `offset` | -12 to 12 mV | -7.08 to 8.70 mV | tt, mean and 3 sigma of 40 samples |
-| `trim_span_low` | 2 codes or more | -0.001 codes (ff_cold), 0.99 (ff_hot) | missed |
-| `trim_span_high` | 2 codes or more | 4.50 codes (ss_hot) | |
-| `trim_reach_low` | 1 code or more in every sample | -1.17 codes; 38 of 40 samples under 1 | ff_cold, missed |
-| `trim_reach_high` | 1 code or more in every sample | 4.17 codes | ss_hot |
+| row | limit | extraction, worst | margin | schematic, worst |
+|---|---|---|---|---|
+| `fc_error` | -4 to 4 % | +1.04 % (ff_hot) | 2.96 % | -1.13 % (tt_cold) |
+| `gain_10k` | -0.3 to 0.3 dB | -0.020 dB (ss_hot) | 0.28 dB | -0.019 dB (ss_hot) |
+| `atten_910k` | 21 dB or more | 23.08 dB (ss_hot) | 2.08 dB | 23.34 dB (ss_hot) |
+| `deviation` | 0.5 dB at most | 0.350 dB (ss_hot) | 0.150 dB | 0.258 dB (ss_hot) |
+| `deviation_loaded` | 0.5 dB at most | 0.479 dB (ff_cold) | 0.021 dB | 0.428 dB (ff_cold) |
+| `supply_current` | 150 uA at most | 71.0 uA (ss_hot) | 79.0 uA | 57.8 uA (ss_hot) |
+| `offset` | -12 to 12 mV | -8.04 to +7.85 mV (tt, mean and 3 sigma of 40 samples) | 3.96 mV | -7.08 to 8.70 mV |
+| `trim_span_low` | 2 codes or more | 2.68 codes (ff_cold) | 0.68 codes | -0.001 codes (ff_cold), missed |
+| `trim_span_high` | 2 codes or more | 2.20 codes (ss_hot) | 0.20 codes | 4.50 codes (ss_hot) |
+| `trim_reach_low` | 1 code or more in every sample | 1.50 codes (ff_cold, sample 24) | 0.50 codes | -1.17 codes, missed |
+| `trim_reach_high` | 1 code or more in every sample | 1.96 codes (ss_hot, sample 28) | 0.96 codes | 4.17 codes |
+| `area` (stretch) | 150,000 um2 at most | 135,410 um2 | 14,590 um2 | |
 
-The low end misses only on the schematic, whose nodes lack the array's wiring (next section), and
-stands open by name in `signoff/pending`. At ff_cold the schematic trims at code 0 and lands 0.41 % high
-with the load, 0.00 % without it. `deviation_loaded`, with C4 6 % light, reads its worst at the fast
-corners (0.428 dB at ff_cold, 0.371 dB at ff_hot), where the OTA's own share is also largest (0.27 dB at
-ff_cold in the OTA study).
+Every row holds on the extraction. The thinnest margins are `deviation_loaded` at ff_cold and
+`trim_span_high` at ss_hot, the two that the lead trades (above).
 
-| corner | code | fc error (%) | deviation (dB) | deviation loaded (dB) | idd (uA) | idd at code 31 (uA) | reference (uA) |
-|---|---|---|---|---|---|---|---|
-| tt | 12 | +0.38 | 0.057 | 0.228 | 27.9 | 81.1 | 1.207 |
-| tt_cold | 11 | -1.13 | 0.220 | 0.266 | 21.2 | 63.7 | 0.975 |
-| tt_hot | 14 | +0.86 | 0.130 | 0.223 | 38.2 | 103.0 | 1.489 |
-| ss_cold | 22 | +0.13 | 0.176 | 0.154 | 29.9 | 55.7 | 0.864 |
-| ss_hot | 25 | +0.25 | 0.258 | 0.208 | 57.8 | 90.5 | 1.318 |
-| ff_cold | 0 | +0.41 | 0.202 | 0.428 | 17.6 | 74.9 | 1.133 |
-| ff_hot | 1 | +0.03 | 0.146 | 0.371 | 29.3 | 121.6 | 1.734 |
+| corner | code | fc error (%) | deviation (dB) | deviation loaded (dB) | span low / high (codes) | idd (uA) | idd at code 31 (uA) | reference (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15 | +0.97 | 0.155 | 0.252 | 12.72 / 12.31 | 31.4 | 81.1 | 1.207 |
+| tt_cold | 14 | -0.26 | 0.060 | 0.196 | 12.62 / 13.15 | 23.8 | 63.7 | 0.975 |
+| tt_hot | 17 | +0.91 | 0.138 | 0.203 | 13.92 / 10.37 | 43.3 | 102.8 | 1.489 |
+| ss_cold | 25 | +0.75 | 0.228 | 0.187 | 21.31 / 4.84 | 35.5 | 55.5 | 0.864 |
+| ss_hot | 28 | +0.13 | 0.350 | 0.276 | 22.14 / 2.20 | 71.0 | 90.7 | 1.317 |
+| ff_cold | 3 | +0.71 | 0.275 | 0.479 | 2.68 / 22.65 | 19.1 | 74.9 | 1.133 |
+| ff_hot | 5 | +1.04 | 0.258 | 0.452 | 4.15 / 19.78 | 32.4 | 120.4 | 1.734 |
 
-The supply current is the filter's and the bias's together at the corner's code (the row) and at code 31
-(design review R10), which the trim never picks at ff_hot but which stays under 150 uA there too.
+The code and fc error are the ac bench's, with 0.5 pF on `out`. The supply current is the filter's and the
+bias's together at the corner's code (the row) and at code 31 (design review R10), which the trim never
+picks at ff_hot but which stays under 150 uA there too. On the schematic, with the former lead, the codes
+were 12, 11, 14, 22, 25, 0 and 1.
+
+### Offset
+
+Over the 40 samples at tt the offset spans -8.04 to +7.85 mV as mean and 3 sigma. The output offset is
+that of OTA1 plus OTA3 (tested on the ideal network with four unequal offsets), so it goes as sqrt(2)
+times the OTA's own with the tail array's share: on the schematic, 2.63 mV against sqrt(2) x
+sqrt(1.808^2 + 0.314^2) = 2.60 mV predicted.
 
 ### Deviation against the OTA study
 
 The OTA study predicted, for four `ota_deg` with ideal tails on the capacitors less the OTA's node
 capacitance, 0.022 to 0.266 dB landed at 455 kHz and at most 0.352 dB landed 1.5 % off (docs/ota.md,
-excess phase; the network computed from the OTA's own Gm(jf) agreed within 0.05 dB). The filter reads
-0.057 to 0.258 dB with the load of 0.5 pF, inside the prediction with fc landed within 1.5 %. What
-differs:
-
-- the landing: the trim lands fc 1.13 % low (tt_cold) to 0.86 % high (tt_hot), where the study landed
-  exactly; at ff_cold the filter cannot land and reads 0.41 % high with the load;
-- the schematic's ratio error of 2.0 % (its nodes lack the array's wiring), about 0.06 dB trimmed, against
-  0.72 % and 0.055 dB on the extracted totals;
-- the output load: 0.25 pF off the middle costs 0.07 dB at the light end and 0.12 dB at the heavy end on
-  the network of the extracted totals (docs/calc/mim_parasitics.py), and the light end adds to the fast
-  corners' own deviation;
-- the bias's tails and `vcasc` in place of ideal sources.
-
-### Offset
-
-Over the 40 samples at tt the offset's mean is +0.81 mV and its sigma 2.63 mV (trim codes 11 to 13).
-The output offset is that of OTA1 plus OTA3 (tested on the ideal network with four unequal offsets), so
-the OTA's 1.808 mV (`ota_offset_sigma`) with the tail array's 0.314 mV (`bias_tail_offset_sigma`)
-predicts sqrt(2) x sqrt(1.808^2 + 0.314^2) = 2.60 mV, within 1 % of the filter's figure.
-
-## The two views
-
-The counts hold the extracted totals to C_j, so the schematic sits about 8 % light and reads fc 2 to 3
-codes higher at every code. The trim's end margins are judged on both views: on the schematic by signoff,
-and on an estimate of the extracted view assembled from the extracted cells: `ota_deg`
-("rc"), `bias_cgm` ("c") and the array, with 20 fF from each node to ground for the block's wiring
-(`PYTHONPATH=. .venv/bin/python -m study.filter_assembled`, 2026-12-24 10:45 UTC, 202 runs in 5 min, on
-the kit's continuous models at the seven corners; seeds 1 to 40 for the reach). The study ran the
-schematic too, on the same models, and read the figures of signoff's run to the digits shown.
-
-| corner | code, schematic / assembled | fc error (%) | deviation (dB) | deviation loaded (dB) | span low (codes) | span high (codes) |
-|---|---|---|---|---|---|---|
-| tt | 12 / 14 | +0.38 / -1.16 | 0.057 / 0.232 | 0.228 / 0.309 | 10.47 / 12.70 | 14.89 / 12.63 |
-| tt_cold | 11 / 14 | -1.13 / +0.00 | 0.220 / 0.069 | 0.266 / 0.243 | 10.38 / 12.61 | 15.74 / 13.47 |
-| tt_hot | 14 / 16 | +0.86 / -1.03 | 0.130 / 0.206 | 0.223 / 0.249 | 11.64 / 13.90 | 12.96 / 10.69 |
-| ss_cold | 22 / 24 | +0.13 / -0.88 | 0.176 / 0.215 | 0.154 / 0.148 | 19.32 / 21.30 | 7.19 / 5.18 |
-| ss_hot | 25 / 28 | +0.25 / +0.83 | 0.258 / 0.274 | 0.208 / 0.215 | 20.39 / 22.41 | 4.50 / 2.49 |
-| ff_cold | 0 / 3 | +0.41 / +1.16 | 0.202 / 0.325 | 0.428 / 0.523 | -0.00 / 2.53 | 25.55 / 22.96 |
-| ff_hot | 1 / 4 | +0.03 / +0.16 | 0.146 / 0.225 | 0.371 / 0.434 | 0.99 / 3.55 | 22.74 / 20.16 |
-
-| view | reach, 40 samples | least | mean | sigma | samples under one code |
-|---|---|---|---|---|---|
-| schematic | code 0 at ff_cold | -1.17 | 0.08 | 0.58 | 38 |
-| assembled | code 0 at ff_cold | 1.70 | 2.56 | 0.49 | 0 |
-| schematic | code 31 at ss_hot | 4.17 | 4.49 | 0.14 | 0 |
-| assembled | code 31 at ss_hot | 2.23 | 2.50 | 0.11 | 0 |
-
-The extracted view, the one that the rows will judge once the layout exists, holds both ends with about
-half a code above the span rows (2.53 codes at ff_cold, 2.49 at ss_hot) and the reach in every sample.
-The schematic runs out at the low end at ff_cold and ff_hot: its `trim_span_low` and `trim_reach_low`
-items stand open by name. No law serves both: the schematic's ff_cold needs its code 0 about 2.9 codes
-lower, and the extracted ss_hot then keeps under 2 codes at code 31.
-
-The assembled view misses one row: `deviation_loaded` at ff_cold, 0.523 dB against 0.5, with the trim
-landed 1.16 % high and C4 0.25 pF light. It is an estimate (the block's wiring is not drawn, and the
-cells are joined without it); the layout issue judges it on the real extraction. On the assembled view
-the ac bench at ff_cold reads 0.503, 0.483, 0.462 and 0.292 dB with 0.05, 0.1, 0.15 and 0.6 pF at `out`
-(0.392 dB at ff_hot with 0.1 pF; a run of the assembled netlist with the bench's load changed,
-2026-12-24 11:05 UTC), so a published range whose light end is 0.1 pF would hold it.
+excess phase). The extraction reads 0.060 to 0.350 dB with 0.5 pF on `out`, at the edge of that
+prediction. What differs: the landing (fc within 1.04 %), the ratio error of 0.69 %, the output load
+(0.25 pF off the middle costs 0.07 dB at the light end and 0.12 dB at the heavy end on the network), the
+bias's tails and `vcasc` in place of ideal sources, and the larger lead, which trades the ss corners'
+droop against the ff corners' peaking.
 
 ## Crossings
 
-Once, outside CI (`PYTHONPATH=. .venv/bin/python -m study.filter_crossings`, 2026-12-24 10:45 UTC, 18 runs
-in 11 s, schematic): the benches with their trim at the crossings that the specification's ranges allow.
+Once, outside CI, on the extraction (`PYTHONPATH=. .venv/bin/python -m study.filter_crossings
+--extracted`, 2026-12-24 14:46 UTC, 18 runs in 78 s): the benches with their trim at the crossings
+that the specification's ranges allow.
 
 | crossing | conditions | code | fc error (%) | deviation (dB) | deviation loaded (dB) | span low / high (codes) | rows missed |
 |---|---|---|---|---|---|---|---|
-| ss_cold_3v0 | ss, R/C high, -40 C, 3.0 V | 23 | -0.70 | 0.211 | 0.155 | 21.04 / 6.42 | none |
-| ff_hot_3v0 | ff, R/C low, 125 C, 3.0 V | 3 | +1.20 | 0.227 | 0.428 | 2.38 / 22.19 | none |
-| ss_low_rc_cold | ss, R/C low, -40 C | 1 | +1.20 | 0.277 | 0.491 | 0.69 / 25.68 | trim_span_low |
-| ss_low_rc_hot | ss, R/C low, 125 C | 2 | +0.41 | 0.185 | 0.411 | 1.79 / 22.89 | trim_span_low |
-| ff_high_rc_cold | ff, R/C high, -40 C | 22 | +0.65 | 0.189 | 0.168 | 18.57 / 7.08 | none |
-| ff_high_rc_hot | ff, R/C high, 125 C | 25 | +0.48 | 0.277 | 0.227 | 19.50 / 4.38 | none |
+| ss_cold_3v0 | ss, R/C high, -40 C, 3.0 V | 26 | +0.24 | 0.248 | 0.193 | 23.03 / 4.11 | none |
+| ff_hot_3v0 | ff, R/C low, 125 C, 3.0 V | 6 | +1.26 | 0.271 | 0.458 | 4.95 / 19.31 | none |
+| ss_low_rc_cold | ss, R/C low, -40 C | 3 | -0.70 | 0.240 | 0.448 | 3.22 / 22.81 | none |
+| ss_low_rc_hot | ss, R/C low, 125 C | 5 | +0.65 | 0.256 | 0.460 | 4.35 / 20.02 | none |
+| ff_high_rc_cold | ff, R/C high, -40 C | 25 | +0.97 | 0.253 | 0.200 | 20.57 / 4.73 | none |
+| ff_high_rc_hot | ff, R/C high, 125 C | 28 | -0.18 | 0.387 | 0.305 | 21.55 / 2.02 | none |
 
-The filter works at every crossing: every specification row holds. The two crossings of low R/C with the
-slow transistors miss the span row at the low end, as ff_cold and ff_hot do, on the light schematic;
-`deviation_loaded` reads 0.491 dB at ss_low_rc_cold, where the trim lands 1.2 % high. They are listed
-here and in the review table (R28), and are to be rerun on the extraction with the layout.
+Every row holds at every crossing. On the schematic (10:45 UTC) the two crossings of low R/C with the
+slow transistors missed `trim_span_low` (0.69 and 1.79 codes); on the extraction they keep 3.22 and 4.35
+codes. The thinnest figure is `trim_span_high` at ff_high_rc_hot, 2.02 codes.
 
 ## Cost
 
-On one core (`taskset` and `signoff sim ... --schematic -j 1`, 2026-12-24 11:20 UTC) a trimmed run of the
-schematic takes 1.8 s, of which the search is about 1.5 s; the seven corners of `ac` take 12.7 s,
-`deviation_loaded` 9.7 s, `supply` 11.6 s, `trim_span` with its 80 mismatch samples 82.8 s, and the 40
-samples of `offset` 47.0 s. With the four fault entries, about 110 s more (the offset fault 50 s), the
-filter adds about 4.6 core-minutes to CI. The clean-clone `.ci/run` pinned to two cores took 731.9 s,
-against 526 s before the filter (2026-12-24 11:15 UTC). A trimmed run of the assembled extracted view
-takes 13.9 s with the OTA's "rc" extraction; with "c" throughout, as the layout will be extracted
-(design review R29: 5.2 to 5.5 s a run), the same rows and faults cost about 14 core-minutes.
+Each bench on one core (`signoff sim signoff/filter.toml BENCH -j 1` on the extraction, 2026-12-24
+14:50 to 15:00 UTC), and each fault entry as signoff ran it, one core each (the run of 14:50 UTC):
+
+| part | runs | core time |
+|---|---|---|
+| `ac` | 7 trimmed | 47 s |
+| `deviation_loaded` | 7 trimmed | 46 s |
+| `supply` | 7 trimmed | 57 s |
+| `offset` | 40 samples at tt, coarse trim | 188 s |
+| `trim_span` | 7 corners and 80 samples, no trim | 237 s |
+| `c2_half_units` | rebuild, extraction, 7 trimmed | 62 s |
+| `c2_half_units_deviation` | the same | 58 s |
+| `input_half_width` | rebuild, extraction, 40 samples | 191 s |
+| `trim_bits_reversed` | rebuild, extraction, 7 trimmed | 66 s |
+
+A trimmed run of the extraction takes about 6.5 s, of which the search is about 5 s; a run of
+`trim_span` about 3 s. The filter's rows take 9.6 core-minutes and its fault entries 6.3, against 4.6
+together on the schematic. On two cores (`taskset -c 0,1` on a clean clone, 2026-12-24 14:43 UTC) the
+filter's sign-off took 751.6 s: DRC 37 s, LVS 35 s and extraction 34 s for its four cells, the rows
+of all of them 438 s and the five fault entries 312 s; `make test` took 1140.3 s, 19 of the 60 minutes.
 
 ## Faults
 
 Each is a patch in `tests/faults/` that signoff applies to a copy; each build remakes the filter's
-schematic. `signoff run signoff/filter.toml` (2026-12-24 10:39 UTC) catches all four entries:
+schematic and layout (`make netlists layout CELLS=lf4_filter`), and the row is judged on the copy's
+extraction. `signoff run signoff/filter.toml` (2026-12-24 14:50 UTC) catches all four entries:
 
 | entry | patch | row | clean | faulty |
 |---|---|---|---|---|
-| `c2_half_units` | C2 from 25 units | `atten_910k/schematic` | 23.34 dB at worst | 4.12 to 8.48 dB |
-| `c2_half_units_deviation` | the same | `deviation/schematic` | 0.258 dB at worst | 1.73 to 2.26 dB |
-| `input_half_width` | the OTA's non-inverting input device at half width | `offset/schematic` | 8.70 mV | -82.5 mV |
-| `trim_bits_reversed` | the bias's bits on the weights in reverse order | `fc_error/schematic` | -1.13 % at worst | -15.7 % to +13.6 % |
+| `c2_half_units` | C2 from 25 units, both views; the narrower array takes the OTA row to its edge | `atten_910k` | 23.08 dB at worst | 4.96 to 11.12 dB |
+| `c2_half_units_deviation` | the same | `deviation` | 0.350 dB at worst | 1.72 to 2.43 dB |
+| `input_half_width` | half the fingers of the OTA's non-inverting input device drawn as dummies, both views | `offset` | -8.04 to +7.85 mV | -78.7 to -61.9 mV |
+| `trim_bits_reversed` | the bias's bits on the weights in reverse order, both views | `fc_error` | +1.04 % at worst | -17.2 % to +14.8 % |

@@ -18,13 +18,16 @@ OTAs. The output is single-ended.
 |---|---|---|
 | input pair | `pair_abba_w60l2_split` | 60/2 um a device, six fingers of 10/2, ABBA |
 | degeneration | `res_hpo_w1p41l23p2_x4` | four segments of res_high_po_1p41, 1.41 x 23.2 um, 22.48 kOhm at tt |
-| lead | two `cap_mim_m3_1` units, anti-parallel | 14.09 um, 405.6 fF each, 0.81 pF |
+| lead | two `cap_mim_m3_1` units, anti-parallel | 14.7 um, 441.0 fF each, 0.88 pF (14.09 um and 0.81 pF until the filter's layout) |
 | load | `mirror_pfet_w3l6_2to2` | 3/6 um x 2 fingers a device, reference gate on its cascode's drain |
 | cascodes | `cascode_pfet_w16l0p5` | 8/0.5 um x 2 fingers a device, ABBA, gates on `vcasc` |
 | replica (in the bias; bench element here) | pfet_g5v0d10v5 diode | 3/15 um x 2, the load's width and 2.5 times its length |
 
-The cell is 45.7 x 68.4 um (3125 um2), DRC- and LVS-clean, with 224 fF of wiring in its rc extraction
-(`signoff run signoff/filter.toml`). Extraction adds 42.7 fF between `ta` and `tb`, 5 % of the lead.
+The cell is 46.9 x 68.4 um (3208 um2), DRC- and LVS-clean, with 228 fF of wiring in its rc extraction
+(`signoff run signoff/filter.toml`, 2026-12-24 14:50 UTC). The lead grew from two units of 14.09 um to
+two of 14.7 um once the filter was laid out, so that the filter's ff corners, which trim at low codes
+where the load mirror lags most, stay inside the deviation row with no load on `out` (docs/filter.md,
+the lead); the figures below that name no later run are those of the 14.09 um lead.
 
 ## Operating point
 
