@@ -135,7 +135,8 @@ def filter_block(ota, bias_cell, array):
             lf4_layout("lf4_filter", ota[1], bias_cell[1], array[1]))
 
 
-# Cells with a schematic and no layout yet: build gives (module, None), and only netlists are written.
+# Cells with a schematic and no layout yet, none at present: build gives (module, None), and only netlists
+# are written.
 SCHEMATICS: dict[str, Callable] = {}
 
 # The sub-cells of each block and how often each is placed.

@@ -354,7 +354,7 @@ Findings of the plan
        wiring resistance.
      - Issue 25: ``lf4_filter`` is extracted with "c" (``parasitics = "c"`` in signoff/filter.toml);
        ``ota_deg``'s own rows stay on its "rc" extraction. On two cores the filter's sign-off, its rows,
-       offset samples and fault entries took 751.6 s on two cores, and a trimmed run of the extraction about 6.5 s (docs/filter.md, cost; the closing note of issue 25 gives each part).
+       offset samples and fault entries took 636.6 s on two cores (clean clone, 2026-12-24 15:07 UTC), and a trimmed run of the extraction about 6.5 s (docs/filter.md, cost; the closing note of issue 25 gives each part).
        Answered; held by CI.
    * - R30
      - The capacitor counts leave the common scale to the trim: a scale 1.3 % off fails ``trim_span`` at

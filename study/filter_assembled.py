@@ -1,5 +1,5 @@
-"""lf4_filter assembled from the extracted ota_deg, bias_cgm and MIM array with the block wiring that is not drawn
-yet, an estimate of the extracted view before the layout exists, set against the schematic on the same benches.
+"""lf4_filter assembled from the extracted ota_deg, bias_cgm and MIM array with an estimate of the block's wiring,
+the estimate of the extracted view that stood before the layout, set against the schematic on the same benches.
 
 PYTHONPATH=. .venv/bin/python -m study.filter_assembled [--corners tt,ff_cold] [--samples 40] writes
 build/study/filter/assembled.md.
@@ -215,7 +215,7 @@ def report(tables: dict[str, str], reach: str, samples: int, runs: int, elapsed:
     lead = (f"lf4_filter with ota_deg, bias_cgm and the MIM array taken from their extracted netlists "
             f"({', '.join(str(p.relative_to(ROOT)) for p in REPLACED.values())}) and "
             f"{BLOCK_WIRING_F * 1e15:g} fF from each of {', '.join(WIRED_NODES)} to vss for the wiring between "
-            f"the cells that is not drawn yet (baocel/sizing/design.py BLOCK_WIRING_F), written to "
+            f"the cells as estimated before the layout, written to "
             f"{ASSEMBLED.relative_to(ROOT)}; beside it the schematic, {SCHEMATIC.relative_to(ROOT)}, unchanged. "
             f"Both run the benches of benches/lf4 on the kit's continuous models at the seven corners of "
             f"signoff/filter.limits.toml, each bench with its own trim search. The rows judged: {limits}.")

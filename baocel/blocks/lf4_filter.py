@@ -151,7 +151,7 @@ def lf4_layout(name: str, ota: Cell, bias_cell: Cell, array: Cell) -> Cell:
     shapes: dict[str, Rect] = {"out": Rect(MAG["m4"], right - 2000, bus[4].y0, right, bus[4].y1)}
 
     # bias at the left, its pull-up's top ring level with the OTAs' top rings
-    b0, by_0, b1, _ = bias_cell.bbox()
+    b1 = bias_cell.bbox()[2]
     pull_up = next(i for i in bias_cell.instances if i.cell.name == bias_block.PULL_UP_CELL)
     bias_ring = bias_block.ring_of(pull_up)[1]
     mirror = max(ringed(ota), key=lambda i: bounds(i)[3])

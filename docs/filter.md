@@ -283,9 +283,9 @@ Each bench on one core (`signoff sim signoff/filter.toml BENCH -j 1` on the extr
 
 A trimmed run of the extraction takes about 6.5 s, of which the search is about 5 s; a run of
 `trim_span` about 3 s. The filter's rows take 9.6 core-minutes and its fault entries 6.3, against 4.6
-together on the schematic. On two cores (`taskset -c 0,1` on a clean clone, 2026-12-24 14:43 UTC) the
-filter's sign-off took 751.6 s: DRC 37 s, LVS 35 s and extraction 34 s for its four cells, the rows
-of all of them 438 s and the five fault entries 312 s; `make test` took 1140.3 s, 19 of the 60 minutes.
+together on the schematic. On two cores (`taskset -c 0,1` on a clean clone, 2026-12-24 15:07 UTC) the
+filter's sign-off took 636.6 s: DRC 30 s, extraction 32 s and LVS 32 s for its four cells, the rows of
+all of them 368 s and the five fault entries 268 s; `make test` took 965.1 s, 16 of the 60 minutes.
 
 ## Faults
 

@@ -3,7 +3,7 @@
 Test cases that fail and stay in, each an expected failure with its reason. None fails CI.
 With the filter laid out whole (its layout, the block's geometric check on its own GDS, the node study)
 `make test` runs 471 tests: 469 pass and the two expected failures below remain (clean-clone `.ci/run`
-pinned to two cores, 2026-12-24 14:43 UTC, at the layout's commit). `ota_offset_sigma` now passes; one
+pinned to two cores, 2026-12-24 15:07 UTC). `ota_offset_sigma` now passes; one
 row, `mirror_load_w3l6_mismatch`, stands open by name with its attempts.
 With the filter `lf4_filter` on its schematic (its block, benches, trim search, capacitor counts, faults
 and studies) `make test` runs 451 tests: 449 pass and two are expected failures, listed below
