@@ -63,6 +63,7 @@ GAP_NETS = ("vcasc", *TAILS)
 # apart by the tail and vcasc columns
 CHANNEL = {"inn": -2100, "tb": -2800, "ta": -3500, "vcasc": -4200, "inp": -5600}
 NODES = {1: "v1", 2: "v2", 3: "v3", 4: "v4"}    # v4 is the port out
+NODE_OF = {net: j for j, net in NODES.items()}
 
 
 def unit_columns(array: Cell) -> tuple[list[int], int]:
@@ -125,7 +126,7 @@ def lf4_layout(name: str, ota: Cell, bias_cell: Cell, array: Cell) -> Cell:
             xs.append((centre + out_x, j))
             for port, net in (("inp", plus), ("inn", minus)):
                 if net != "in":
-                    xs.append((centre + o0 + CHANNEL[port], next(k for k, n in NODES.items() if n == net)))
+                    xs.append((centre + o0 + CHANNEL[port], NODE_OF[net]))
         return xs
 
     # the row over the array where it fits; a smaller array (the C2 fault's) takes a row that runs past it
@@ -186,7 +187,7 @@ def lf4_layout(name: str, ota: Cell, bias_cell: Cell, array: Cell) -> Cell:
             if net == "in":
                 shapes["in"] = wire.vertical(net, "m3", x, y, top_edge - M3_W // 2)
             elif port in ("inp", "inn"):
-                drop(wire, net, x, y, bus[next(k for k, n in NODES.items() if n == net)])
+                drop(wire, net, x, y, bus[NODE_OF[net]])
             else:
                 wire.vertical(net, "m3", x, y, line_y[net])
                 wire.via2(net, x, line_y[net])
@@ -219,8 +220,9 @@ def lf4_layout(name: str, ota: Cell, bias_cell: Cell, array: Cell) -> Cell:
     # the strap reaches up over the OTAs' bottom rings, where each OTA's vss is taken
     wire.rect("vss", MAG["m2"], spine_x - SPINE_W // 2, strap_y - 500, row_x1, row_y + 400)
     wire.via2("vss", spine_x, strap_y)
+    resistor_ring = bias_block.ring_of(min(ringed(ota), key=lambda i: bounds(i)[1]))[0]
     for inst in otas:
-        strip = placed(inst, bias_block.ring_of(min(ringed(ota), key=lambda i: bounds(i)[1]))[0])
+        strip = placed(inst, resistor_ring)
         for dx in (-5000, 5000):
             wire.stack("vss", inst.x + dx, middle(strip)[1], up_to="m2", strap=True)
     tails = min(ringed(bias_cell), key=lambda i: bounds(i)[1])
