@@ -13,6 +13,7 @@ KIT = "sky130A"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MAGICRC = PDK_ROOT / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc"
 COMBINED = PDK_ROOT / KIT / "libs.tech" / "combined"   # the model library that signoff simulates
+SPICE_INIT = PDK_ROOT / KIT / "libs.tech" / "ngspice" / "spinit"   # signoff writes it into each run folder
 
 # Device models (thick-oxide, 5 V gate, 10.5 V drain; used at 3.3 V).
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"

@@ -8,13 +8,12 @@ bias_cgm`) unless --schematic is given.
 from __future__ import annotations
 
 import argparse
-import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from baocel import spice
 from study.crossings import CROSSINGS, RES_CELLS
 from study.lf4_ota import ROOT, WORK, corner_header
 
@@ -40,14 +39,7 @@ def run_deck(deck_path: Path, corner: dict, netlists: list[Path], folder: Path,
     cells = "".join(f".include {n}\n" for n in netlists)
     sample = "" if seed is None else f".option seed={seed}\n"
     deck = f"{title}\n{corner_header(corner, mismatch=seed is not None, extra=(RES_CELLS,))}{sample}{cells}{body}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / "run.log").write_text(r.stdout + r.stderr)
-    if r.returncode or re.search(r"^\s*Error", r.stdout + r.stderr, re.M):
-        raise RuntimeError(f"{deck_path.name} failed: see {folder / 'run.log'}")
-    values = {m[0]: float(m[1]) for m in re.findall(r"^(\w+) = (\S+)", r.stdout, re.M)}
-    return values, folder / "run.log"
+    return spice.values(spice.run(deck, folder)), folder / "run.log"
 
 
 def run_bench(bench: str, crossing: str, netlist: Path) -> dict[str, float]:

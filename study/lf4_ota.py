@@ -11,15 +11,14 @@ from __future__ import annotations
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import asdict, dataclass, replace
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
+from baocel import spice
 from baocel.blocks import lf4_filter
 from baocel.pdk import PDK_ROOT, mim_area_model
 from baocel.sizing.butterworth import butterworth, magnitude_db
@@ -254,15 +253,7 @@ def network_check(k: Candidate, corner: str = "tt", view: str = "extracted") -> 
 
 
 def run(deck: str, folder: Path) -> tuple[dict[str, float], Path]:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=300)
-    (folder / "run.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode or re.search(r"^\s*Error", proc.stdout + proc.stderr, re.M):
-        raise RuntimeError(f"ngspice failed in {folder}: see run.log")
-    values = {m[0]: float(m[1]) for m in re.findall(r"^(\S+) = (\S+)", proc.stdout, re.M)}
-    return values, folder
+    return spice.values(spice.run(deck, folder, timeout=300)), folder
 
 
 def read_response(path: Path) -> list[tuple[float, float]]:

@@ -19,12 +19,11 @@ so that half or twice any figure fails.
 
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from baocel import spice
 from baocel.library import BIAS_BASE, BIAS_FIXED
 from study.crossings import RES_CELLS
 from study.lf4_ota import corner_header, corners
@@ -55,8 +54,6 @@ def test_hand_figures():
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     bits = " ".join("{vdd}" if CODE >> k & 1 else "0" for k in range(5))
     tails = ("ta1", "tb1", "ta2", "tb2", "ta3", "tb3", "ta4", "tb4")
     deck = f"""bias_cgm and one ota_deg at code {CODE}
@@ -82,12 +79,10 @@ print gm_eff
 .endc
 .end
 """
-    folder = tmp_path_factory.mktemp("bias_hand")
-    (folder / "run.sp").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    values = {m[0]: float(m[1]) for m in re.findall(r"^(\w+) = (\S+)", r.stdout, re.M)}
+    log = spice.run(deck, tmp_path_factory.mktemp("bias_hand"), timeout=120)
+    values = spice.values(log)
     missing = {"iref", "tail", "gm_eff"} - set(values)
-    assert not missing, f"ngspice printed no {missing}: {r.stdout[-2000:]}{r.stderr[-2000:]}"
+    assert not missing, f"ngspice printed no {missing}: {log[-2000:]}"
     return values
 
 

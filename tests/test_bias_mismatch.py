@@ -5,7 +5,6 @@ seeds 1 to 40 (at most 3.96 %, a run of the same deck once). The smallest step i
 monotonic. Listed in docs/misses.md.
 """
 
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,8 +29,6 @@ def sweep(seed: int, folder: Path) -> dict:
 
 @pytest.fixture(scope="module")
 def samples(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     root = tmp_path_factory.mktemp("bias_mismatch")
     with ThreadPoolExecutor(2) as ex:
         return list(ex.map(lambda s: sweep(s, root / f"s{s}"), SEEDS))
@@ -92,8 +89,6 @@ def test_matching_constants_are_the_kits():
 def test_shares_by_hand_against_the_gate_shifts(tmp_path, monkeypatch):
     """The hand figure of each share from the operating point against a 1 mV shift of the device's gate
     in ngspice, within 10 %; twice or half a figure fails."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     monkeypatch.setattr(bias_mismatch, "WORK", tmp_path)
     rows = {r["device"]: r for r in bias_mismatch.contributions(NETLIST, "test", 2)}
     for name in ("ma", "mb", "mc", "mirror.mr", "df", "ob", "tails.mr"):

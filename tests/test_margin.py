@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from baocel import spice  # noqa: E402
 import margin  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -91,8 +92,7 @@ def test_against_probed_vdsat(tmp_path):
         probes.append(f"let m_{dev} = abs({at}[vds]) - abs({at}[vdsat])\nprint m_{dev}")
     body = "\n".join(bench[1:]).replace("show m : vds vdsat vgs", "show m : vds vdsat vgs\n" + "\n".join(probes))
     deck = bench[0] + "\n" + lf4_ota.header("tt") + lf4_ota.ota_subckt(k).replace(f"ota_{k.name}", "ota_deg") + body
-    (tmp_path / "run.sp").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    out = spice.run(deck, tmp_path)
     probed = [float(v) for v in re.findall(r"^m_\w+ = (\S+)", out, re.M)]
     assert len(probed) == 12
     value, _ = margin.least_margin(out)

@@ -20,11 +20,10 @@ the units alone, with no wiring, so a factor of 2, a wrong unit count or a perim
 
 import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
+from baocel import spice
 from baocel.pdk import mim_area_model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,12 +66,9 @@ def test_row_limits_are_the_hand_figures():
 
 
 def test_schematic_in_ngspice_gives_the_hand_figure(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
     schematic = (ROOT / "netlists" / f"{CELL}.spice").read_text()
     assert re.search(r"mult='4'", schematic) and re.search(r"mult='2'", schematic), "the cell's counts changed"
-    deck = tmp_path / "mim_unit.sp"
-    deck.write_text("\n".join([
+    deck = "\n".join([
         "* one MIM unit of the small array, schematic, tt",
         f".lib {KIT}/sky130.lib.spice tt",
         schematic,
@@ -87,10 +83,8 @@ def test_schematic_in_ngspice_gives_the_hand_figure(tmp_path):
         ".endc",
         ".end",
         "",
-    ]))
-    run = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0, log[-2000:]
+    ])
+    log = spice.run(deck, tmp_path, name="mim_unit", timeout=120)
     m = re.search(r"^unit_ff = ([-+0-9.eE]+)\s*$", log, re.M)
     assert m, log[-2000:]
     sim = float(m.group(1))

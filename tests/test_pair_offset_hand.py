@@ -34,11 +34,10 @@ The seed is fixed, so the figures repeat.
 import math
 import os
 import re
-import shutil
 import statistics
-import subprocess
 from pathlib import Path
 
+from baocel import spice
 from baocel.pdk import logical_lines
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,16 +150,7 @@ def mc_deck():
 
 
 def run_mc(workdir):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    deck = workdir / "pair_offset_mc.sp"
-    deck.write_text(mc_deck())
-    run = subprocess.run([ngspice, "-b", str(deck)], cwd=workdir, capture_output=True,
-                         text=True, timeout=120)
-    log = run.stdout + run.stderr
-    (workdir / "pair_offset_mc.log").write_text(log)
-    assert run.returncode == 0, log[-2000:]
-    assert not re.search(r"^\s*error", log, re.M | re.I), log[-2000:]
+    log = spice.run(mc_deck(), workdir, name="pair_offset_mc", timeout=120)
     values = dict(re.findall(r"^(\S+) = ([-+0-9.eE]+)\s*$", log, re.M))
     offset = {t: [1e3 * (float(values[f"v(g{t}{i})"]) - VCM) for i in range(SAMPLES)]
               for t in "sf"}

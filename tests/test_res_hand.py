@@ -13,12 +13,12 @@ test_hand_figures holds them to these literal figures.
 
 import re
 import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from baocel import spice
 from baocel.library import RES_BIAS, RES_BIAS_SEGMENTS, RES_COPY, RES_COPY_SEGMENTS, RES_DEGENERATION, RES_DEGENERATION_SEGMENTS, RES_SEGMENT_L, RES_W
 from baocel.pdk import COMBINED, ResHighPo
 
@@ -77,8 +77,6 @@ def test_bench_instantiates_both_cells():
 
 
 def test_schematic_in_ngspice_gives_the_hand_figure(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
     lines = ["* res_high_po resistors, schematic, tt", f".lib {COMBINED}/sky130.lib.spice tt"]
     control = []
     for k, (cell, segments, figure) in enumerate(ROWS.values()):
@@ -86,11 +84,8 @@ def test_schematic_in_ngspice_gives_the_hand_figure(tmp_path):
         assert schematic.count("sky130_fd_pr__res_high_po_1p41") == segments, cell
         lines += [schematic, f"x{k} n{k} 0 0 {cell}", f"i{k} 0 n{k} 1u"]
         control += [f"let {figure} = v(n{k})/1e-6/1e3", f"print {figure}"]
-    deck = tmp_path / "res_value.sp"
-    deck.write_text("\n".join(lines + [".control", "set num_threads=1", "op"] + control + [".endc", ".end", ""]))
-    run = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0, log[-2000:]
+    deck = "\n".join(lines + [".control", "set num_threads=1", "op"] + control + [".endc", ".end", ""])
+    log = spice.run(deck, tmp_path, name="res_value", timeout=120)
     for cell, segments, figure in ROWS.values():
         m = re.search(rf"^{figure} = ([-+0-9.eE]+)\s*$", log, re.M)
         assert m, log[-2000:]

@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import pytest
 
+from baocel import spice
 from baocel.sizing import ac_proof
 from baocel.sizing.mlf import Structure
 
@@ -70,7 +71,7 @@ def test_garbled_or_short_output_fails():
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(ac_proof.shutil, "which", lambda name: None)
+    monkeypatch.setattr(spice.shutil, "which", lambda name: None)
     with pytest.raises(RuntimeError, match="not on PATH"):
         ac_proof.run(tmp_path)
 

@@ -18,9 +18,6 @@ see them swapped.
 from __future__ import annotations
 
 import math
-import os
-import shutil
-import subprocess
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -28,6 +25,7 @@ from pathlib import Path
 import mpmath as mp
 import sympy as sp
 
+from baocel import spice
 from baocel.sizing.butterworth import butterworth
 from baocel.sizing.design import FC, GM, LF
 from baocel.sizing.mlf import Structure, s, structures, taus
@@ -80,19 +78,14 @@ def deck(nets: list[Network], gm: float = GM, fc: float = FC) -> str:
 def run(workdir: Path, nets: list[Network] | None = None) -> tuple[list[float], dict[str, list[complex]]]:
     """Runs the deck in workdir; (frequencies, each network's complex response). Fails loudly."""
     nets = nets if nets is not None else networks()
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise RuntimeError("ngspice is not on PATH; the AC proof cannot run")
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "ac_proof.sp").write_text(deck(nets))
     data = workdir / "ac_proof.dat"
     data.unlink(missing_ok=True)
-    env = {**os.environ, "OMP_NUM_THREADS": "1"}
-    r = subprocess.run([ngspice, "-b", "ac_proof.sp"], cwd=workdir, capture_output=True, text=True, env=env,
-                       stdin=subprocess.DEVNULL, timeout=600)
-    (workdir / "ac_proof.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0 or not data.is_file():
-        raise RuntimeError(f"ngspice failed on the AC proof (exit {r.returncode}); see {workdir / 'ac_proof.log'}")
+    try:
+        spice.run(deck(nets), workdir, name="ac_proof")
+    except spice.SpiceError as e:
+        raise RuntimeError(f"ngspice failed on the AC proof: {e}") from None
+    if not data.is_file():
+        raise RuntimeError(f"ngspice failed on the AC proof: it wrote no {data}")
     return parse(data.read_text(), [n.label for n in nets])
 
 

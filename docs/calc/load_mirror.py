@@ -114,14 +114,13 @@ after printing both tables if f hand / f-3dB of any size lies outside 0.7 to 1.3
 import math
 import os
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from baocel import spice  # noqa: E402
 from baocel.sizing.design import FC, GM  # noqa: E402
 from baocel.pdk import logical_lines  # noqa: E402
 
@@ -257,20 +256,10 @@ def ac_deck(workdir: Path) -> str:
 
 
 def run(deck_text: str, name: str, workdir: Path) -> str:
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        fail("ngspice is not on PATH")
-    deck = workdir / f"{name}.sp"
-    deck.write_text(deck_text)
     try:
-        proc = subprocess.run([ngspice, "-b", str(deck)], cwd=workdir, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        fail(f"ngspice ({name}) ran past {TIMEOUT_S} s")
-    log = proc.stdout + proc.stderr
-    if proc.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
-        fail(f"ngspice ({name}) failed, exit {proc.returncode}:\n{log[-2000:]}")
-    return log
+        return spice.run(deck_text, workdir, name=name, timeout=TIMEOUT_S)
+    except (spice.SpiceError, FileNotFoundError) as e:
+        fail(f"ngspice ({name}): {e}")
 
 
 def monte_carlo(workdir: Path):

@@ -10,10 +10,9 @@ stand-in bias holds its node r at vdd/2 through two 1 MOhm.
 from __future__ import annotations
 
 import math
-import re
-import subprocess
 from pathlib import Path
 
+from baocel import spice
 from baocel.blocks.lf4_filter import TAPS as BLOCK_TAPS
 from baocel.sizing.design import GM, lf_design
 
@@ -54,7 +53,5 @@ def deck(bench: Path, network: str, folder: Path, header: str = ".param vdd=3.3"
 def run(bench: Path, network: str, folder: Path, header: str = ".param vdd=3.3") -> tuple[dict[str, float], str]:
     """(figures printed as name = value, ngspice's output) of one run of the bench on the network."""
     path = deck(bench, network, folder, header)
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=120)
-    out = proc.stdout + proc.stderr
-    figures = {m[0]: float(m[1]) for m in re.findall(r"^(\w+) = (\S+)$", proc.stdout, re.M)}
-    return figures, out
+    out = spice.run(path.read_text(), folder, name=path.stem, timeout=120, check=False)
+    return spice.values(out), out
