@@ -30,12 +30,13 @@ def lf4_units():
 LF4_MIM = "mim_u12p06_50_50_34_10"
 
 # MIM arrays: the unit side (um) and the unit counts of c1, c2, ... Both views are built from these, and
-# the geometric check holds the layout's capacitors to them. The second array holds 4 and 2 units of
-# 14.09 um, the unit of the filter's first counts and of the OTA's first lead capacitor; the unit's value
-# is measured on it.
+# the geometric check holds the layout's capacitors to them. The two small arrays, of 4 and 2 units, carry
+# the units that are built (the filter array's and the OTA lead's), and each unit's value is measured on
+# its own.
 MIM_ARRAYS: dict[str, Callable[[], tuple[float, list[int]]]] = {
     LF4_MIM: lambda: (lf4_units().side_um, lf4_units().counts),
-    "mim_u14p09_4_2": lambda: (14.09, [4, 2]),
+    "mim_u12p06_4_2": lambda: (lf4_units().side_um, [4, 2]),
+    "mim_u14p7_4_2": lambda: (OTA_LEAD_SIDE, [4, 2]),
 }
 
 
@@ -93,7 +94,8 @@ PRIMITIVES: dict[str, Callable] = {
     RES_BIAS: lambda: res_high_po(RES_W, RES_SEGMENT_L, RES_BIAS_SEGMENTS),
     RES_COPY: lambda: res_high_po(RES_W, RES_SEGMENT_L, RES_COPY_SEGMENTS),
     LF4_MIM: lambda: mim_array(*MIM_ARRAYS[LF4_MIM](), name=LF4_MIM),
-    "mim_u14p09_4_2": lambda: mim_array(*MIM_ARRAYS["mim_u14p09_4_2"]()),
+    "mim_u12p06_4_2": lambda: mim_array(*MIM_ARRAYS["mim_u12p06_4_2"]()),
+    "mim_u14p7_4_2": lambda: mim_array(*MIM_ARRAYS["mim_u14p7_4_2"]()),
 }
 
 # The degenerated OTA. Its pair, load and degeneration are the signed-off cells above, by name; the
@@ -174,7 +176,8 @@ DEVICES: dict[str, str] = {
     RES_BIAS: "resistor",
     RES_COPY: "resistor",
     LF4_MIM: "mim",
-    "mim_u14p09_4_2": "mim",
+    "mim_u12p06_4_2": "mim",
+    "mim_u14p7_4_2": "mim",
     "ota_deg": "block",
     "bias_cgm": "block",
     "lf4_filter": "block",

@@ -1,7 +1,7 @@
-mim_unit: capacitance of one MIM unit (14.09 um square) in the small array of four and two units
+mim_unit: capacitance of one MIM unit of the filter's array (12.06 um square), in a small array of four and two units
 * c1 (four units) is driven at 1 MHz; c2 and vss stand at AC ground, so the figure is all that c1
 * carries: the four units, their wiring to ground and their coupling to c2, a quarter each.
-xdut c1 c2 0 mim_u14p09_4_2
+xdut c1 c2 0 mim_u12p06_4_2
 vc1 c1 0 dc 0 ac 1
 vc2 c2 0 0
 .control

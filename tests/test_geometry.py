@@ -311,10 +311,10 @@ def test_mim_declaration_goes_with_the_kind(cases, devices, declared):
 def test_mim_library_cell_prints_three_findings(capsys):
     """geometry.main prints what check_cell returns: the capacitors, centroid and dummies findings of a
     MIM array, held to the library's counts."""
-    assert geometry.main(["mim_u14p09_4_2"], BUILT) == 0
+    assert geometry.main(["mim_u14p7_4_2"], BUILT) == 0
     out = capsys.readouterr().out.splitlines()
     assert [line.split(": ")[1].split()[0] for line in out] == ["capacitors", "centroid", "dummies"], out
-    assert out[0] == "mim_u14p09_4_2: capacitors ok: units c1 4, c2 2, as the library declares", out
+    assert out[0] == "mim_u14p7_4_2: capacitors ok: units c1 4, c2 2, as the library declares", out
 
 
 def test_via2_joins_metal2_to_metal3(cases):

@@ -207,13 +207,13 @@ def test_filter_array_is_named_by_the_sizing_counts():
 
 
 def test_mim_array_ports_units_and_refusals():
-    m, cell = mim_array(14.09, [4, 2])
+    m, cell = mim_array(12.06, [4, 2])
     assert list(m.ports) == ["c1", "c2", "vss"]
     rows, cols = len(full_grid([4, 2])), len(full_grid([4, 2])[0])
     mims = [r for r in cell.rects if r.layer == MAG["mimcap"]]
-    assert len(mims) == rows * cols and all(r.width == r.height == 14090 for r in mims)
+    assert len(mims) == rows * cols and all(r.width == r.height == 12060 for r in mims)
     assert set(cell.ports()) == {"c1", "c2", "vss"}
     with pytest.raises(ValueError, match="grid"):
-        mim_array(14.091, [4, 2])
+        mim_array(12.061, [4, 2])
     with pytest.raises(ValueError, match="capm.1"):
         mim_array(0.5, [4, 2])

@@ -11,6 +11,7 @@ import mpmath as mp
 import pytest
 import sympy as sp
 
+from baocel.primitives import mim_array
 from baocel.sizing import design, errata, paper
 from baocel.sizing.butterworth import butterworth, chebyshev
 from baocel.sizing.mlf import Structure, general_matrix, response, structures, system_matrix
@@ -296,14 +297,14 @@ def test_mim_unit_against_the_hand_figure():
 
 
 def test_sites_with_the_ring():
-    assert design.sites([40, 41, 28, 10]) == (11, 11, 169)
-    assert design.sites([2, 2]) == (2, 2, 16)
-    assert design.sites([3, 2]) == (1, 5, 21)   # one odd count: odd rows and columns, it takes the centre
+    assert mim_array.sites([40, 41, 28, 10]) == (11, 11, 169)
+    assert mim_array.sites([2, 2]) == (2, 2, 16)
+    assert mim_array.sites([3, 2]) == (1, 5, 21)   # one odd count: odd rows and columns, it takes the centre
     # 7 units: 2 x 4 with the ring is 24 sites, but an even row count leaves no centre for the odd count
-    assert design.sites([5, 2]) == (3, 3, 25)
-    assert design.sites([4, 2]) == (2, 3, 20)
+    assert mim_array.sites([5, 2]) == (3, 3, 25)
+    assert mim_array.sites([4, 2]) == (2, 3, 20)
     with pytest.raises(ValueError, match="at most one"):
-        design.sites([3, 3])
+        mim_array.sites([3, 3])
 
 
 def test_ratio_error_takes_the_worst_in_either_order():

@@ -3,8 +3,8 @@
 The inner R x C sites hold the capacitors' units, each capacitor point-symmetric about the array's
 centre (so its centroid is the centre), spread over the array; spare sites are dummies. One ring of
 dummy units surrounds them. Every bottom plate (metal3) is on `vss`; each capacitor's top plates are on
-its port `c1`..`cN`; a dummy's top plate is on `vss` too. The grid's size comes from
-baocel.sizing.design.sites, the one rule of the sizing and of the layout.
+its port `c1`..`cN`; a dummy's top plate is on `vss` too. The grid's size is `sites`, which the sizing
+calls to count an array's sites.
 
 Drawing. Units stand at one pitch in x and one in y. A column's bottom plates are one metal3 strip, and
 the strips join a metal3 ground bus below the array. A channel right of each column holds vertical
@@ -21,12 +21,14 @@ point-symmetric in the units' placement.
 
 from __future__ import annotations
 
+import math
+from functools import lru_cache
+
 import hdl21 as h
 
 from baocel.layout.geometry import Cell
 from baocel.pdk import MAG, MIM, RULE
 from baocel.primitives.mos_row import size_tag
-from baocel.sizing.design import sites
 
 SPARE = -1                       # a spare inner site: a dummy
 ROW_GAP = 1200                   # MIM to MIM within a column; capm.2a asks 840 (the kit's generator 1200)
@@ -43,6 +45,29 @@ BUS_S = 800
 BUS_GAP = 2000                   # array's top MIM edge to the first bus
 GROUND_GAP = 2000                # metal3 below the strips to the ground bus
 GROUND_W = 2000
+
+
+def sites(counts: list[int]) -> tuple[int, int, int]:
+    """(R, C, sites with the dummy ring) of the smallest grid that holds the counts point-symmetrically."""
+    odd = sum(c % 2 for c in counts)
+    if odd > 1:
+        raise ValueError(f"counts {counts}: {odd} are odd; at most one can take the array's centre")
+    return _grid(sum(counts), odd == 1)
+
+
+@lru_cache(maxsize=None)
+def _grid(n: int, odd: bool) -> tuple[int, int, int]:
+    best = None
+    for r in range(1, n + 1):
+        c = math.ceil(n / r)
+        if odd:
+            if r % 2 == 0:
+                continue
+            c += (c % 2 == 0)
+        total = (r + 2) * (c + 2)
+        if best is None or total < best[2] or (total == best[2] and abs(r - c) < abs(best[0] - best[1])):
+            best = (r, c, total)
+    return best
 
 
 def placement(counts: list[int], rows: int, cols: int) -> list[list[int]]:

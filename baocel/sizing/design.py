@@ -23,8 +23,9 @@ centroid), at most one count is odd, and then R and C are both odd (that capacit
 The C2 fault builds C2 from half its units, so the filter's counts name C2 as halved: its count must be
 even, and its half must leave at most one odd count too.
 
-The filter's node capacitance, measured: W_j by array_wiring, fitted to the extractions of two arrays
-(40, 41, 28, 10 units of 14.09 um; 50, 50, 34, 10 of 11.935 um); the OTA's by
+The filter's node capacitance, measured: W_j by array_wiring, fitted to the extractions of the filter's
+two earlier arrays, which are no longer built (40, 41, 28, 10 units of 14.09 um; 50, 50, 34, 10 of
+11.935 um); the OTA's by
 `signoff sim signoff/filter.toml ota_small --corner CORNER` on build/extracted/ota_deg.spice
 (2026-12-24 14:40 UTC). Node 1 holds one OTA output and one input, nodes 2 to 4 one output and two
 inputs; node 4 also holds the middle of the 0 to 0.5 pF output load. The block's wiring between the OTAs
@@ -40,9 +41,10 @@ import itertools
 import math
 from collections.abc import Iterator
 from dataclasses import dataclass
-from functools import lru_cache
 
 from baocel.pdk import mim_area_model
+from baocel.primitives import mim_array as drawing
+from baocel.primitives.mim_array import sites
 from baocel.sizing.butterworth import butterworth, magnitude_db
 from baocel.sizing.mlf import Structure, response
 from baocel.sizing.solve import solve
@@ -78,11 +80,11 @@ BLOCK_WIRING_F = (12.6e-15, 20.0e-15, 20.2e-15, 12.8e-15)
 LOAD_F = 0.25e-12               # on node 4: the middle of the published 0 to 0.5 pF
 HALVED = 1                      # C2: the fault c2_half_units builds it from half its units
 
-# array wiring, with couplings, fitted to the extractions of the arrays of 40, 41, 28, 10 units of
-# 14.09 um (`signoff run signoff/primitives.toml`, 2026-12-24 07:51 UTC) and of 50, 50, 34, 10 units of
-# 11.935 um (10:17 UTC): residuals -8.2 to 7.4 fF. A fixed part a unit, fitted at 14.09 um alone, read
-# 63 to 328 fF too much at 11.935 um, and those nodes came out 1.3 % to 2.6 % light: the unit's share
-# goes with its area.
+# array wiring, with couplings, fitted to the extractions of the filter's earlier arrays, 40, 41, 28, 10
+# units of 14.09 um (`signoff run signoff/primitives.toml`, 2026-12-24 07:51 UTC) and 50, 50, 34, 10 units
+# of 11.935 um (10:17 UTC): residuals -8.2 to 7.4 fF. Neither array is built now. A fixed part a unit,
+# fitted to the 14.09 um array alone, read 63 to 328 fF too much at 11.935 um, and those nodes came out
+# 1.3 % to 2.6 % light: the unit's share goes with its area.
 WIRING_AREA_F = 0.11408e-15     # a um2 of unit
 WIRING_SLOT_F = 1.1514e-15      # a unit, for each capacitor before its own in the channel: a longer stub
 WIRING_TRACK_F = 0.13005e-15    # a um of track, lowest stub to the capacitor's bus
@@ -118,29 +120,6 @@ def mim_unit(side_um: float, corner: str = "nom") -> float:
     return ca * (side_um + dw) ** 2
 
 
-def sites(counts: list[int]) -> tuple[int, int, int]:
-    """(R, C, sites with the dummy ring) of the smallest grid that holds the counts point-symmetrically."""
-    odd = sum(c % 2 for c in counts)
-    if odd > 1:
-        raise ValueError(f"counts {counts}: {odd} are odd; at most one can take the array's centre")
-    return _grid(sum(counts), odd == 1)
-
-
-@lru_cache(maxsize=None)
-def _grid(n: int, odd: bool) -> tuple[int, int, int]:
-    best = None
-    for r in range(1, n + 1):
-        c = math.ceil(n / r)
-        if odd:
-            if r % 2 == 0:
-                continue
-            c += (c % 2 == 0)
-        total = (r + 2) * (c + 2)
-        if best is None or total < best[2] or (total == best[2] and abs(r - c) < abs(best[0] - best[1])):
-            best = (r, c, total)
-    return best
-
-
 def node_parasitics(corner: str = "tt", load_f: float = LOAD_F) -> list[float]:
     """P_j of the filter's nodes in F: the OTAs' capacitance at the corner, the block's wiring, the load."""
     c_in, c_out = OTA_C_FF[corner]
@@ -151,8 +130,6 @@ def node_parasitics(corner: str = "tt", load_f: float = LOAD_F) -> list[float]:
 
 def array_wiring(side_um: float, counts: list[int]) -> list[float]:
     """W_j in F of the MIM array that baocel.primitives.mim_array draws for these counts."""
-    from baocel.primitives import mim_array as drawing
-
     side = round(side_um * 1000)
     pitch = side + drawing.ROW_GAP
     grid = drawing.full_grid(list(counts))

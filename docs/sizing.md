@@ -154,7 +154,7 @@ Equal transconductance g_m = 30.14 uS (section VI-C prints 30.14 uS), f_c = 455 
 
 MIM unit counts (`design.quantise`, as `baocel.library.lf4_units` calls it): the kit's cap_mim_m3_1 model, C = 2.00 fF/um2 x (w + 0.15 um)^2 at the nominal corner; budget 200 sites with the dummy ring.
 
-Node j's total T_j = n_j C_unit + W_j + P_j is held to C_j. W_j is the array's own wiring on net c_j, with its couplings to the other capacitors' nets counted in full: a coupling loads node j as a capacitor to ground when the other node is held, and the part that no count subtracts, the coupling's share of the other node's voltage, is left to the response (docs/calc/mim_parasitics.py). W_j = n_j (0.1141 fF/um2 x w^2 + 1.15 fF x (j - 1)) + 0.1300 fF a um of the capacitor's tracks, w the unit's side, fitted to the extractions of the arrays of 40, 41, 28, 10 units of 14.09 um and 50, 50, 34, 10 of 11.935 um (`design.array_wiring`). P_j holds the extracted OTA at tt (one input 199.84 fF, the output 81.05 fF; node 1 holds one output and one input, nodes 2 to 4 one output and two inputs), the block's wiring between the OTAs and the array, 12.6, 20.0, 20.2, 12.8 fF at nodes 1 to 4 as the laid-out filter's extraction gives it (`python -m study.filter_nodes`), and 0.25 pF at node 4, the middle of the 0 to 0.5 pF output load.
+Node j's total T_j = n_j C_unit + W_j + P_j is held to C_j. W_j is the array's own wiring on net c_j, with its couplings to the other capacitors' nets counted in full: a coupling loads node j as a capacitor to ground when the other node is held, and the part that no count subtracts, the coupling's share of the other node's voltage, is left to the response (docs/calc/mim_parasitics.py). W_j = n_j (0.1141 fF/um2 x w^2 + 1.15 fF x (j - 1)) + 0.1300 fF a um of the capacitor's tracks, w the unit's side, fitted to the extractions of the filter's two earlier arrays, no longer built, of 40, 41, 28, 10 units of 14.09 um and 50, 50, 34, 10 of 11.935 um (`design.array_wiring`). P_j holds the extracted OTA at tt (one input 199.84 fF, the output 81.05 fF; node 1 holds one output and one input, nodes 2 to 4 one output and two inputs), the block's wiring between the OTAs and the array, 12.6, 20.0, 20.2, 12.8 fF at nodes 1 to 4 as the laid-out filter's extraction gives it (`python -m study.filter_nodes`), and 0.25 pF at node 4, the middle of the 0 to 0.5 pF output load.
 
 R30 asks each T_j within 0.3 % of C_j. No counts within the budget reach it: the least worst node error is 0.72 %, so the filter's bound is 0.75 %. The common scale (r_max + r_min) / 2 must also lie within 0.3 % of 1. Inside the bounds the least worst ratio error is taken, then the least worst node error, the fewest sites and the smaller side. The C2 fault builds C2 from half its units, so counts whose half-C2 the array cannot place are refused: C2's count is even, and its half leaves at most one odd count.
 
