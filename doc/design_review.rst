@@ -2,7 +2,7 @@ Design review
 =============
 
 Each finding of the design review stands here as one row: the case that fails, its severity, the fix
-or the reason for none, and the test or run that covers it. R1 to R32 are the findings of the document
+or the reason for none, and the test or run that covers it. R1 to R40 are the findings of the document
 "Design review of the BAOCEL plan" (its first table and its section "Later findings"). S1 and S2 are the
 cases of the issue "Cases from a second review of the plan". D rows are findings on the design that the
 project's own runs made, and G rows findings on the geometric check. A finding is closed only by the test
@@ -386,6 +386,70 @@ Findings of the plan
        drops both ``/schematic`` rows and ``unbuilt:cell:lf4_filter``; the four fault entries name
        ``spec:atten_910k``, ``spec:deviation``, ``spec:offset`` and ``spec:fc_error``, and each is caught
        (``signoff run signoff/filter.toml``, 2026-12-24 14:50 UTC). Answered.
+   * - R33
+     - The studies and tests ran ngspice without the kit's init (``set ngbehavior=hsa``), which signoff
+       writes into every run folder, so the ss and ff models read otherwise: the extracted filter at
+       ff_hot read fc at code 0 1.75 % high (409.50 against 402.45 kHz), and the crossing ff_high_rc_hot
+       read 2.02 codes at code 31 where the init gives 1.93, under the two that ``trim_span_high``
+       holds. Mismatch draws differ with the init at every corner.
+     - high
+     - ``baocel.spice.run`` is the one way to run ngspice outside signoff: the kit's init from
+       ``$PDK_ROOT`` as the run folder's ``.spiceinit``, one thread, and a run fails when ngspice does
+       not name the compatibility mode. The studies' published figures are rerun with it
+       (docs/ota.md, docs/bias.md, docs/filter.md). The crossing is a corner of
+       ``signoff/filter.toml`` now, where every row without its own corners holds; its top end stands
+       as the row ``trim_span_high_crossing``, unmet at 1.93 codes and out of reach with the law's
+       family (three attempts, docs/attempts/span_high_*.md).
+     - ``tests/test_spice.py``: the study's ``trim_span`` deck on signoff's extraction at ff_hot within
+       0.1 % of ``signoff sim`` in fc (without the init it reads 1.75 % high), a missing kit init, an
+       init that ngspice does not read and a failing deck all fail. The crossing:
+       ``signoff run signoff/filter.toml`` (SIGNOFF OPEN on ``mirror_load_w3l6_mismatch`` and
+       ``trim_span_high_crossing``). Answered, with one row open.
+   * - R34
+     - One excess-phase pole per OTA cannot follow the extracted OTA, whose Gm phase at 455 kHz runs
+       from -1.9 deg at the code-0 current to +1.6 deg at the code-31 current.
+     - high
+     - The Verilog-A model's Gm is gm_eff(I) (1 + s tau_z(I)) / (1 + s tau_p(I)), fitted at three
+       currents a corner.
+     - Issue 33 (the Verilog-A model). Open: ``unbuilt:view:verilog_a``.
+   * - R35
+     - An exchange of ``t0`` and ``t4`` leaves codes 0 and 31 unchanged, so a comparison at those
+       codes cannot catch it.
+     - medium
+     - The model is compared at the one-hot codes 1, 2, 4, 8 and 16 at tt as well.
+     - Issue 33. Open: ``unbuilt:view:verilog_a``.
+   * - R36
+     - Magic's LEF leaves metal5 open over the integrator nodes, and signoff's ``lef`` check does
+       not judge pin access.
+     - high
+     - An obstruction on metal5 over the block; the project's own test of the committed LEF (every
+       PIN on the SIZE box, metal5 obstructed).
+     - Issue 32 (pins and LEF). Open: ``unbuilt:view:lef``.
+   * - R37
+     - The xschem check would compare a fixed-code bench with a trimmed one (+7.62 % in fc at tt).
+     - medium
+     - The test bench's code block carries the same search and measure, written by the same
+       generator.
+     - Issue 32. Open: ``unbuilt:view:xschem``.
+   * - R38
+     - The datasheet's trim codes and code-31 currents are not in what signoff writes.
+     - medium
+     - Rows that carry ``ac.trim_code`` and ``supply.idd_code31_ua`` into values.csv; the datasheet
+       names its run by the inputs' hashes.
+     - Issue 34 (the datasheet). Open: ``unbuilt:view:datasheet``.
+   * - R39
+     - The model's two limits disagree at code 0 on the slow corners, where a window to 455 kHz
+       reaches 1.92 fc (minor).
+     - low
+     - The window ends at the lower of 455 kHz and that code's own fc.
+     - Issue 33. Open: ``unbuilt:view:verilog_a``.
+   * - R40
+     - A release trigger on signoff/pending would count unmet stretch rows, which gate nothing
+       (minor).
+     - low
+     - ``make release`` runs ``signoff run --release`` for both configurations; an unmet stretch row
+       stands at the release only with three recorded attempts.
+     - Issue 34. Open: ``unbuilt:view:datasheet``.
 
 Findings of the project
 -----------------------

@@ -12,6 +12,7 @@ import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 from study.crossings import RES_CELLS
@@ -166,7 +167,8 @@ def main(argv: list[str] | None = None) -> int:
     points = [(c, s) for c in corner_names for s in seeds]
 
     start = time.monotonic()
-    caps_f = capacitors(CANDIDATES["load_3l6"], "extracted")
+    # the first counts, on which the target table was taken; the built array is judged on the filter itself
+    caps_f = capacitors(replace(CANDIDATES["load_3l6"], built_array=False), "extracted")
     ex = ThreadPoolExecutor(min(max(args.jobs, 1), MAX_JOBS))
     try:
         rows = list(ex.map(lambda p: sample(p[0], p[1], ota, bias, caps_f), points))

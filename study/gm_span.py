@@ -1,6 +1,8 @@
 """gm_eff of ota_deg against its tail current at the seven corners, and the trim span it asks for.
 
-PYTHONPATH=. .venv/bin/python -m study.gm_span writes build/study/ota/gm_span.md.
+PYTHONPATH=. .venv/bin/python -m study.gm_span writes build/study/ota/gm_span.md. It reads the built candidate's
+landed currents from the OTA study's output, kept as build/study/ota/landed.csv
+(PYTHONPATH=. .venv/bin/python -m study.lf4_ota --candidates load_3l6 > build/study/ota/landed.csv).
 """
 
 from __future__ import annotations
@@ -14,7 +16,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from baocel.pdk import ResHighPo, mim_area_model
-from study.lf4_ota import CANDIDATES, UNIT_SIDE, WORK, Candidate, corners, header, ota_subckt, replica, run
+from study.lf4_ota import CANDIDATES, WORK, Candidate, corners, header, ota_subckt, replica, run
 
 GM_TT = 30.14e-6
 SEGMENTS = (3, 4, 5)
@@ -22,8 +24,8 @@ SEGMENT = (1.41, 23.2)
 CODE = 1.03
 MARGIN = CODE ** 2
 SWEEP = (0.5e-6, 20e-6, 25)
-LANDED = Path("/tmp/study1.csv")
-LANDED_CANDIDATE = "load_3l6_c0p81"
+LANDED = WORK / "landed.csv"
+LANDED_CANDIDATE = "load_3l6"
 VIEWS = ("extracted", "schematic")
 MAX_JOBS = 3
 
@@ -88,9 +90,14 @@ def kelvin(celsius: float) -> float:
 
 
 def cap_ratio(cap: str) -> float:
+    """The built array's MIM unit at a cap corner over its nominal value."""
+    from baocel import library
+
+    side = library.lf4_units().side_um
+
     def unit(corner: str) -> float:
         area, dw = mim_area_model(corner)
-        return area * (UNIT_SIDE + dw) ** 2
+        return area * (side + dw) ** 2
     return unit(cap) / unit("nom")
 
 

@@ -1,9 +1,11 @@
 """Transistor-level runs of ota_deg candidates in the filter's LF connection: the OTA study of docs/ota.md.
 
-Four OTAs with their tails fed by bench sinks and one cascode replica, the sizing's capacitors less each
-node's OTA capacitance, at the specification's corners. The tail current is searched at each corner until
-fc is 455 kHz, then landed 1.5 % high and low, and the deviation read at each landing.
-PYTHONPATH=. .venv/bin/python -m study.lf4_ota [--candidates ...] [--leads ...] [--offset N] writes build/study/ota/ and prints the tables.
+Four OTAs with their tails fed by bench sinks and one cascode replica, at each node a capacitor of the node's
+total less its OTA capacitance (the first sizing's counts, or the built array), at the specification's
+corners. The tail current is searched at each corner until fc is 455 kHz, then landed 1.5 % high and low,
+and the deviation read at each landing.
+PYTHONPATH=. .venv/bin/python -m study.lf4_ota [--candidates ...] [--leads ...] [--offset N] [--network] writes
+build/study/ota/ and prints the tables. Without --leads each candidate runs at its own lead.
 """
 
 from __future__ import annotations
@@ -31,7 +33,8 @@ WORK = ROOT / "build" / "study" / "ota"
 FC = 455e3
 LANDING = 0.015
 VDD = 3.3
-# C1..C4: the sizing's unit counts of the 14.09 um unit (docs/sizing.md, section 4)
+# C1..C4 of the first sizing, units of 14.09 um, on which the loads were compared; the built array is
+# library.LF4_MIM
 COUNTS = (40, 41, 28, 10)
 UNIT_SIDE = 14.09
 SCHEMATIC_LIGHT = 0.075     # the schematic lacks each unit's wiring share, 26 to 35 fF of 405.6 fF
@@ -51,6 +54,7 @@ class Candidate:
     lead_pf: float = 0.81   # two anti-parallel MIM units
     replica: float = 2.5    # replica length over the load's
     feedforward_pf: float = 0.0   # MIM from the mirror's diode node da to the source tb
+    built_array: bool = False     # C1..C4 of the built array, else the first counts
 
 
 @lru_cache(maxsize=None)
@@ -295,16 +299,33 @@ def node_caps(k: Candidate) -> tuple[float, float]:
     return v["c_inp_ff"] * 1e-15, v["c_out_ff"] * 1e-15
 
 
+def built_totals() -> tuple[list[float], list[float]]:
+    """Each node's total in the built filter (the array's units and wiring, the extracted OTAs, the block's
+    wiring, the middle of the output load) and the schematic's units with that load, in F."""
+    from baocel import library
+    from baocel.sizing import design
+
+    array = library.lf4_units()
+    load = [0.0] * (len(array.counts) - 1) + [design.LOAD_F]
+    units = [n * array.unit_f for n in array.counts]
+    totals = [u + w + p for u, w, p in zip(units, array.wiring_f, design.node_parasitics("tt"))]
+    return totals, [u + x for u, x in zip(units, load)]
+
+
 def capacitors(k: Candidate, view: str) -> list[float]:
-    """The MIM device at each node: the sizing's C_j less the node's OTA capacitance; the schematic's
-    units lack their wiring share and sit light."""
+    """The MIM device at each node: the node's total less its OTA capacitance. On the first counts the
+    total is the units alone, and the schematic's units lack their wiring share and sit light; on the
+    built array the schematic view holds the units and the load, the OTAs adding their own."""
+    c_in, c_out = node_caps(k)
+    ota = [c_out + c_in * (len(NODE_LOAD[j]) - 1) for j in range(1, len(COUNTS) + 1)]
+    if k.built_array:
+        totals, schematic = built_totals()
+        return schematic if view == "schematic" else [t - c for t, c in zip(totals, ota)]
     ca, dw = mim_area_model("nom")
     unit = ca * (UNIT_SIDE + dw) ** 2
-    c_in, c_out = node_caps(k)
     out = []
-    for j, n in enumerate(COUNTS, start=1):
-        ota = c_out + c_in * (len(NODE_LOAD[j]) - 1)
-        mim = n * unit - ota
+    for n, c in zip(COUNTS, ota):
+        mim = n * unit - c
         out.append(mim * (1 - SCHEMATIC_LIGHT) if view == "schematic" else mim)
     return out
 
@@ -381,10 +402,18 @@ def offset_sigma(k: Candidate, samples: int = 200, jobs: int = 2) -> tuple[float
     return statistics.mean(values), statistics.stdev(values)
 
 
+def built_lead_pf() -> float:
+    from baocel import library
+    from baocel.sizing.design import mim_unit
+
+    return 2 * mim_unit(library.OTA_LEAD_SIDE) * 1e12
+
+
 CANDIDATES = {
     "review_2l6": Candidate("review_2l6", wl=2, ll=6, replica=2.5),
     # the built cell: its lead grew from 0.81 to 0.88 pF (two units of 14.7 um) when the filter was laid out
-    "load_3l6": Candidate("load_3l6", lead_pf=0.88),
+    "load_3l6": Candidate("load_3l6", lead_pf=built_lead_pf(), built_array=True),
+    "load_3l6_first": Candidate("load_3l6_first"),
     "load_3l6_r3": Candidate("load_3l6_r3", segments=3),
     "pair120_3l6": Candidate("pair120_3l6", pair_fingers=12),
     "load_2l10": Candidate("load_2l10", wl=2, ll=10, replica=2.0),
@@ -396,15 +425,22 @@ CANDIDATES = {
 }
 
 
+def network_point(args: tuple) -> dict:
+    k, corner = args
+    return {"candidate": k.name, "corner": corner, **network_check(k, corner)}
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="study.lf4_ota")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--candidates", default=",".join(CANDIDATES))
-    ap.add_argument("--leads", default="0.4,0.81,1.2")
+    ap.add_argument("--leads", help="pF, a list; each candidate's own lead if left out")
     ap.add_argument("--feedforward", default="0", help="pF from da to ta, a list")
     ap.add_argument("--corners", default=",".join(corners()))
     ap.add_argument("--views", default="extracted,schematic")
     ap.add_argument("--offset", type=int, default=0, help="offset samples of each candidate load, then stop")
+    ap.add_argument("--network", action="store_true",
+                    help="the network's deviation beside the transistor run's, extracted view, then stop")
     args = ap.parse_args(argv)
     if args.offset:
         print("candidate,offset_mean_mv,offset_sigma_mv")
@@ -412,14 +448,25 @@ def main(argv: list[str] | None = None) -> int:
             mean, sigma = offset_sigma(CANDIDATES[name], args.offset, args.jobs)
             print(f"{name},{mean:.3f},{sigma:.3f}")
         return 0
-    points = []
+    candidates = []
     for name in args.candidates.split(","):
-        for lead in map(float, args.leads.split(",")):
+        for lead in map(float, args.leads.split(",")) if args.leads else [None]:
             for ff in map(float, args.feedforward.split(",")):
-                tag = f"{name}_c{lead:g}" + (f"_f{ff:g}" if ff else "")
-                k = replace(CANDIDATES[name], name=tag.replace(".", "p"), lead_pf=lead, feedforward_pf=ff)
-                for view in args.views.split(","):
-                    points += [(k, c, view) for c in args.corners.split(",")]
+                k = CANDIDATES[name]
+                tag = name if lead is None else f"{name}_c{lead:g}"
+                tag += f"_f{ff:g}" if ff else ""
+                lead_pf = k.lead_pf if lead is None else lead
+                candidates.append(replace(k, name=tag.replace(".", "p"), lead_pf=lead_pf, feedforward_pf=ff))
+    if args.network:
+        points = [(k, c) for k in candidates for c in args.corners.split(",")]
+        with ProcessPoolExecutor(args.jobs) as ex:
+            rows = list(ex.map(network_point, points))
+        print("candidate,corner,itail_ua,transistor_db,network_db,network_worst_db")
+        for r in rows:
+            print(f"{r['candidate']},{r['corner']},{r['itail_ua']:.3f},{r['transistor_db']:.3f},"
+                  f"{r['network_db']:.3f},{r['network_worst_db']:.3f}")
+        return 0
+    points = [(k, c, view) for k in candidates for view in args.views.split(",") for c in args.corners.split(",")]
     with ProcessPoolExecutor(args.jobs) as ex:
         rows = list(ex.map(study_point, points))
     print("candidate,corner,view,itail_ua,itail_low_ua,itail_high_ua,dev_low,dev_centre,dev_high,dev_worst")

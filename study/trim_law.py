@@ -1,20 +1,23 @@
 """Trim laws against the filter's need: the worst gm_eff step over seven corners for each law family.
 
-PYTHONPATH=. .venv/bin/python -m study.trim_law prints a table (about 50 s). gm_eff(I) is the OTA study's
-curve (study.gm_span, four segments), the reference current is bias_cgm's own at each corner (its
+PYTHONPATH=. .venv/bin/python -m study.trim_law prints a table (about 30 s). gm_eff(I) is the OTA study's
+curve (study.gm_span's deck, four segments), the reference current is bias_cgm's own at each corner (its
 schematic, R_B's voltage over R_B) and the need is study/bias_targets.csv.
 """
 
 from __future__ import annotations
 
 import argparse
+import csv
 import math
 import sys
 from pathlib import Path
 
 from baocel.library import BIAS_BASE, BIAS_FIXED, RES_BIAS_SEGMENTS
 from benches.trim_sweep import targets
-from study.gm_span import OutsideSweep, gm_at, log_sweep, sweep
+from study import gm_span
+from study.bias_targets import TABLE
+from study.gm_span import OutsideSweep, gm_at, log_sweep, segment_ohms
 from study.crossings import RES_CELLS
 from study.lf4_ota import ROOT, WORK, corner_header, corners, run
 
@@ -55,6 +58,23 @@ def references(netlist: Path) -> dict[str, dict[str, float]]:
             raise RuntimeError(f"{corner}: ngspice printed no iref_ua or tail0_ua")
         out[corner] = values
     return out
+
+
+def curve(corner: str, currents: list[float]) -> list[float]:
+    """gm_eff of the built OTA (four segments) at each current."""
+    # study.gm_span runs the same deck in its own folder, so a concurrent run of it would overwrite ours
+    values, _ = run(gm_span.deck(corner, currents), WORK / "trim_law" / f"gm_{corner}")
+    keys = [f"gm4_{n:02d}" for n in range(len(currents))]
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise RuntimeError(f"{corner}: ngspice printed no {', '.join(missing[:4])}")
+    return [values[key] for key in keys]
+
+
+def tail_need(corner: str) -> float:
+    """The tail current (uA) that lands fc at 455 kHz on the extracted capacitor view."""
+    lines = [ln for ln in TABLE.read_text().splitlines() if ln and not ln.startswith("#")]
+    return next(float(r["itail_extracted_ua"]) for r in csv.DictReader(lines) if r["corner"] == corner)
 
 
 def constant_ratio(r: float) -> list[float]:
@@ -107,7 +127,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--netlist", type=Path, default=ROOT / "netlists" / "bias_cgm.spice")
     args = ap.parse_args(argv)
     currents = log_sweep(*SWEEP)
-    curves = {c: (currents, sweep(c, currents)["curves"][4]) for c in corners()}
+    curves = {c: (currents, curve(c, currents)) for c in corners()}
     refs = references(args.netlist)
     need = {c: targets(c) for c in corners()}
     iref_tt = refs["tt"]["iref_ua"]
@@ -137,6 +157,15 @@ def main(argv: list[str] | None = None) -> int:
     print(f"\nbias_cgm's ({BIAS_BASE} + c) / ({BIAS_FIXED + CODES - 1} - c) from its own code-0 tails: steps {100 * chosen['step_max']:.2f} / "
           f"{100 * chosen['step_min']:.2f} %, margins {chosen['low']:.2f} / {chosen['high']:.2f} codes")
     print("reference current (uA): " + ", ".join(f"{c} {refs[c]['iref_ua']:.3f}" for c in corners()))
+
+    # R_B from the kit's model at each corner's resistor corner and temperature
+    law = {c: refs[c]["iref_ua"] * segment_ohms(c) / (corners()[c]["temp"] + 273.15) for c in corners()}
+    drift = max(corners(), key=lambda c: abs(law[c] / law["tt"] - 1))
+    print(f"I_ref R_B / T against tt: at most {100 * (law[drift] / law['tt'] - 1):+.2f} % ({drift})")
+    need = {c: tail_need(c) / refs[c]["iref_ua"] for c in corners()}
+    low, high = min(need, key=need.get), max(need, key=need.get)
+    print(f"tail need over I_ref: {need[low]:.3f} ({low}) to {need[high]:.3f} ({high}), "
+          f"{need[high] / need[low]:.2f} : 1")
     return 0
 
 

@@ -65,7 +65,8 @@ def test_chosen_candidate_is_the_built_cell():
     assert (CHOSEN.wc, CHOSEN.lc, CHOSEN.nc) == (library.OTA_CASCODE_W, library.OTA_CASCODE_L,
                                                   library.OTA_CASCODE_FINGERS)
     assert CHOSEN.segments == library.RES_DEGENERATION_SEGMENTS
-    assert CHOSEN.lead_pf == pytest.approx(2 * mim_unit(library.OTA_LEAD_SIDE) * 1e12, rel=0.01)
+    assert CHOSEN.lead_pf == pytest.approx(2 * mim_unit(library.OTA_LEAD_SIDE) * 1e12)
+    assert CHOSEN.built_array
 
 
 def test_benches_replica_is_the_candidates():

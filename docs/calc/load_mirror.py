@@ -53,22 +53,23 @@ at 20, 35, 50 and 100 times fc costs 0.33, 0.18, 0.13 and 0.06 dB of deviation. 
 uncommitted exploration read 40/4 2.0 % and 13.4 MHz; 27/6 1.5 %, 9.6 MHz; 20/8 1.2 %, 7.0 MHz;
 10/16 0.58 %, 3.0 MHz. The figures below replace those.
 
-Figures (`taskset -c 0 .venv/bin/python docs/calc/load_mirror.py`, 2026-12-23 23:56 UTC,
-ngspice-45, 17 s wall on one core, exit 0; four earlier runs, 23:52 to 23:55 UTC, printed the same
-tables in 16 to 20 s; the first table is the one the script printed before the hand pole, 23:35
-UTC, in 15 s):
+Figures (`taskset -c 0 .venv/bin/python docs/calc/load_mirror.py`, 2026-12-24 19:36 UTC,
+ngspice-45 with the kit's init, 11 s wall on one core, exit 0). The init changes each seed's draws, so
+the first table's columns read over the copies moved from the run without it (2026-12-23 23:56 UTC:
+sigma MC 2.005, 1.312, 1.216 and 0.468 %); its AC columns read the same, and the second table too
+but for 20/8's C_out, 283.8 fF then:
 
     kit: sw_mm_vth0 = 12.00 mV um / sqrt(l w mult); N = 100 a size, seed 11; load budget 1.50 % (R5, R15); fc = 455 kHz
     size   fingers     V_SG   gm/I_D sigma(dVth)  sigma MC sigma hand MC/hand  mean MC     f-3dB f-3dB/fc phase at fc one pole
-    40/4   4x10/4    1.115V  13.94/V    1.342 mV   2.005 %    1.871 %   1.072 -0.045 % 12.86 MHz    28.3     -2.45 deg  -2.03 deg
-    27/6   3x9/6     1.185V  10.61/V    1.333 mV   1.312 %    1.414 %   0.928 -0.012 %  9.37 MHz    20.6     -3.40 deg  -2.78 deg
-    20/8   4x5/8     1.246V   8.03/V    1.342 mV   1.216 %    1.077 %   1.130 +0.253 %  6.89 MHz    15.1     -4.67 deg  -3.78 deg
-    10/16  2x5/16    1.502V   3.77/V    1.342 mV   0.468 %    0.506 %   0.925 +0.000 %  2.96 MHz     6.5    -11.05 deg  -8.75 deg
+    40/4   4x10/4    1.115V  13.95/V    1.342 mV   1.960 %    1.871 %   1.047 -0.179 % 12.86 MHz    28.3     -2.45 deg  -2.03 deg
+    27/6   3x9/6     1.186V  10.59/V    1.333 mV   1.533 %    1.413 %   1.085 +0.322 %  9.37 MHz    20.6     -3.40 deg  -2.78 deg
+    20/8   4x5/8     1.246V   8.03/V    1.342 mV   1.131 %    1.078 %   1.049 +0.000 %  6.89 MHz    15.1     -4.67 deg  -3.78 deg
+    10/16  2x5/16    1.502V   3.77/V    1.342 mV   0.552 %    0.506 %   1.091 -0.128 %  2.96 MHz     6.5    -11.05 deg  -8.75 deg
 
     size    g_diode  C_diode    C_out   C_node    f hand     f-3dB hand/AC    f zero p+z/AC  phase p+z
     40/4   34.92 uS 191.1 fF 254.2 fF 445.3 fF 12.48 MHz 12.86 MHz   0.970  72.5 MHz  1.000  -2.45 deg
     27/6   26.58 uS 195.5 fF 271.6 fF 467.0 fF  9.06 MHz  9.37 MHz   0.967  49.7 MHz  1.000  -3.40 deg
-    20/8   20.14 uS 199.1 fF 283.8 fF 482.9 fF  6.64 MHz  6.89 MHz   0.964  35.0 MHz  1.000  -4.67 deg
+    20/8   20.14 uS 199.1 fF 283.9 fF 482.9 fF  6.64 MHz  6.89 MHz   0.964  35.0 MHz  1.000  -4.67 deg
     10/16   9.45 uS 212.8 fF 319.2 fF 532.0 fF  2.83 MHz  2.96 MHz   0.957  13.7 MHz  1.000 -11.04 deg
 
 sigma(dVth) is 1.342 mV for the 160 um2 sizes and 1.333 mV for 27/6 (162 um2), so the sizes differ
@@ -76,13 +77,14 @@ by gm/I_D alone: a short, wide device runs nearer weak inversion, and the same V
 current. The pole follows gm/I_D too: f-3dB / (gm/I_D) is 0.79 to 0.92 MHz V. The gate area is the
 same, but C_node is not: it rises from 445 fF (40/4) to 532 fF (10/16), most of it in C_out, the
 output's gate, 254 to 319 fF, which grows deeper in inversion. Against the 1.5 % budget: 40/4
-misses it; 27/6 (1.31 % MC, 1.41 % hand), 20/8 (1.22 %, 1.08 %) and 10/16 (0.47 %, 0.51 %) meet
-it. Against the plan's study, whose lowest row is a pole pair at 20 fc (0.33 dB): 40/4 and 27/6
-(28.3 and 20.6 fc) are above it; 20/8 (15.1 fc) and 10/16 (6.5 fc) are below. 27/6 alone is inside 1.5 % and above 20 fc, narrowly on
-both. As one 27/6 finger (mult = m = 1, the same deck in a scratch run, 2026-12-23 23:33 UTC) it
-read 1.524 % and 9.38 MHz: the same area and gm/I_D, so the same hand figure, 1.41 %; the MC figures
-differ by their draws, 1.5 standard errors of the difference apart. The mean MC of 20/8, +0.253 %,
-is 2.1 standard errors (1.216 % / 10) from zero; the others are within 0.3.
+misses it; 27/6 meets it by hand (1.41 %) and misses it in the Monte Carlo (1.53 %, within one
+standard error); 20/8 (1.13 %, 1.08 %) and 10/16 (0.55 %, 0.51 %) meet it. Against the plan's study, whose lowest row is a pole pair at 20 fc (0.33 dB): 40/4 and 27/6
+(28.3 and 20.6 fc) are above it; 20/8 (15.1 fc) and 10/16 (6.5 fc) are below. 27/6 alone is near 1.5 % and above 20 fc, narrowly on
+both. As one 27/6 finger (mult = m = 1, the same deck in scratch runs) it read 1.492 % (with the init,
+2026-12-24 19:37 UTC) and 9.38 MHz (2026-12-23 23:33 UTC): the same area and gm/I_D, so the same hand
+figure, 1.41 %; the MC figures differ by their draws, 0.3 standard errors of the difference apart.
+The mean MC of 27/6, +0.322 %, and of 10/16, -0.128 %, are 2.1 and 2.3 standard errors (sigma / 10)
+from zero; 40/4's is 0.9 and 20/8's 0.0.
 
 The mirror is not one pole. The gate's swing reaches the output's drain against gm: through the
 drain's share of the channel charge (-cdg, 69 fF for 40/4) and the gate-drain overlap (cgdo,

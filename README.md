@@ -30,9 +30,10 @@ What exists now:
   fail, as does an unlabelled net on a device's gate or diffusion.
 
 The sizes signed off (the OTA's input pair, its PMOS loads, the tail array, the trim's binary mirror set,
-the filter's capacitor array and a small one, the OTA's and the bias's resistors) are in
-`baocel/library.py`, each with its reason; the project's own rows on them (offset, gm, mirror mismatch and
-ratio error, the MIM unit's value, the resistances) are in `signoff/primitives.toml`.
+the filter's capacitor array, two small arrays of the filter's 12.06 um unit and of the OTA lead's 14.7 um
+unit, the OTA's and the bias's resistors) are in `baocel/library.py`, each with its reason; the project's
+own rows on them (offset, gm, mirror mismatch and ratio error, the value of each MIM unit, the
+resistances) are in `signoff/primitives.toml`.
 
 The first block cell is the degenerated OTA `ota_deg` (`baocel/blocks/ota.py`, release 3): the 60/2 pair,
 a 22.5 kOhm degeneration with a 0.88 pF lead across it, and a cascoded 3/6 x 2 PMOS load. Its rows at the
@@ -87,6 +88,8 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
                              paper.py (the printed formulas, as printed), errata.py, design.py (455 kHz,
                              MIM unit counts), sensitivity.py, ac_proof.py, report.py
     baocel/pdk.py            kit names, Magic and GDS layers, rule values with their rule names, the MIM model
+    baocel/spice.py          ngspice as signoff runs it, the kit's init in the run folder and one thread; every
+                             study, calculation and test that simulates calls it
     baocel/layout/           geometry (integer nm) and the Magic Tcl writer
     baocel/primitives/       guard_ring.py, mos_row.py (the drawing of a finger row), pair_abba.py,
                              mirror_array.py, mim_array.py, ringed_device.py (each ring around one

@@ -50,20 +50,25 @@ changes the law (code 1 becomes code 16), so a decoder wired in reverse moves fc
 
 The law's current ratio a code grows with the code, from 4.1 % at code 0 to 10.3 % at code 30, as the
 OTA's exponent p = d ln gm_eff / d ln I falls from about 0.67 (ff_cold, low current) to 0.26 (ss_hot, high
-current). The reference goes as T/R: I_ref R_B / T stays within 2.2 % of its value at tt over the seven
-corners (the reference currents of the trim-law run below, R_B from the kit's model at each corner's
-temperature). The need relative to the reference spans 4.1 : 1, from ff_cold to ss_hot.
+current). The reference goes as T/R: I_ref R_B / T stays within 1.6 % of its value at tt over the seven
+corners (-1.61 % at ss_hot, from the reference currents of the trim-law run below, R_B from the kit's model
+at each corner's resistor corner and temperature). The tail current that the filter needs, over the
+reference, spans 3.74 : 1, from 1.31 at ff_cold to 4.91 at ss_hot. The earlier text gave 2.2 % and 4.1 : 1,
+which no kept run printed; the trim-law study now prints both.
 
 The counts 62 and 11 were chosen on the schematic from a grid of base 56 to 68 and fixed part 10 to 12,
 with the 32-code sweep of `signoff sim signoff/filter.toml bias_trim --schematic` at the seven corners, as
 the pair that keeps at least 2.5 codes of 3 % against the OTA study's need at both ends with every step
-under 3 %: 3.09 codes at the bottom (ff_cold), 3.00 at the top (ss_hot) and 2.90 % at most a step. The
-counts of the first drawing, 64 and 12, read 2.89 and 2.41 codes with this reference. The law holds 2.5
+under 3 %. With the present target table the same sweep of 62 and 11 reads 3.09 codes at the bottom
+(ff_cold), 3.01 at the top (ss_hot) and 2.90 % at most a step (run at 19:42 UTC on 2026-12-24, 3.00 at the
+top before). The counts of the first drawing, 64 and 12, read 2.89 and 2.41 codes with this reference; they
+were not rerun, and the new table moves such figures by 0.002 codes. The law holds 2.5
 codes or more for the design review's R28, which found the filter's own need half a code from the study's;
 the filter's own need is measured below (trim reach).
 
-The law families were compared by `PYTHONPATH=. .venv/bin/python -m study.trim_law` (34 s): gm_eff(I) of
-the OTA at each corner (study.gm_span), bias_cgm's own reference current at each corner, and the need of
+The law families were compared by `PYTHONPATH=. .venv/bin/python -m study.trim_law` (25 s, one process,
+2026-12-24 19:41 UTC, and again at 20:54 UTC with the same figures): gm_eff(I) of the OTA at each corner
+(study.gm_span's deck), bias_cgm's own reference current at each corner, and the need of
 study/bias_targets.csv. For each family the member and code-0 current with the smallest worst step that
 keeps two codes of 3 % at both ends of every corner:
 
@@ -72,21 +77,25 @@ keeps two codes of 3 % at both ends of every corner:
 | constant ratio r^c | extracted | 1.055; code 0 at 1.45 uA at tt | 3.81 / 1.48 | 2.05 / 2.57 |
 | hyperbolic n / (n - c) | extracted | 38; code 0 at 1.45 uA at tt | 3.89 / 1.85 | 2.05 / 2.86 |
 | (a + c) / (n - c) | extracted | 72, 43; code 0 at 1.45 uA at tt | 2.69 / 2.47 | 2.05 / 2.32 |
-| constant ratio r^c | extracted and schematic | 1.0575; code 0 at 1.29 uA at tt | 4.14 / 1.59 | 2.14 / 2.15 |
-| hyperbolic n / (n - c) | extracted and schematic | 37; code 0 at 1.29 uA at tt | 4.50 / 1.98 | 2.14 / 2.95 |
-| (a + c) / (n - c) | extracted and schematic | 64, 42; code 0 at 1.29 uA at tt | 2.96 / 2.73 | 2.14 / 2.16 |
+| constant ratio r^c | extracted and schematic | 1.0575; code 0 at 1.29 uA at tt | 4.14 / 1.59 | 2.13 / 2.15 |
+| hyperbolic n / (n - c) | extracted and schematic | 37; code 0 at 1.29 uA at tt | 4.50 / 1.98 | 2.13 / 2.95 |
+| (a + c) / (n - c) | extracted and schematic | 64, 42; code 0 at 1.29 uA at tt | 2.96 / 2.73 | 2.13 / 2.17 |
 
 A constant ratio in current or a hyperbolic law alone cannot keep every step under 3 %. The mixed law
 keeps the steps between 2.4 % and 2.9 % at every corner, nearly a constant ratio in gm_eff. The same run
-reads 2.93 % and 2.46 % for the built (62 + c) / (42 - c) from bias_cgm's code-0 tails, with 3.11 and 3.34
+reads 2.93 % and 2.46 % for the built (62 + c) / (42 - c) from bias_cgm's code-0 tails, with 3.11 and 3.35
 codes at the ends; the rows, on the extraction, read 2.89 % and 3.27 and 2.97 codes. Both capacitor views
 together need steps of 2.96 % at best. The span rows therefore take the extracted view, the filter's
-sign-off view. On the schematic view ff_cold keeps 0.39 codes at the bottom (it had -0.42 with the first
-reference), so code 0 lands fc below 455 kHz there.
+sign-off view. On the schematic capacitor view ff_cold keeps 0.54 codes at the bottom (0.39 in the
+characterisation run without the kit's init; the first reference's -0.42 was not rerun), so code 0 still
+lands fc below 455 kHz there.
 
 The target table, study/bias_targets.csv, is written by `PYTHONPATH=. .venv/bin/python -m
-study.bias_targets` (6 s): the tail current that lands the LF filter of four OTAs at 455 kHz at each
-corner on both capacitor views (study/lf4_ota.py), and gm_eff of one OTA at that current.
+study.bias_targets --jobs 3` (5 s, 2026-12-24 19:07 UTC, and again at 20:41 UTC with the same table): the
+tail current that lands the LF filter of four OTAs at 455 kHz at each corner on both capacitor views
+(study/lf4_ota.py, the first unit counts and the 0.81 pF lead), and gm_eff of one OTA at that current.
+With the kit's init its figures moved by at most 0.025 % (the tail current at ss_hot), and gm_eff by at
+most 0.006 %, 0.002 codes of 3 %.
 
 ## Common tail mismatch
 
@@ -110,9 +119,10 @@ ratio stage's 4/2 fingers in weak inversion. The repair takes each in turn:
 
 The master and the eight tails were not changed: the OTA's margin rows were built on them.
 
-`PYTHONPATH=. .venv/bin/python -m study.bias_mismatch --corners tt,ff_cold,ss_hot` (40 samples, seeds 1
-to 40, each corner and code; about 40 s) on the schematics, before (`--bias` with the parent commit's
-netlist) and after:
+`PYTHONPATH=. .venv/bin/python -m study.bias_mismatch --corners tt,ff_cold,ss_hot --jobs 3` (40 samples,
+seeds 1 to 40, each corner and code; 43 s) on the schematics, before (`--bias` with the netlist of the
+parent of commit b538add, 19:33 UTC) and after (19:26 UTC, both 2026-12-24). With the kit's init every
+figure reads as it did without it, at ff_cold and ss_hot as well as at tt:
 
 | corner | code | before: mean tail (uA) | before: sigma over mean (%) | after: mean tail (uA) | after: sigma over mean (%) |
 |---|---|---|---|---|---|
@@ -127,9 +137,11 @@ netlist) and after:
 | ss_hot | 31 | 8.223 | 5.88 | 8.609 | 1.48 |
 
 The extracted cell reads 1.72 % at tt, code 15 (`bias_tail_mc_sigma`, `signoff run
-signoff/filter.toml`). Over seeds 1 to 200 the schematic reads 1.52 % at tt and 1.87 % at ff_cold (code
-15), so seeds 1 to 40 read about 15 % high, within two standard errors. The sigma is nearly the same at codes 0, 15 and 31, since the ratio stage's
-share moves little with the code; it is largest at ff_cold, 2.15 % to 2.26 % on the schematic.
+signoff/filter.toml`). Over seeds 1 to 200 (`--samples 200 --corners tt,ff_cold --jobs 3`, 118 s, 19:33
+UTC) the schematic reads 1.52 % at tt and 1.87 % at ff_cold (code 15), so seeds 1 to 40 read about
+15 % high, within two standard errors. The sigma is nearly the same at codes 0, 15 and 31, since the
+ratio stage's share moves little with the code; it is largest at ff_cold, 2.15 % to 2.26 % on the
+schematic.
 
 Each device's share at tt and code 15: its Pelgrom sigma of V_T from the kit's matching constants (8.2
 mV um for the nfet, 12 mV um for the pfet, over sqrt(W L m)), times the sensitivity of the mean tail to
@@ -153,7 +165,7 @@ After (shares over 0.02 %):
 | df | p 16/2 x11 | 0.640 | 21.2 | +0.862 | +0.836 | +0.535 |
 | ma | n 20/4 x2 | 0.648 | 18.1 | +0.830 | +0.814 | +0.528 |
 | ob | p 16/2 x62 | 0.269 | 21.1 | -1.698 | -1.649 | -0.444 |
-| mirror.m1 | p 24/8 x2 | 0.612 | 14.1 | -0.648 | -0.636 | -0.390 |
+| mirror.m1 | p 24/8 x2 | 0.612 | 14.1 | -0.612 | -0.636 | -0.390 |
 | mirror.mr | p 24/8 x2 | 0.612 | 14.4 | +0.625 | +0.632 | +0.387 |
 | ol3 | p 16/2 x8 | 0.750 | 21.1 | -0.220 | -0.214 | -0.160 |
 | mc | n 20/4 x12 | 0.265 | 18.1 | -0.578 | -0.562 | -0.149 |
@@ -172,13 +184,14 @@ After (shares over 0.02 %):
 | cb | p 4/0.5 x4 | 4.243 | 18.5 |  | -0.009 | -0.037 |
 
 Root sum of squares 1.50 % (shifts) and 1.52 % (by hand), against 1.77 % over the 40 samples; a
-40-sample sigma reads 11 % high at one standard error. Before:
+40-sample sigma reads 11 % high at one standard error. The hand figure of mirror.m1 was printed as -0.648
+before, a figure that the study does not give. Before:
 
 | device | size (um) | sigma V_T (mV) | gm/I (1/V) | by hand (%/mV) | 1 mV shift (%/mV) | share (%) |
 |---|---|---|---|---|---|---|
 | ma | n 5/2 x4 | 1.297 | 18.3 | +3.113 | +3.048 | +3.951 |
-| mirror.mr | p 4/4 x2 | 2.121 | 10.4 |  | +1.695 | +3.596 |
-| mirror.m1 | p 4/4 x2 | 2.121 | 10.3 |  | -1.691 | -3.588 |
+| mirror.mr | p 4/4 x2 | 2.121 | 10.4 | +1.745 | +1.695 | +3.596 |
+| mirror.m1 | p 4/4 x2 | 2.121 | 10.3 | -1.734 | -1.691 | -3.588 |
 | mc | n 5/2 x3 | 1.497 | 18.2 | -1.823 | -1.757 | -2.631 |
 | ds4 | p 4/2 x16 | 1.061 | 19.8 | +1.129 | +1.098 | +1.165 |
 | df | p 4/2 x12 | 1.225 | 19.8 | +0.847 | +0.822 | +1.007 |
@@ -205,40 +218,50 @@ and the master to the shifts within 10 %.
 
 ## Trim reach with mismatch
 
-`PYTHONPATH=. .venv/bin/python -m study.bias_reach` puts four `ota_deg` (schematic) in the LF connection
-on the bias, each node on a kit MIM capacitor sized for the extracted capacitor view (C_j less the OTA's
-node capacitance, study/lf4_ota.py), runs all 32 codes in each sample and trims the sample to the code
-whose fc lies nearest 455 kHz. 40 samples at ff_cold and at ss_hot (about 40 s with six processes):
+`PYTHONPATH=. .venv/bin/python -m study.bias_reach --jobs 3` puts four `ota_deg` (schematic) in the LF
+connection on the bias, each node on a kit MIM capacitor sized for the extracted capacitor view of the
+first unit counts (C_j less the OTA's node capacitance, study/lf4_ota.py), runs all 32 codes in each sample
+and trims the sample to the code whose fc lies nearest 455 kHz. 40 samples at ff_cold and at ss_hot. The
+runs of 2026-12-24: the repaired schematic at 20:46 UTC (66 s), the extracted bias (`--bias
+build/extracted/bias_cgm.spice`) at 20:43 UTC (195 s) and the first drawing (`--bias` with the netlist of
+the parent of b538add) at 20:47 UTC (67 s):
 
 | bias | corner | fc within 1.5 % | deviation at most 0.5 dB | at code 0 or 31 | codes used | worst fc error (%) | worst deviation (dB) |
 |---|---|---|---|---|---|---|---|
-| first drawing, schematic | ff_cold | 38 of 40 | 38 of 40 | 3 | 0 to 9 | +5.96 | 0.993 |
-| first drawing, schematic | ss_hot | 40 of 40 | 40 of 40 | 0 | 26 to 30 | -1.01 | 0.290 |
-| repaired, schematic | ff_cold | 40 of 40 | 40 of 40 | 0 | 2 to 5 | +1.34 | 0.418 |
-| repaired, schematic | ss_hot | 40 of 40 | 40 of 40 | 0 | 27 to 28 | +1.09 | 0.301 |
-| repaired, extracted | ff_cold | 40 of 40 | 40 of 40 | 0 | 2 to 5 | -1.25 | 0.353 |
-| repaired, extracted | ss_hot | 40 of 40 | 40 of 40 | 0 | 27 to 28 | -1.18 | 0.298 |
+| first drawing, schematic | ff_cold | 38 of 40 | 39 of 40 | 3 | 0 to 9 | +5.75 | 0.956 |
+| first drawing, schematic | ss_hot | 40 of 40 | 40 of 40 | 0 | 27 to 30 | +1.00 | 0.333 |
+| repaired, schematic | ff_cold | 40 of 40 | 40 of 40 | 0 | 2 to 5 | -1.28 | 0.391 |
+| repaired, schematic | ss_hot | 40 of 40 | 40 of 40 | 0 | 27 to 29 | +0.95 | 0.336 |
+| repaired, extracted | ff_cold | 40 of 40 | 40 of 40 | 0 | 2 to 5 | -1.35 | 0.383 |
+| repaired, extracted | ss_hot | 40 of 40 | 40 of 40 | 0 | 28 | -0.75 | 0.351 |
 
-In the first drawing seeds 15 and 40 at ff_cold stayed above 455 kHz at code 0 (+5.96 % and +2.81 %).
+In the first drawing seeds 15 and 40 at ff_cold stay above 455 kHz at code 0 (+5.75 % and +2.62 %). The
+OTA's netlist now carries the 0.88 pF lead of the laid-out filter, where the earlier runs had 0.81 pF, so
+the worst errors and deviations moved by a few tenths (the repaired schematic read +1.34 % and 0.418 dB
+at ff_cold before, the extracted bias -1.18 % and 0.298 dB at ss_hot).
 
-Without mismatch (`--nominal`), the filter's own need leaves these codes of 3 % between 455 kHz and fc at
-code 0 and at code 31 (the schematic OTA, the extracted capacitor view):
+Without mismatch (`--nominal`, the same three views, 20:46 to 20:49 UTC), the filter's own need leaves
+these codes of 3 % between 455 kHz and fc at code 0 and at code 31:
 
-| bias | ff_cold, below | ss_hot, above |
-|---|---|---|
-| first drawing, schematic | 2.26 | 2.14 |
-| repaired, schematic | 3.03 | 2.37 |
-| repaired, extracted | 3.03 | 2.30 |
+| bias | ff_cold, below | ss_hot, above | before, with the 0.81 pF lead |
+|---|---|---|---|
+| first drawing, schematic | 2.31 | 1.87 | 2.26 / 2.14 |
+| repaired, schematic | 3.08 | 2.08 | 3.03 / 2.37 |
+| repaired, extracted | 3.23 | 2.05 | 3.03 / 2.30 |
 
-The filter's own need thus leaves two codes or more at both ends; at the top it sits 0.6 codes short of
-the study's need (2.97 codes in `bias_span_high`), as the design review's R28 found. The filter's
-`trim_span` rows judge it again on the filter itself.
+The OTA netlist of commit 0b0a7b0, with the 0.81 pF lead, reads 3.03 and 2.37 on the repaired schematic
+with the kit's init (`--ota` with that netlist, 20:49 UTC), the figures of the run without it: the lead
+alone took 0.29 codes off the top. The repaired bias thus leaves two codes or more at both ends, and the
+first drawing now falls under two at the top. At the top the filter's own need sits 0.9 codes short of
+the study's (2.97 codes in `bias_span_high`), as the design review's R28 found. The filter's `trim_span`
+rows judge it again on the filter itself.
 
 ## Rows
 
 `signoff/filter.toml`, at the seven corners on the extracted cells; figures of the run `signoff run
-signoff/filter.toml` (2026-12-24, this repair). Tails not under test are held at 0.6 V, about an OTA's
-source voltage.
+signoff/filter.toml` (2026-12-24, this repair). The span rows were read again with the present target
+table by `signoff sim signoff/filter.toml bias_trim -j 3` (2026-12-24 19:07 UTC), which gives the same
+figures. Tails not under test are held at 0.6 V, about an OTA's source voltage.
 
 | row | figure | limit | measured (worst corner) |
 |---|---|---|---|
@@ -285,55 +308,57 @@ do not catch it.
 
 ## Characterisation
 
-`PYTHONPATH=. .venv/bin/python -m study.bias_curve` (34 s on two processes) on the extracted netlists of
-bias_cgm and ota_deg: gm_eff of one OTA (uS) against the code. The study loads the kit's continuous
-models alone (study/lf4_ota.py's header), where signoff adds the corner files; its steps and margins
-differ from the rows' by up to 0.15 code and 0.05 %, and the Rows table above is signoff's.
+`PYTHONPATH=. .venv/bin/python -m study.bias_curve --jobs 3` (27 s, 2026-12-24 19:11 UTC) on the extracted
+netlists of bias_cgm and ota_deg (`signoff extract signoff/filter.toml bias_cgm ota_deg`, 19:06 UTC):
+gm_eff of one OTA (uS) against the code. With the kit's init the study reads every gm_eff of signoff's
+bias_trim run to the last digit, so its steps, spans and margins are the rows'. Without the init its
+ss_hot, ff_cold and ff_hot columns read up to 1.8 % off (23.10 uS at ff_hot, code 0), and ff_hot kept
+4.17 codes below the need in place of 4.77.
 
 | code | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| 0 | 20.03 | 20.08 | 19.36 | 17.53 | 17.00 | 23.77 | 23.10 |
-| 1 | 20.60 | 20.65 | 19.89 | 18.04 | 17.47 | 24.44 | 23.72 |
-| 2 | 21.17 | 21.24 | 20.43 | 18.56 | 17.95 | 25.12 | 24.34 |
-| 3 | 21.76 | 21.85 | 20.99 | 19.09 | 18.45 | 25.82 | 24.98 |
-| 4 | 22.36 | 22.46 | 21.55 | 19.63 | 18.95 | 26.53 | 25.63 |
-| 5 | 22.97 | 23.09 | 22.13 | 20.19 | 19.46 | 27.27 | 26.30 |
-| 6 | 23.60 | 23.74 | 22.72 | 20.76 | 19.98 | 28.01 | 26.97 |
-| 7 | 24.24 | 24.40 | 23.32 | 21.35 | 20.52 | 28.78 | 27.67 |
-| 8 | 24.89 | 25.07 | 23.93 | 21.94 | 21.06 | 29.55 | 28.35 |
-| 9 | 25.56 | 25.76 | 24.56 | 22.55 | 21.62 | 30.35 | 29.08 |
-| 10 | 26.25 | 26.47 | 25.20 | 23.18 | 22.20 | 31.17 | 29.81 |
-| 11 | 26.96 | 27.20 | 25.86 | 23.83 | 22.79 | 32.02 | 30.56 |
-| 12 | 27.67 | 27.95 | 26.53 | 24.50 | 23.38 | 32.87 | 31.32 |
-| 13 | 28.41 | 28.72 | 27.22 | 25.18 | 24.00 | 33.75 | 32.10 |
-| 14 | 29.17 | 29.50 | 27.92 | 25.88 | 24.63 | 34.66 | 32.90 |
-| 15 | 29.95 | 30.31 | 28.64 | 26.60 | 25.27 | 35.58 | 33.72 |
-| 16 | 30.72 | 31.11 | 29.35 | 27.32 | 25.91 | 36.50 | 34.51 |
-| 17 | 31.53 | 31.97 | 30.11 | 28.08 | 26.59 | 37.47 | 35.37 |
-| 18 | 32.37 | 32.84 | 30.88 | 28.86 | 27.28 | 38.47 | 36.24 |
-| 19 | 33.22 | 33.74 | 31.67 | 29.66 | 27.99 | 39.49 | 37.13 |
-| 20 | 34.10 | 34.66 | 32.48 | 30.48 | 28.71 | 40.54 | 38.04 |
-| 21 | 35.00 | 35.60 | 33.31 | 31.33 | 29.46 | 41.62 | 38.97 |
-| 22 | 35.93 | 36.58 | 34.16 | 32.21 | 30.23 | 42.73 | 39.93 |
-| 23 | 36.88 | 37.58 | 35.03 | 33.11 | 31.01 | 43.87 | 40.91 |
-| 24 | 37.85 | 38.60 | 35.92 | 34.02 | 31.81 | 45.03 | 41.90 |
-| 25 | 38.86 | 39.67 | 36.84 | 34.98 | 32.64 | 46.23 | 42.94 |
-| 26 | 39.89 | 40.76 | 37.79 | 35.96 | 33.49 | 47.47 | 43.99 |
-| 27 | 40.96 | 41.89 | 38.76 | 36.98 | 34.37 | 48.75 | 45.09 |
-| 28 | 42.05 | 43.05 | 39.76 | 38.02 | 35.27 | 50.06 | 46.20 |
-| 29 | 43.18 | 44.25 | 40.80 | 39.10 | 36.21 | 51.42 | 47.36 |
-| 30 | 44.35 | 45.49 | 41.87 | 40.22 | 37.17 | 52.82 | 48.56 |
-| 31 | 45.56 | 46.77 | 42.98 | 41.38 | 38.17 | 54.28 | 49.80 |
+| 0 | 20.03 | 20.08 | 19.36 | 17.53 | 17.15 | 23.67 | 22.69 |
+| 1 | 20.60 | 20.65 | 19.89 | 18.04 | 17.62 | 24.34 | 23.31 |
+| 2 | 21.17 | 21.24 | 20.43 | 18.55 | 18.10 | 25.02 | 23.94 |
+| 3 | 21.76 | 21.85 | 20.99 | 19.09 | 18.60 | 25.73 | 24.58 |
+| 4 | 22.36 | 22.46 | 21.55 | 19.63 | 19.10 | 26.44 | 25.23 |
+| 5 | 22.97 | 23.09 | 22.13 | 20.18 | 19.61 | 27.17 | 25.89 |
+| 6 | 23.60 | 23.74 | 22.72 | 20.76 | 20.13 | 27.92 | 26.57 |
+| 7 | 24.24 | 24.40 | 23.32 | 21.34 | 20.67 | 28.69 | 27.27 |
+| 8 | 24.89 | 25.07 | 23.93 | 21.93 | 21.21 | 29.46 | 27.96 |
+| 9 | 25.56 | 25.76 | 24.56 | 22.55 | 21.77 | 30.26 | 28.69 |
+| 10 | 26.25 | 26.47 | 25.20 | 23.18 | 22.34 | 31.09 | 29.43 |
+| 11 | 26.96 | 27.20 | 25.86 | 23.82 | 22.93 | 31.93 | 30.18 |
+| 12 | 27.67 | 27.95 | 26.53 | 24.48 | 23.52 | 32.79 | 30.95 |
+| 13 | 28.41 | 28.72 | 27.22 | 25.17 | 24.14 | 33.67 | 31.74 |
+| 14 | 29.17 | 29.50 | 27.92 | 25.87 | 24.76 | 34.58 | 32.54 |
+| 15 | 29.95 | 30.31 | 28.64 | 26.59 | 25.40 | 35.51 | 33.36 |
+| 16 | 30.72 | 31.11 | 29.35 | 27.30 | 26.04 | 36.43 | 34.18 |
+| 17 | 31.53 | 31.97 | 30.11 | 28.06 | 26.71 | 37.41 | 35.04 |
+| 18 | 32.37 | 32.84 | 30.88 | 28.84 | 27.40 | 38.41 | 35.92 |
+| 19 | 33.22 | 33.74 | 31.67 | 29.64 | 28.10 | 39.44 | 36.82 |
+| 20 | 34.10 | 34.66 | 32.48 | 30.46 | 28.82 | 40.49 | 37.74 |
+| 21 | 35.00 | 35.60 | 33.31 | 31.31 | 29.57 | 41.58 | 38.69 |
+| 22 | 35.93 | 36.58 | 34.16 | 32.18 | 30.33 | 42.69 | 39.66 |
+| 23 | 36.88 | 37.58 | 35.03 | 33.08 | 31.11 | 43.83 | 40.65 |
+| 24 | 37.85 | 38.60 | 35.92 | 33.99 | 31.90 | 45.00 | 41.66 |
+| 25 | 38.86 | 39.67 | 36.84 | 34.95 | 32.72 | 46.21 | 42.71 |
+| 26 | 39.89 | 40.76 | 37.79 | 35.93 | 33.57 | 47.45 | 43.78 |
+| 27 | 40.96 | 41.89 | 38.76 | 36.95 | 34.44 | 48.74 | 44.89 |
+| 28 | 42.05 | 43.05 | 39.76 | 37.99 | 35.34 | 50.06 | 46.03 |
+| 29 | 43.18 | 44.25 | 40.80 | 39.07 | 36.27 | 51.42 | 47.20 |
+| 30 | 44.35 | 45.49 | 41.87 | 40.19 | 37.22 | 52.83 | 48.42 |
+| 31 | 45.56 | 46.77 | 42.98 | 41.34 | 38.22 | 54.29 | 49.68 |
 
 | corner | largest step (%) | smallest step (%) | codes below the need | codes above | schematic view: below / above | least margin (V) |
 |---|---|---|---|---|---|---|
 | tt | 2.81 | 2.57 | 13.61 | 14.19 | 10.80 / 17.00 | 0.333 |
 | tt_cold | 2.87 | 2.65 | 13.48 | 15.12 | 10.67 / 17.94 | 0.365 |
 | tt_hot | 2.75 | 2.49 | 14.93 | 12.05 | 12.10 / 14.88 | 0.222 |
-| ss_cold | 2.90 | 2.69 | 22.92 | 6.14 | 19.98 / 9.08 | 0.360 |
-| ss_hot | 2.78 | 2.53 | 24.44 | 2.93 | 21.41 / 5.96 | 0.242 |
-| ff_cold | 2.82 | 2.56 | 3.13 | 24.81 | 0.39 / 27.54 | 0.365 |
-| ff_hot | 2.67 | 2.36 | 4.17 | 21.82 | 1.42 / 24.57 | 0.193 |
+| ss_cold | 2.89 | 2.68 | 22.91 | 6.12 | 19.98 / 9.05 | 0.360 |
+| ss_hot | 2.76 | 2.48 | 24.14 | 2.97 | 21.11 / 6.00 | 0.241 |
+| ff_cold | 2.83 | 2.60 | 3.27 | 24.81 | 0.54 / 27.55 | 0.365 |
+| ff_hot | 2.71 | 2.45 | 4.77 | 21.73 | 2.02 / 24.48 | 0.195 |
 
 Supply current at codes 15 and 31: the bias's own current from vdd with the tails held at 0.6 V, and
 the filter's estimate, the bias and its eight tails (each OTA draws its two tails from vdd). The supply
@@ -344,10 +369,10 @@ row judges the trimmed code; code 31 is reported here (design review R10).
 | tt | 9.87 | 2.69 | 31.4 | 19.36 | 7.71 | 81.1 |
 | tt_cold | 8.02 | 2.09 | 24.8 | 15.45 | 6.04 | 63.8 |
 | tt_hot | 12.23 | 3.43 | 39.7 | 24.29 | 9.78 | 102.5 |
-| ss_cold | 7.04 | 1.83 | 21.7 | 13.54 | 5.27 | 55.7 |
-| ss_hot | 10.77 | 3.01 | 34.9 | 21.38 | 8.60 | 90.2 |
-| ff_cold | 9.43 | 2.48 | 29.3 | 18.11 | 7.10 | 74.9 |
-| ff_hot | 14.54 | 4.12 | 47.5 | 28.60 | 11.55 | 121.0 |
+| ss_cold | 7.06 | 1.82 | 21.7 | 13.51 | 5.26 | 55.6 |
+| ss_hot | 10.86 | 3.04 | 35.2 | 21.45 | 8.63 | 90.5 |
+| ff_cold | 9.37 | 2.47 | 29.1 | 18.12 | 7.11 | 75.0 |
+| ff_hot | 14.30 | 4.03 | 46.6 | 28.38 | 11.44 | 119.9 |
 
 ## Hand calculation
 
@@ -358,19 +383,22 @@ moderate inversion; the test's band is 1.35 either way, so half or twice any fig
 
 ## Crossings
 
-Once, outside CI: `PYTHONPATH=. .venv/bin/python -m study.bias_crossings` (14 s) on the extracted cell,
-the reference-current and start-up benches at the crossings that the specification's ranges allow.
+Once, outside CI: `PYTHONPATH=. .venv/bin/python -m study.bias_crossings --jobs 3` (30 s, 2026-12-24
+19:14 UTC) on the extracted cell, the reference-current and start-up benches at the crossings that the
+specification's ranges allow.
 
 | crossing | iref_ua | tail_ua | tail_spread_pct | vcasc_v | vcasc_error_mv | ref_fast_ua | ref_slow_ua | start_vdd_v | ref_up_ua | ref_down_ua | startup_pct | misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_3v0 | 0.8559 | 1.732 | 1.602e-09 | 1.385 | -1.677 | 0.8559 | 0.8557 | 1.247 | 0.8559 | 0.8559 | 0.0002077 | none |
-| ff_hot_3v0 | 1.724 | 3.942 | 3.52e-10 | 1.249 | -3.814 | 1.724 | 1.724 | 1.021 | 1.724 | 1.724 | 0.01068 | none |
-| ss_low_rc_cold | 1.146 | 2.406 | 5.767e-10 | 1.596 | -2.272 | 1.146 | 1.146 | 1.26 | 1.146 | 1.146 | 0.0001798 | none |
-| ss_low_rc_hot | 1.756 | 3.979 | 0 | 1.439 | -4.421 | 1.756 | 1.756 | 1.047 | 1.756 | 1.756 | 0.00426 | none |
-| ff_high_rc_cold | 0.8544 | 1.886 | 7.358e-10 | 1.755 | -2.179 | 0.8544 | 0.8543 | 1.167 | 0.8544 | 0.8544 | 0.0002532 | none |
-| ff_high_rc_hot | 1.301 | 3.13 | 1.109e-09 | 1.663 | -3.989 | 1.301 | 1.301 | 1.056 | 1.301 | 1.301 | 0.01507 | none |
+| ss_cold_3v0 | 0.8559 | 1.726 | 8.039e-10 | 1.386 | -1.679 | 0.8559 | 0.8557 | 1.247 | 0.8559 | 0.8559 | 0.0002077 | none |
+| ff_hot_3v0 | 1.724 | 3.905 | 7.109e-10 | 1.255 | -3.796 | 1.724 | 1.724 | 1.021 | 1.724 | 1.724 | 0.01073 | none |
+| ss_low_rc_cold | 1.146 | 2.403 | 0 | 1.596 | -2.274 | 1.146 | 1.146 | 1.26 | 1.146 | 1.146 | 0.0001798 | none |
+| ss_low_rc_hot | 1.756 | 4.012 | 3.459e-10 | 1.434 | -4.443 | 1.756 | 1.756 | 1.047 | 1.756 | 1.756 | 0.004241 | none |
+| ff_high_rc_cold | 0.8544 | 1.876 | 1.479e-09 | 1.756 | -2.172 | 0.8544 | 0.8543 | 1.167 | 0.8544 | 0.8544 | 0.0002532 | none |
+| ff_high_rc_hot | 1.301 | 3.057 | 2.27e-10 | 1.675 | -3.936 | 1.301 | 1.301 | 1.056 | 1.301 | 1.301 | 0.01514 | none |
 
-Every crossing meets the rows' limits.
+Every crossing meets the rows' limits. With the kit's init the tail current moved by up to 2.3 %
+(ff_high_rc_hot, 3.13 uA without it) and vcasc by up to 12 mV; the reference and start-up figures
+did not move beyond their last digit.
 
 ## Known weaknesses
 

@@ -75,7 +75,8 @@ node, as the sizing counts them.
 | V3 | 11.411 | 34 x 298.2 fF | 10.138 | 480.7 | 809.3 | 20.2 | 0 | 11.448 | 1.0032 |
 | V4 | 4.035 | 10 x 298.2 fF | 2.982 | 480.7 | 298.4 | 12.8 | 250 | 4.024 | 0.9973 |
 
-The common scale is 0.9997 and the worst ratio error 0.69 %. The block's own wiring is 12.6 to 20.2 fF a
+The study reads capacitances only and runs no simulation, so the kit's ngspice init leaves the table
+as it was. The common scale is 0.9997 and the worst ratio error 0.69 %. The block's own wiring is 12.6 to 20.2 fF a
 node, where the schematic issue took 20 fF. With these values in `baocel.sizing.design.BLOCK_WIRING_F`
 the sizing recounts the same 50, 50, 34, 10 units of 12.06 um (docs/sizing.md), so both views keep the
 one array. The 0.3 % a node of design review R30 stays out of reach in 200 sites (docs/misses.md).
@@ -148,21 +149,24 @@ line reads a Butterworth's fc 0.1 % off on the fine grid and 1.5 % off on the co
 across the `alter` of the bit sources.
 
 A second computation, the filter swept over all 32 codes at 200 points a decade with fc found in Python
-(`PYTHONPATH=. .venv/bin/python -m study.filter_sweep --corners all`, 2026-12-24 10:45 UTC, 22 s),
+(`PYTHONPATH=. .venv/bin/python -m study.filter_sweep --corners all`, 2026-12-24 20:28 UTC, 17 s),
 picks the same code as the search at all seven corners:
 
 | corner | code | fc error (%) | fc at code - 1 / code + 1 (kHz) |
 |---|---|---|---|
-| tt | 12 | +0.37 | 445.5 / 468.1 |
-| tt_cold | 11 | -1.13 | 438.4 / 461.5 |
-| tt_hot | 14 | +0.85 | 448.1 / 469.8 |
-| ss_cold | 22 | +0.13 | 444.7 / 466.6 |
-| ss_hot | 25 | +0.25 | 446.3 / 466.1 |
-| ff_cold | 0 | +0.41 | none / 469.5 |
-| ff_hot | 1 | +0.03 | 443.5 / 466.9 |
+| tt | 12 | +0.05 | 444.2 / 466.5 |
+| tt_cold | 12 | +1.10 | 448.5 / 471.8 |
+| tt_hot | 14 | +0.48 | 446.5 / 468.0 |
+| ss_cold | 22 | -0.41 | 442.4 / 464.0 |
+| ss_hot | 25 | -0.42 | 443.5 / 462.8 |
+| ff_cold | 0 | +0.24 | none / 468.7 |
+| ff_hot | 1 | -0.17 | 442.7 / 465.9 |
 
-These are the schematic's codes with the 0.5 pF of the ac bench and the former lead; on the extraction
-the search picks codes 2 to 5 higher (next section).
+These are the schematic's codes with the 0.5 pF of the ac bench and the built lead; on the extraction
+the search picks codes 2 to 5 higher (next section). The sweep runs with the kit's ngspice init, as
+signoff does, and its fc errors differ from the search's by 0.006 % at most. The run of 10:45 UTC, with
+the former lead and without the init, read tt_cold at code 11 and fc errors 0.3 to 1.2 % apart from
+these.
 
 ## Benches
 
@@ -192,26 +196,30 @@ three crossings of a halved C2, and the offset bench keeps the coarse decision.
 
 ## Rows on the extraction
 
-`signoff run signoff/filter.toml` (2026-12-24 14:50 UTC), every row on the layout's extraction at the
-seven corners, beside the schematic's worst figure with the former lead (10:39 UTC):
+`signoff run signoff/filter.toml` (2026-12-24 20:45 UTC), every row on the layout's extraction at the
+seven corners and at the crossing ff_high_rc_hot, beside the schematic's worst figure at the seven
+corners with the former lead (10:39 UTC). The seven corners read as in the run of 14:50 UTC, to the last
+digit.
 
 | row | limit | extraction, worst | margin | schematic, worst |
 |---|---|---|---|---|
 | `fc_error` | -4 to 4 % | +1.04 % (ff_hot) | 2.96 % | -1.13 % (tt_cold) |
 | `gain_10k` | -0.3 to 0.3 dB | -0.020 dB (ss_hot) | 0.28 dB | -0.019 dB (ss_hot) |
 | `atten_910k` | 21 dB or more | 23.08 dB (ss_hot) | 2.08 dB | 23.34 dB (ss_hot) |
-| `deviation` | 0.5 dB at most | 0.350 dB (ss_hot) | 0.150 dB | 0.258 dB (ss_hot) |
+| `deviation` | 0.5 dB at most | 0.395 dB (ff_high_rc_hot; ss_hot 0.350 dB) | 0.105 dB | 0.258 dB (ss_hot) |
 | `deviation_loaded` | 0.5 dB at most | 0.479 dB (ff_cold) | 0.021 dB | 0.428 dB (ff_cold) |
-| `supply_current` | 150 uA at most | 71.0 uA (ss_hot) | 79.0 uA | 57.8 uA (ss_hot) |
+| `supply_current` | 150 uA at most | 71.6 uA (ff_high_rc_hot; ss_hot 71.0 uA) | 78.4 uA | 57.8 uA (ss_hot) |
 | `offset` | -12 to 12 mV | -8.04 to +7.85 mV (tt, mean and 3 sigma of 40 samples) | 3.96 mV | -7.08 to 8.70 mV |
 | `trim_span_low` | 2 codes or more | 2.68 codes (ff_cold) | 0.68 codes | -0.001 codes (ff_cold), missed |
-| `trim_span_high` | 2 codes or more | 2.20 codes (ss_hot) | 0.20 codes | 4.50 codes (ss_hot) |
+| `trim_span_high` | 2 codes or more, seven corners | 2.20 codes (ss_hot) | 0.20 codes | 4.50 codes (ss_hot) |
+| `trim_span_high_crossing` | 2 codes or more at ff_high_rc_hot | 1.93 codes, unmet | -0.07 codes | |
 | `trim_reach_low` | 1 code or more in every sample | 1.50 codes (ff_cold, sample 24) | 0.50 codes | -1.17 codes, missed |
 | `trim_reach_high` | 1 code or more in every sample | 1.96 codes (ss_hot, sample 28) | 0.96 codes | 4.17 codes |
 | `area` (stretch) | 150,000 um2 at most | 135,410 um2 | 14,590 um2 | |
 
-Every row holds on the extraction. The thinnest margins are `deviation_loaded` at ff_cold and
-`trim_span_high` at ss_hot, the two that the lead trades (above).
+Every row holds on the extraction but `trim_span_high_crossing`, which stands open by name with its
+three attempts (the trim's ends, below). The thinnest margins that hold are `deviation_loaded` at ff_cold
+and `trim_span_high` at ss_hot, the two that the lead trades (above).
 
 | corner | code | fc error (%) | deviation (dB) | deviation loaded (dB) | span low / high (codes) | idd (uA) | idd at code 31 (uA) | reference (uA) |
 |---|---|---|---|---|---|---|---|---|
@@ -222,6 +230,7 @@ Every row holds on the extraction. The thinnest margins are `deviation_loaded` a
 | ss_hot | 28 | +0.13 | 0.350 | 0.276 | 22.14 / 2.20 | 71.0 | 90.7 | 1.317 |
 | ff_cold | 3 | +0.71 | 0.275 | 0.479 | 2.68 / 22.65 | 19.1 | 74.9 | 1.133 |
 | ff_hot | 5 | +1.04 | 0.258 | 0.452 | 4.15 / 19.78 | 32.4 | 120.4 | 1.734 |
+| ff_high_rc_hot | 28 | -0.56 | 0.395 | 0.305 | 22.20 / 1.93 | 71.6 | 91.7 | 1.301 |
 
 The code and fc error are the ac bench's, with 0.5 pF on `out`. The supply current is the filter's and the
 bias's together at the corner's code (the row) and at code 31 (design review R10), which the trim never
@@ -248,21 +257,48 @@ droop against the ff corners' peaking.
 ## Crossings
 
 Once, outside CI, on the extraction (`PYTHONPATH=. .venv/bin/python -m study.filter_crossings
---extracted`, 2026-12-24 14:46 UTC, 18 runs in 78 s): the benches with their trim at the crossings
-that the specification's ranges allow.
+--extracted`, 2026-12-24 19:04 UTC, 18 runs in 30 s, with the kit's ngspice init): the benches with their
+trim at the crossings that the specification's ranges allow.
 
 | crossing | conditions | code | fc error (%) | deviation (dB) | deviation loaded (dB) | span low / high (codes) | rows missed |
 |---|---|---|---|---|---|---|---|
-| ss_cold_3v0 | ss, R/C high, -40 C, 3.0 V | 26 | +0.24 | 0.248 | 0.193 | 23.03 / 4.11 | none |
-| ff_hot_3v0 | ff, R/C low, 125 C, 3.0 V | 6 | +1.26 | 0.271 | 0.458 | 4.95 / 19.31 | none |
-| ss_low_rc_cold | ss, R/C low, -40 C | 3 | -0.70 | 0.240 | 0.448 | 3.22 / 22.81 | none |
-| ss_low_rc_hot | ss, R/C low, 125 C | 5 | +0.65 | 0.256 | 0.460 | 4.35 / 20.02 | none |
-| ff_high_rc_cold | ff, R/C high, -40 C | 25 | +0.97 | 0.253 | 0.200 | 20.57 / 4.73 | none |
-| ff_high_rc_hot | ff, R/C high, 125 C | 28 | -0.18 | 0.387 | 0.305 | 21.55 / 2.02 | none |
+| ss_cold_3v0 | ss, R/C high, -40 C, 3.0 V | 26 | +0.11 | 0.250 | 0.192 | 23.11 / 4.07 | none |
+| ff_hot_3v0 | ff, R/C low, 125 C, 3.0 V | 6 | +0.52 | 0.214 | 0.417 | 5.25 / 19.29 | none |
+| ss_low_rc_cold | ss, R/C low, -40 C | 3 | -0.74 | 0.239 | 0.447 | 3.23 / 22.78 | none |
+| ss_low_rc_hot | ss, R/C low, 125 C | 4 | -1.24 | 0.269 | 0.497 | 4.09 / 20.05 | none |
+| ff_high_rc_cold | ff, R/C high, -40 C | 25 | +0.89 | 0.255 | 0.200 | 20.74 / 4.72 | none |
+| ff_high_rc_hot | ff, R/C high, 125 C | 28 | -0.56 | 0.395 | 0.305 | 22.20 / 1.93 | `trim_span_high` |
 
-Every row holds at every crossing. On the schematic (10:45 UTC) the two crossings of low R/C with the
-slow transistors missed `trim_span_low` (0.69 and 1.79 codes); on the extraction they keep 3.22 and 4.35
-codes. The thinnest figure is `trim_span_high` at ff_high_rc_hot, 2.02 codes.
+The first run of this table (14:46 UTC) called ngspice without the kit's init, which moves the ss and ff
+models, and read 2.02 codes at ff_high_rc_hot and 0.460 dB at ss_low_rc_hot, where the search then kept
+code 5; every figure here is from the run with the init, which reads as `signoff sim` does
+(`tests/test_spice.py`). ff_high_rc_hot is now a corner of `signoff/filter.toml`: every row without a
+corners list of its own holds there in the sign-off, and its top end is judged by the row
+`trim_span_high_crossing`, which stands unmet at 1.93 codes (next section). ss_low_rc_hot keeps 0.003 dB
+of `deviation_loaded`, the thinnest figure that holds.
+
+### The trim's ends
+
+The law (62 + c) / (42 - c) sits between the three figures that its ends trade: `trim_span_low` at
+ff_cold, `trim_span_high` at ss_hot and the crossing, and the step row `bias_step_max` at ss_cold. A
+diode of 41 fingers at code 0 raises the top end by 0.45 to 0.58 codes, and the base output sets where the
+bottom end goes (docs/attempts/span_high_1_diode41.md to span_high_3_diode41_base60.md, runs on copies of
+the tree, 19:19 to 20:16 UTC):
+
+| law | span high, crossing | span high, ss_hot | span low, ff_cold | reach low, ff_cold | step, ss_cold | deviation loaded, ff_cold | missed |
+|---|---|---|---|---|---|---|---|
+| (62 + c) / (42 - c), built | 1.93 codes | 2.20 codes | 2.68 codes | 1.50 codes | 2.89 % | 0.479 dB | the crossing's span |
+| (62 + c) / (41 - c) | 2.51 | 2.79 | 2.13 | 0.82 | 2.93 | 0.433 | `trim_reach_low` |
+| (61 + c) / (41 - c) | 2.45 | 2.73 | 2.50 | 1.23 | 2.96 | 0.517 | `deviation_loaded` |
+| (60 + c) / (41 - c) | 2.38 | 2.66 | 2.89 | 1.64 | 2.985 | 0.463 | `deviation_loaded` at ss_low_rc_cold, 0.563 dB |
+
+The unloaded deviation at the low codes moves by up to 0.05 dB with where the search lands, so the law
+that holds every row of the sign-off, (60 + c) / (41 - c), loses the unloaded deviation row at another
+crossing and keeps 0.015 % of the step row. The built law stays, and the crossing's top end is out of
+reach by 0.07 codes with this law family. 1.93 codes of 3 % is 5.9 % of fc above 455 kHz at code 31;
+if mismatch costs the crossing what it costs ss_hot (0.24 codes below the nominal in the worst of 40
+samples, `trim_reach_high`), every sample keeps about 1.7 codes there. The reach at the crossing was not
+run.
 
 ## Cost
 

@@ -1,29 +1,11 @@
 # Listed misses
 
-Test cases that fail and stay in, each an expected failure with its reason. None fails CI.
-With the filter laid out whole (its layout, the block's geometric check on its own GDS, the node study)
-`make test` runs 471 tests: 469 pass and the two expected failures below remain (clean-clone `.ci/run`
-pinned to two cores, 2026-12-24 15:07 UTC). `ota_offset_sigma` now passes; one
-row, `mirror_load_w3l6_mismatch`, stands open by name with its attempts.
-With the filter `lf4_filter` on its schematic (its block, benches, trim search, capacitor counts, faults
-and studies) `make test` runs 451 tests: 449 pass and two are expected failures, listed below
-(clean-clone `.ci/run` pinned to two cores, 2026-12-24 11:15 UTC).
-With the repair of the bias's common tail mismatch (its shares by hand and by gate shift, the trim reach
-study's reader, the copies of R_B in the benches), `make test` runs 392 tests: 391 pass and one is an
-expected failure, listed below (clean-clone `.ci/run` pinned to two cores, 2026-12-24). With the bias
-`bias_cgm`, its benches' reader, layout, hand calculation and mismatch sweep, it ran 366: 365 passed and
-the same one was an expected failure (local run, 2026-12-24). With the OTA `ota_deg`, its
-resistor, benches and study, it ran 302, all passing (clean-clone `.ci/run` pinned to two cores, 2026-12-24). Two rows of
-`signoff/filter.toml` are unmet and stand open by name in `signoff/pending`, with their attempts
-(`ota_offset_sigma`, `mirror_load_w3l6_mismatch`; docs/attempts/); they are rows, not test cases.
-With the geometric check's cases of design review G2 (shorts, the
-declared capacitors, empty sites) `make test` ran 232 tests, all passing (clean-clone `.ci/run` pinned to
-two cores, ended 2026-12-24 02:15 UTC). Before the mend, the parent commit's check passed every case
-of a short or an empty site that must fail, and passed the dummies of the row half a pitch off (its
-centroid failed); the cases of the declared counts could not run there, since that check took no
-declaration (doc/design_review.rst, G2). All fail now as they must, so none is listed.
-With G1's cases it ran 205, with the mirror and MIM arrays 199, at the sizing's landing 138, at the
-commit that added this file 57.
+Test cases that fail and stay in, each an expected failure with its reason. None fails CI. `make test`
+runs 484 tests: 482 pass and the two below are expected failures (local run, 2026-12-24 21:00 UTC).
+
+Two rows of `signoff/filter.toml` are unmet and stand open by name in `signoff/pending` with their
+attempts, `mirror_load_w3l6_mismatch` and `trim_span_high_crossing` (docs/attempts/); they are rows, not
+test cases.
 
 | test | what fails | why it stays |
 |---|---|---|
