@@ -391,7 +391,8 @@ Findings of the plan
        writes into every run folder, so the ss and ff models read otherwise: the extracted filter at
        ff_hot read fc at code 0 1.75 % high (409.50 against 402.45 kHz), and the crossing ff_high_rc_hot
        read 2.02 codes at code 31 where the init gives 1.93, under the two that ``trim_span_high``
-       holds. Mismatch draws differ with the init at every corner.
+       holds. The OTA study's mismatch draws differ with it too (one seed's offset 0.898 against
+       3.015 mV at tt); the bias's mismatch study reads the same either way.
      - high
      - ``baocel.spice.run`` is the one way to run ngspice outside signoff: the kit's init from
        ``$PDK_ROOT`` as the run folder's ``.spiceinit``, one thread, and a run fails when ngspice does

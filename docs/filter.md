@@ -322,6 +322,12 @@ A trimmed run of the extraction takes about 6.5 s, of which the search is about 
 together on the schematic. On two cores (`taskset -c 0,1` on a clean clone, 2026-12-24 15:07 UTC) the
 filter's sign-off took 636.6 s: DRC 30 s, extraction 32 s and LVS 32 s for its four cells, the rows of
 all of them 368 s and the five fault entries 268 s; `make test` took 965.1 s, 16 of the 60 minutes.
+With the crossing ff_high_rc_hot as an eighth corner, each bench without a corners list of its rows runs
+once more: about 3 s each for `ac`, `deviation_loaded` and `supply`, 1 s for `trim_span`, 10 s for the
+bias's start-up ramps and under 1 s for the OTA's and the bias's operating points, and the fault entries
+on `atten_910k`, `deviation`, `fc_error` and `bias_start_supply` one run each, about 45 core-seconds in
+all (the run folders' times). The clean clone pinned to two cores (2026-12-24 21:01 UTC) took 526.9 s for
+the filter's sign-off and 856.9 s for `make test`.
 
 ## Faults
 
