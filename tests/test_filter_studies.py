@@ -80,3 +80,16 @@ def test_sweep_deck_drives_every_code():
     assert text.count("wrdata ") == CODES
     assert "alter vt4 dc = 3.3" in text and ".control" not in circuit(BENCH)
     assert any(line.startswith("xdut ") for line in circuit(BENCH))
+
+
+def test_the_signed_off_crossing_is_the_studys():
+    """The crossing that signoff/filter.toml adds as a corner reads the conditions of the crossings study."""
+    import tomllib
+
+    from study.crossings import CROSSINGS
+    from study.filter_crossings import CONFIG
+
+    added = {c["name"]: c for c in tomllib.loads(CONFIG.read_text()).get("corner", [])}
+    assert added, f"{CONFIG} adds no corner"
+    for name, corner in added.items():
+        assert {k: corner[k] for k in ("process", "res", "cap", "temp", "vdd")} == CROSSINGS[name], name

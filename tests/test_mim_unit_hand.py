@@ -101,22 +101,9 @@ def test_schematic_in_ngspice_gives_the_hand_figure(tmp_path, row_name, bench, c
     bench_deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     assert f"xdut c1 c2 0 {cell}\n" in bench_deck, "the bench holds another cell"
 
-    deck = "\n".join([
-        f"* one MIM unit of {cell}, schematic, tt",
-        f".lib {KIT}/sky130.lib.spice tt",
-        schematic,
-        f"xdut c1 c2 0 {cell}",
-        "vc1 c1 0 dc 0 ac 1",
-        "vc2 c2 0 0",
-        ".control",
-        "set num_threads=1",
-        "ac lin 1 1meg 1meg",
-        "let unit_ff = -1e15*imag(i(vc1))/(2*pi*1e6)/4",
-        "print unit_ff",
-        ".endc",
-        ".end",
-        "",
-    ])
+    # the bench's own deck, with the kit's tt models and the schematic in place of what signoff supplies
+    title, body = bench_deck.split("\n", 1)
+    deck = "\n".join([title, f".lib {KIT}/sky130.lib.spice tt", schematic, body])
     log = spice.run(deck, tmp_path, name=bench, timeout=120)
     m = re.search(r"^unit_ff = ([-+0-9.eE]+)\s*$", log, re.M)
     assert m, log[-2000:]
