@@ -51,9 +51,18 @@ def judge(row: dict, figures: dict[str, float]) -> tuple[bool, str]:
     return True, ""
 
 
+def flat_probes(text: str) -> str:
+    """Inner nets named as in the schematic, v(xdut.xbias.r), as a flat extraction names them,
+    v(xdut.xbias_r), which is what signoff does for a bench on an extraction."""
+    return re.sub(r"xdut\.((?:x\w+\.)+)(\w+)", lambda m: "xdut." + m[1].replace(".", "_") + m[2], text)
+
+
 def bench_deck(bench: str, corner: dict, where: str, netlist=NETLIST, seed: int | None = None) -> str:
     """A bench of benches/lf4 on the netlist, with the kit's models at the corner, as signoff would run it."""
-    lines = (ROOT / "benches" / "lf4" / f"{bench}.sp").read_text().split("\n")
+    text = (ROOT / "benches" / "lf4" / f"{bench}.sp").read_text()
+    if netlist == EXTRACTED:
+        text = flat_probes(text)
+    lines = text.split("\n")
     head = corner_header(corner, mismatch=seed is not None, extra=(RES_CELLS,)).rstrip()
     sample = [] if seed is None else [f".option seed={seed}"]
     return "\n".join([f"{lines[0]}, {where}", head, *sample, f".include {netlist}", *lines[1:]])

@@ -93,3 +93,13 @@ def test_the_signed_off_crossing_is_the_studys():
     assert added, f"{CONFIG} adds no corner"
     for name, corner in added.items():
         assert {k: corner[k] for k in ("process", "res", "cap", "temp", "vdd")} == CROSSINGS[name], name
+
+
+def test_flat_probes_name_inner_nets_as_the_extraction_does():
+    from study.filter_crossings import EXTRACTED, bench_deck, flat_probes
+
+    assert flat_probes("v(xdut.xbias.r) v(xdut.v1) v(out)") == "v(xdut.xbias_r) v(xdut.v1) v(out)"
+    assert flat_probes("v(xdut.xota1.xpair.s)") == "v(xdut.xota1_xpair_s)"
+    corner = {"process": "tt", "temp": 27, "vdd": 3.3}
+    assert "v(xdut.xbias_r)" in bench_deck("supply", corner, "at tt", EXTRACTED)
+    assert "v(xdut.xbias.r)" in bench_deck("supply", corner, "at tt")
