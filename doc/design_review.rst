@@ -330,7 +330,11 @@ Findings of the plan
        The filter's rows ``trim_reach_low`` (code 0 at ff_cold) and ``trim_reach_high`` (code 31 at
        ss_hot), 40 samples: on the schematic 38 of 40 under one code at ff_cold (open by name, the light
        schematic) and every sample over 4.17 codes at ss_hot; on the layout's extraction every sample
-       holds, 1.50 and 1.96 codes at worst (``signoff run signoff/filter.toml``, 2026-12-24 14:50 UTC; docs/filter.md). Answered.
+       holds, 1.50 and 1.96 codes at worst (``signoff run signoff/filter.toml``, 2026-12-24 14:50 UTC; docs/filter.md).
+       The filter itself retrimmed by its own search over the study's seeds 1 to 40 on the extraction
+       (``study.filter_mc``, 2026-12-24 22:57 UTC): at tt, ff_cold and ss_hot every sample lands fc
+       within 1.5 % and meets the deviation row with 0.5 pF on ``out``; without the load 16 of 40 miss
+       0.5 dB at ff_cold (D8). Answered, D8 open.
    * - R28
      - The filter's own need leaves 1.8 codes at each end where the span rows read 2.4 and 2.7 codes:
        the study's need and the filter's differ by about half a code.
@@ -376,8 +380,14 @@ Findings of the plan
      - The Schoeffler prediction leaves out the shared tail current and the landing error, which read 2
        to 14 times the independent-tau terms.
      - medium
-     - Each curve carries its common term.
-     - Issue 26 (the stretch rows and the sensitivity curve). Open: ``unbuilt:study:schoeffler_vs_mc``.
+     - Each curve carries its common term: (sum_j Re S_tau_j)^2 (p sigma_I)^2 at a fixed code and
+       (sum_j Re S_tau_j)^2 s^2/12 retrimmed.
+     - ``study.filter_mc`` (docs/filter.md, spread of ``|H|`` with mismatch; docs/schoeffler_mc.png): 40 of
+       the study's samples on the extraction at tt, sigma_I 1.716 % from ``bias_tail_mc_sigma``, p 0.534,
+       s 2.42 %. Monte Carlo over prediction at 0.1, 0.5, 1 and 2 fc: 0.85, 1.01, 0.87 and 0.98 at code
+       15, 0.86, 1.04, 0.75 and 0.92 retrimmed; with the retrim's own cancelling of the independent fc
+       shift and the measured landing the retrimmed curve agrees within 2 % and 4 % at fc and 2 fc. The
+       sensitivities sum to d ln H / d ln w within 1e-6 (tests/test_filter_mc.py). Answered.
    * - R32
      - Pending rows of the schematic view are left behind when the layout appears (minor).
      - low
@@ -572,6 +582,27 @@ Findings of the project
        The upper bits thermometer-coded, or the transitions' sigma cut again by half, remain. The law
        stays monotonic (smallest step 0.93 %).
      - tests/test_bias_mismatch.py, its 3 % case an expected failure listed in docs/misses.md. Open.
+   * - D7
+     - ``ota_linear`` judges the chord at 2.7 uA a tail, but the trimmed filter runs its tails at 1.52 uA
+       at ff_cold, where the chord reads -16.0 % against -8.6 %; there the filter's third harmonic
+       reads 2.0 to 5.5 dB above the first-order prediction from the 2.7 uA chord (50 to 400 mVpp).
+     - low
+     - None: the row still holds at the lower current, and the filter's own ``thd`` row judges the block
+       at its trimmed current, -46.76 dB at ff_cold against -40 dB. The linearity study takes the chord
+       at each corner's trimmed current.
+     - ``study.filter_linearity`` (docs/filter.md, linearity), ``tests/test_filter_linearity.py``;
+       ``signoff run signoff/filter.toml``, row ``thd``. Answered.
+   * - D8
+     - ``deviation_loaded`` (no load on ``out``) keeps 0.021 dB at ff_cold without mismatch; over the
+       study's seeds 1 to 40 on the extraction, each sample retrimmed, 16 of 40 read over 0.5 dB, at
+       worst 0.677 dB (seed 36, fc 1.46 % high at code 4). The loaded ``deviation`` row holds in all 40
+       at tt, ff_cold and ss_hot.
+     - medium
+     - None yet: the row is judged without mismatch, as the specification's binding rows are, and holds.
+       The light end needs more lead at ff_cold, which the lead trades against ss_hot and the trim's top
+       end, or a finer landing there.
+     - ``tests/test_filter_mismatch.py``, an expected failure listed in docs/misses.md (seed 36 on
+       signoff's own extraction); ``study.filter_mc`` (docs/filter.md, trim yield with mismatch). Open.
    * - G1
      - The geometric check's three weaknesses named when it was first built: (1) two unconnected pieces
        of metal that carry one label were grouped as one net, so a device group or a capacitor could be

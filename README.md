@@ -53,8 +53,10 @@ connection on `bias_cgm`, with C1..C4 of one MIM array whose unit counts hold ea
 to the design. It is laid out whole, 496 x 273 um: the array at the bottom, the four OTAs in a row over its
 capacitor buses and the bias at the left; signoff judges its rows on the layout's extraction. Every
 filter bench trims by one successive-approximation search, which `benches/filter_decks.py` writes into
-the decks of `benches/lf4/`. Its floorplan, node capacitances, rows, trim, crossings and faults are in
-`docs/filter.md`. The geometric check reads a block's sub-cells from the block's own GDS, so a block
+the decks of `benches/lf4/`, the stretch rows' distortion, noise and supply rejection among them. Its
+floorplan, node capacitances, rows, stretch rows with their noise, supply and linearity studies, the
+spread of |H| with mismatch beside the Schoeffler prediction, the trim's yield, crossings and faults are
+in `docs/filter.md`. The geometric check reads a block's sub-cells from the block's own GDS, so a block
 built with a drifted copy of a cell fails.
 
 `signoff/pending` lists every item of the specification that is not built or not met yet.
@@ -107,7 +109,9 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
                              bias_mismatch.py, bias_reach.py; the filter's: filter_sweep.py (the trim by a
                              32-code sweep), filter_crossings.py (schematic or extraction), filter_nodes.py
                              (each node's total and couplings from the extraction), filter_assembled.py (the
-                             extracted view joined from the extracted cells, before the layout)
+                             extracted view joined from the extracted cells, before the layout), filter_noise.py,
+                             filter_psrr.py and filter_linearity.py (the stretch rows' studies), filter_mc.py
+                             (the Schoeffler prediction beside the Monte Carlo, the trim's yield)
     tools/                   step (CI step timer), extract_paper.py (the paper's printed numbers to fixtures),
                              layout_png.py (docs/lf4_filter.png from the built GDS)
     netlists/                schematic views (generated; each header names its generator)
@@ -117,4 +121,4 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails 
     doc/design_review.rst    the design review's findings: failing case, severity, fix, the test or run
                              that covers each
     docs/                    sizing.md (generated), ota.md (the OTA study), bias.md, filter.md, misses.md, calc/, attempts/
-                             (the records of rows out of reach)
+                             (the records of rows out of reach), schoeffler_mc.png (written by study/filter_mc.py)

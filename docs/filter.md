@@ -179,6 +179,9 @@ The decks are in `benches/lf4/`. Each drives `in` at vdd/2 and the bits from sou
 | `supply` | none | operating point at the code, then at code 31 | `trim_code`, `idd_ua`, `bias_ua`, `idd_code31_ua` |
 | `offset` | none | operating point, then the gain at 10 Hz | `trim_code`, `offset_mv` |
 | `trim_span` | none | no search: fc at code 0 and at code 31 | `fc_code0_khz`, `fc_code31_khz`, `span_low_codes`, `span_high_codes` |
+| `thd` | none | 200 mVpp at 100 kHz on vdd/2, two periods to settle, the third through `fourier` | `trim_code`, `thd_db` |
+| `noise` | none | `.noise` at `out`, 1 kHz to 10 MHz, 20 points a decade, integrated | `trim_code`, `noise_uvrms` |
+| `psrr` | none | AC at 100 kHz from `in`, then from the supply | `trim_code`, `psrr_db` |
 
 The deviation is the largest |H| against the Butterworth at 455 kHz from 1 kHz to 455 kHz, not
 normalised. Its window ends at 455.5 kHz, between the 455 kHz point and the next (476.4 kHz), and the run
@@ -188,7 +191,18 @@ so a window that ended at 455e3 would stop one point short (design review R17). 
 bench over 40 mismatch samples, `span_low_codes` at ff_cold and `span_high_codes` at ss_hot; each sample
 runs both end codes, one AC run more than the reach needs, for one deck.
 
-The measures are tested in CI on the ideal LF network, an `lf4_filter` of ideal integrators
+The distortion counts the 2nd to the 5th harmonic, as the specification defines it: `fourier` runs with
+`nfreqs` = 6, DC and the fundamental included. The supply bench drives the supply with 1 V of AC and
+the input with none; the trim bits that are high hang on the supply as a register's outputs on it would,
+so their sources carry the same ripple. The three measures are tested in CI on circuits whose answer is
+known by hand (`tests/test_stretch_measures.py`): `fourier` on a source with 1 % of second harmonic reads
+-40.00 dB, 1.1 % reads -39.17 dB and 0.9 % -40.92 dB, 1 % of fifth harmonic counts and 1 % of sixth does
+not; the noise of an RC low-pass with its corner at 100 kHz reads sqrt(kT/C) within 2 % at 10 pF and at
+40 pF, so the integral is in volts and not in volts squared; a divider with 1 kOhm to the input and
+99 kOhm to the supply reads 39.91 dB, the reverse -39.91 dB, and 101 kOhm 40.09 dB. A deck that lacks the
+transient, the input source or the supply source fails.
+
+The measures of the trimmed benches are tested in CI on the ideal LF network, an `lf4_filter` of ideal integrators
 (`tests/cases/lf4_ideal.py`, `tests/test_filter_benches.py`). With every tau scaled by 1/0.97 the ac
 bench reads 0.561 dB of deviation and -3.00 % of fc error. The search lands on the nearer code when
 455 kHz lies 0.2 % below or above the midpoint between two codes, skips code 32, takes the first of the
@@ -199,7 +213,8 @@ three crossings of a halved C2, and the offset bench keeps the coarse decision.
 `signoff run signoff/filter.toml` (2026-12-24 20:45 UTC), every row on the layout's extraction at the
 seven corners and at the crossing ff_high_rc_hot, beside the schematic's worst figure at the seven
 corners with the former lead (10:39 UTC). The seven corners read as in the run of 14:50 UTC, to the last
-digit.
+digit. The stretch rows `thd`, `noise` and `psrr` come from the run of 22:51 UTC, whose other rows read as
+in the run of 20:45 UTC.
 
 | row | limit | extraction, worst | margin | schematic, worst |
 |---|---|---|---|---|
@@ -216,6 +231,9 @@ digit.
 | `trim_reach_low` | 1 code or more in every sample | 1.50 codes (ff_cold, sample 24) | 0.50 codes | -1.17 codes, missed |
 | `trim_reach_high` | 1 code or more in every sample | 1.96 codes (ss_hot, sample 28) | 0.96 codes | 4.17 codes |
 | `area` (stretch) | 150,000 um2 at most | 135,410 um2 | 14,590 um2 | |
+| `thd` (stretch) | -40 dB at most | -46.76 dB (ff_cold) | 6.76 dB | |
+| `noise` (stretch) | 150 uVrms at most | 96.79 uVrms (ff_hot) | 53.2 uVrms | |
+| `psrr` (stretch) | 40 dB at least | 45.34 dB (ff_hot) | 5.34 dB | |
 
 Every row holds on the extraction but `trim_span_high_crossing`, which stands open by name with its
 three attempts (the trim's ends, below). The thinnest margins that hold are `deviation_loaded` at ff_cold
@@ -253,6 +271,260 @@ prediction. What differs: the landing (fc within 1.04 %), the ratio error of 0.6
 (0.25 pF off the middle costs 0.07 dB at the light end and 0.12 dB at the heavy end on the network), the
 bias's tails and `vcasc` in place of ideal sources, and the larger lead, which trades the ss corners'
 droop against the ff corners' peaking.
+
+## Stretch rows
+
+The specification's stretch rows are printed at every corner and gate nothing. `signoff run
+signoff/filter.toml -j 3 -v` on the extraction (2026-12-24 22:51 UTC), each bench trimmed by the filter's
+own search; `signoff sim signoff/filter.toml thd noise psrr -j 8` (22:30 UTC) read the same to the last
+digit:
+
+| corner | code | THD (dB) | noise (uVrms) | PSRR (dB) |
+|---|---|---|---|---|
+| tt | 15 | -52.95 | 80.94 | 46.52 |
+| tt_cold | 14 | -50.46 | 70.85 | 46.60 |
+| tt_hot | 17 | -54.48 | 94.03 | 46.16 |
+| ss_cold | 25 | -53.29 | 70.35 | 47.80 |
+| ss_hot | 28 | -55.42 | 92.61 | 46.52 |
+| ff_cold | 3 | -46.76 | 72.63 | 45.62 |
+| ff_hot | 5 | -53.32 | 96.79 | 45.34 |
+| ff_high_rc_hot | 28 | -55.65 | 92.91 | 46.68 |
+| limit | | -40 at most | 150 at most | 40 at least |
+
+All three hold at every corner. The worst distortion is at ff_cold (6.76 dB of margin), the worst noise at
+ff_hot (53 uVrms of margin) and the worst rejection at ff_hot (5.34 dB of margin). The area,
+135,410 um2, holds with 14,590 um2 to spare (the rows on the extraction, above).
+
+### Noise
+
+The noise is that of the four OTAs and the bias's tails; no switch sits in its path. At tt and code 15
+five devices conduct below saturation (`PYTHONPATH=. .venv/bin/python -m study.filter_noise`, on the
+schematic, whose devices keep their names): the PMOS switch of bit 4 in the trim (V_DS 1 mV), three of
+the four 0.5/20 PMOS pull-ups of the start-up, and the start-up's 4/1 x 4 NMOS `xms2`, which holds the
+start-up device's gate low with 12 mV across it and V_GS 31 mV under V_T. None of them is a fully-on
+`nfet_g5v0d10v5`, and none lies in the signal path: their shares of the output noise are 40 nV, 3 nV and
+under 0.2 nV each. Every device's share in ngspice's integrated plot is positive and finite (the study
+fails otherwise), and the shares of all 162 devices add up in quadrature to the total.
+
+| block | share (uVrms) | share of the power | estimate (uVrms) |
+|---|---|---|---|
+| OTA1 | 29.51 | 12.4 % | 28.28 |
+| OTA2 | 27.66 | 10.9 % | 28.09 |
+| OTA3 | 34.46 | 16.9 % | 33.69 |
+| OTA4 | 55.40 | 43.6 % | 56.35 |
+| bias | 33.84 | 16.3 % | |
+| total, schematic | 83.89 | | |
+
+In each OTA the input pair and the four segments of the degeneration carry most of the noise, and in
+the bias the two tail sinks of the OTA that drives `out`. The estimate takes the extracted `ota_deg`
+alone with noiseless bench tails at the filter's 2.689 uA: 1.248 pA/rtHz into its held output at
+100 kHz against gm_eff of 29.94 uS, an excess noise factor n = S_i / (4kT gm_eff) = 3.14. That current
+into node j gives n K_j kT/C_j at `out`, K_j being 4 gm C_j times the integral of the squared
+transimpedance from node j to `out` on the ideal LF network; K_j is 1.000, 1.002, 1.001 and 0.921, so each
+node gives close to its own n kT/C. With the extracted node totals (16.25, 16.51, 11.46 and 3.77 pF, no
+load on `out`) the four OTAs give 76.80 uVrms, against 74.06 uVrms for the extraction's 80.94 less the
+bias's share: 3.7 % apart. C4, the smallest node, sets 44 % of the power. The plan's budget took n as 4
+to 8 and 90 to 130 uVrms; the OTA reads 3.14.
+
+### Supply rejection
+
+The OTAs' own supply pins set the rejection: their loads and cascodes. `PYTHONPATH=. .venv/bin/python -m
+study.filter_psrr` rewires the schematic with the bias and each OTA on a supply of its own, each OTA's
+cascode gate kept at `vcasc`'s distance below its own supply, at each corner's trim code, 100 kHz:
+
+| corner | extraction (dB) | schematic (dB) | OTA supplies alone (dB) | bias alone (dB) | wiring (dB) | bits (dB) |
+|---|---|---|---|---|---|---|
+| tt | 46.52 | 49.58 | 50.0 | 57.9 | 56.1 | 108.7 |
+| tt_cold | 46.60 | 49.86 | 50.2 | 58.3 | 55.8 | 112.3 |
+| tt_hot | 46.16 | 48.87 | 49.4 | 57.0 | 56.4 | 112.5 |
+| ss_cold | 47.80 | 50.56 | 51.1 | 57.6 | 58.2 | 109.0 |
+| ss_hot | 46.52 | 48.48 | 49.3 | 55.6 | 59.5 | 105.5 |
+| ff_cold | 45.62 | 49.38 | 49.5 | 58.7 | 53.8 | 120.3 |
+| ff_hot | 45.34 | 48.92 | 49.0 | 57.7 | 53.5 | 115.2 |
+
+The rewired schematic reads as the schematic does, to the last digit, and the paths add up to the whole
+as phasors. The extracted figures are the bench's own, to the last digit. The OTAs' four supplies
+together leave about 50 dB, OTA1 the largest (58.4 dB alone at tt), and the bias's ripple, mostly at
+about -46 deg against the OTAs' +20 to +90 deg, takes away little. The extraction loses a further 2 to
+3.8 dB to what the table calls wiring, the extraction's output ripple less the schematic's: the
+extraction couples the supply's wiring to the bias's inner nodes (325 fF to `xbias_g2`, 165 fF to
+`xbias_xb`, 66 fF to `vcasc`), and only 0.65 fF to each integrator node, which alone would stay under
+-80 dB. The substrate is ground in these benches, and no path runs through it. The trim bits on the
+supply add nothing that matters.
+
+### Linearity
+
+The thd bench was run at 50 to 400 mVpp on the extraction, at tt and at ff_cold, the corner with the worst
+distortion. Each run is trimmed by its own search, and the figures are the output's harmonics over its
+fundamental. THD counts the 2nd to 5th harmonics, as the row does. At 200 mVpp the study gives signoff's
+figures, -52.95 dB at tt and -46.76 dB at ff_cold.
+
+| command | runs | time |
+|---|---|---|
+| `PYTHONPATH=. .venv/bin/python -m study.filter_linearity --jobs 2` (2026-12-24 22:39 UTC), writes build/study/filter/linearity/report.md | 10 filter runs, 18 OTA runs, two at a time | 48 s wall, 93 s of ngspice CPU |
+| `PYTHONPATH=. .venv/bin/python -m pytest tests/test_filter_linearity.py` | 35 cases, 3 small ngspice runs | 2 s |
+
+| input (mVpp) | tt THD (dB) | tt H2 (dB) | tt H3 (dB) | tt H3 expected (dB) | ff_cold THD (dB) | ff_cold H2 (dB) | ff_cold H3 (dB) | ff_cold H3 expected (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 50 | -65.90 | -65.96 | -84.56 | -83.91 | -64.47 | -65.14 | -72.90 | -74.92 |
+| 100 | -59.69 | -59.93 | -72.46 | -71.86 | -56.80 | -59.08 | -60.70 | -62.87 |
+| 200 | -52.95 | -53.86 | -60.18 | -59.82 | -46.76 | -52.84 | -47.99 | -50.83 |
+| 300 | -48.31 | -50.26 | -52.74 | -52.78 | -39.30 | -48.86 | -39.83 | -43.79 |
+| 400 | -44.38 | -47.64 | -47.16 | -47.78 | -33.00 | -45.42 | -33.33 | -38.79 |
+
+The trim codes are 15 at tt and 3 at ff_cold at every amplitude. H2 rises about 6 dB and H3 about 12 dB
+for each doubling of the input, though at ff_cold H3 rises 14.7 dB from 200 to 400 mVpp. At tt the second
+harmonic leads up to 300 mVpp, and THD stays below -44 dB up to 400 mVpp. At ff_cold the third harmonic
+leads at every amplitude. There THD passes the row's -40 dB at about 290 mVpp, interpolated between the
+200 and 300 mVpp runs, so the row's 200 mVpp keeps a margin of about 3 dB in amplitude.
+
+Each OTA's differential input follows from the node gains: s tau_j V_j = V+ - V-. At 100 kHz every node
+is within 1.1 % of the input in magnitude, so OTA j sees about (100/455) tau_j. The largest tau,
+tau2 = 1.577, gives OTA2 (+V1, -V3) the largest input. tau1 = 1.531 puts OTA1 2.8 % below it. The hand
+column solves the ideal LF network at s = j 100/455. The extraction's columns come from an AC run at the
+trimmed code. All are per volt of input.
+
+| node | hand | tt | ff_cold |
+|---|---|---|---|
+| V1 | 1.0107 at -8.3 deg | 1.0026 at -8.9 deg | 1.0041 at -9.2 deg |
+| V2 | 1.0084 at -19.5 deg | 1.0056 at -19.4 deg | 1.0079 at -20.0 deg |
+| V3 | 1.0035 at -28.3 deg | 0.9985 at -28.6 deg | 1.0011 at -29.5 deg |
+| V4 | 1.0000 at -33.1 deg | 0.9946 at -32.9 deg | 0.9973 at -33.9 deg |
+
+| OTA | input | hand | tt | ff_cold |
+|---|---|---|---|---|
+| OTA1 | in - V2 | 0.3400 at +81.7 deg | 0.3383 at +81.2 deg | 0.3494 at +81.3 deg |
+| OTA2 | V1 - V3 | 0.3496 at +70.5 deg | 0.3425 at +70.6 deg | 0.3544 at +70.2 deg |
+| OTA3 | V2 - V4 | 0.2387 at +61.7 deg | 0.2344 at +61.2 deg | 0.2430 at +60.5 deg |
+| OTA4 | V3 - V4 | 0.0841 at +56.9 deg | 0.0740 at +56.3 deg | 0.0774 at +55.4 deg |
+
+OTA2 has the largest input by hand and on the extraction at both corners. OTA1 to OTA3 agree with the
+hand values within 2.8 %. OTA4's input reads 8 to 12 % low. The thd bench leaves `out` unloaded, while
+C4's total counts 0.25 pF of load, so node 4 is about 6 % light in this bench. OTA4's input,
+s tau_4 V_4, shrinks with it, which accounts for about half of the gap.
+
+The third harmonic is predicted from the `ota_linear` chord. A chord that is c below gm_eff at 100 mV
+gives the cubic i = gm (v - k v^3) with k = c / (0.1 V)^2. At the row's 2.7 uA a tail, the chord is
+-5.74 % at tt and -8.62 % at ff_cold. In the filter, the tails run at the current that gives gm_eff its
+trimmed value. That current is 2.72 uA at tt (chord -5.68 %) and 1.52 uA at ff_cold (chord -16.0 %).
+At 200 mVpp, OTA2's input is 34.4 mV peak at tt and 36.1 mV peak at ff_cold. Open loop, the chord then
+gives HD3 of -55.4 dB at tt, and -45.5 dB at ff_cold (-51.0 dB from the 2.7 uA chord). For the expected
+H3 in the table, each OTA's cubic current at 300 kHz is injected into its node and carried to V4 by the
+ideal network. It reads 4 to 7 dB below OTA2's open-loop figure. At tt it agrees with the extraction
+within 0.7 dB at every amplitude. At ff_cold the extraction reads 2.0 dB higher at 50 mVpp, and the gap
+grows to 5.5 dB at 400 mVpp. At ff_cold's low tail current, a cubic taken from one chord under-reads the
+OTA, and more so at large inputs.
+
+The prediction is first order in the cubic. On an ideal network with cubic OTAs at 50 mVpp, the tests
+hold it within 0.1 dB of ngspice. It leaves out H2, which comes from asymmetries that the chord does not
+measure. Mismatch, the output load and the other corners were not run.
+
+### Spread of |H| with mismatch
+
+The spread of |H| over mismatch samples is predicted from the sensitivities of the LF structure,
+equation (41) of "Structure Generation and Design of Multiple Loop Feedback OTA-Grounded Capacitor
+Filters" (Sun and Fidler), section V, on the design's taus (docs/sizing.md, section 6). Re S_tau_j(jw) is
+d ln|H| / d ln tau_j, so the prediction in dB holds three terms:
+
+| term | sigma of \|H\| (dB) | applies |
+|---|---|---|
+| independent | 8.686 sqrt(sum_j (Re S_tau_j)^2 sigma_j^2) | both curves |
+| common tail current | 8.686 \|sum_j Re S_tau_j\| p sigma_I | at a fixed code |
+| landing | 8.686 \|sum_j Re S_tau_j\| s / sqrt(12) | retrimmed |
+
+The Monte Carlo runs the ac bench's circuit (0.5 pF on `out`) on the extraction at tt over 40 mismatch
+samples, seeds 1 to 40 of the study's own draw with the kit's mismatch switch on. These are not
+signoff's samples. Each sample is swept at code 15, the tt code without mismatch, and then retrimmed
+by the bench's own search in the same run, so that both curves come from one draw. One run without
+mismatch reads the ac bench's code 15, +0.97 % and 0.155 dB, as signoff does.
+
+The sigma of each tau, and the common terms:
+
+| figure | value | source |
+|---|---|---|
+| gm_eff, ideal tails | 0.343 % | `ota_small` on the extracted `ota_deg` at tt, 40 samples of the study's seeds 1 to 40 (no row holds samples of gm_eff); mean 29.988 uS |
+| own tail pair, in gm_eff | 0.240 % | p times 0.450 %: signoff's 40 samples of `bias_tails` (row `bias_tail_offset_sigma`) read I_tb1 / I_ta1 to 1.039 %, and one OTA's pair against the mean of the eight tails keeps 1.039 % / sqrt(2) x sqrt(1/2 - 1/8) |
+| C1..C4, their MIM units | 0.0059, 0.0058, 0.0069, 0.0106 % | `mim_unit` on the schematic array, 40 samples of seeds 1 to 40 (the row has none): 0.0455 % a unit, against 0.0385 % from the kit's `sw_mm_cmim`; 50, 50, 34 and 10 units |
+| tau_j | 0.419 % | the three together |
+| p | 0.534 | gm_eff of `ota_small` at 2.7 uA x 1.03^-3 to 1.03^3, tails and replica moved together; by hand, the pair's own exponent (`pair_gm`, 0.963) times gm_eff / gm gives 0.535 |
+| sigma_I | 1.716 % | `bias_tail_mc_sigma`, signoff's 40 samples; p sigma_I = 0.917 % |
+| s | 2.42 % | ln of fc's ratio from the search's code to the next, median of the 40 samples (2.41 % without mismatch); s / sqrt(12) = 0.699 % |
+
+The primitives' row `mirror_tail_pair_ratio` reads 1.109 % for the same ratio, on the eight-output tail
+array that the bias no longer uses. The MIM term is negligible.
+
+![sigma of |H| over the mismatch samples against the Schoeffler prediction](schoeffler_mc.png)
+
+| f / fc | MC, code 15 (dB) | MC, retrimmed (dB) | independent (dB) | common, code 15 (dB) | total, code 15 (dB) | MC / total | landing (dB) | total, retrimmed (dB) | MC / total |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.1 | 0.0011 | 0.0011 | 0.0013 | 0.0000 | 0.0013 | 0.85 | 0.0000 | 0.0013 | 0.86 |
+| 0.5 | 0.0205 | 0.0211 | 0.0202 | 0.0012 | 0.0203 | 1.01 | 0.0009 | 0.0203 | 1.04 |
+| 1 | 0.1492 | 0.1029 | 0.0648 | 0.1593 | 0.1720 | 0.87 | 0.1214 | 0.1376 | 0.75 |
+| 2 | 0.3194 | 0.2338 | 0.0809 | 0.3173 | 0.3275 | 0.98 | 0.2419 | 0.2551 | 0.92 |
+
+Prediction and Monte Carlo agree within 30 % at all four points. The common terms dominate from fc up,
+as design review R31 found, but with the repaired bias (sigma_I 1.716 % where R31 took 7.2 %) they are
+0.16 dB at fc and 0.32 dB at 2 fc at a fixed code. The independent term reads 0.065 and 0.081 dB there,
+where R31 had 0.070 and 0.087 dB.
+
+Three figures check the terms. The sensitivities sum to d ln H / d ln w of the design's H(jw) within
+1e-6 at each point, -2.000 at fc and -3.984 at 2 fc, which is -4 w^8 / (1 + w^8) of the Butterworth.
+Over the samples at code 15, ln fc spreads by 0.871 %, against 0.917 % from p sigma_I, and 8.686 x 3.984
+x 0.871 % = 0.302 dB at 2 fc by hand, against 0.319 dB. The tests move each tau of the ideal network by
+1 % in ngspice and hold the change of |H| to 8.686 Re S_tau_j x 0.01 within 5 %.
+
+Retrimmed, the ratio at fc is 0.75, for two reasons that the three terms leave out. The trim puts fc
+back, so it also takes out the fc shift that the independent taus make, and at fc that is all of their
+effect. The landing errors do not fill a step evenly: the samples' fc at code 15 spreads by 0.87 %,
+less than the 2.42 % step, and the landed fc spreads by 0.581 % where s / sqrt(12) is 0.699 %. With the
+independent term's fc shift projected out and the measured landing, the prediction is 0.1009 dB at fc
+and 0.2254 dB at 2 fc, which the Monte Carlo matches to 2 % and 4 %.
+
+At 0.1 fc the agreement is partly a coincidence. Below about 40 kHz the Monte Carlo's spread is a floor
+of 0.00125 dB that no tau sets (the taus give 7e-7 dB at 1 kHz): it is the spread of the DC gain, which
+follows each OTA's finite gain (`gain_10k_db` spreads by 0.00121 dB). The tau term crosses that floor
+near 40 kHz, where the spread dips to 0.0010 dB, so the two partly cancel there; from about 60 kHz up the
+taus dominate. Above 2 fc the spread outgrows the prediction, 0.463 dB against 0.327 dB at 2 MHz at code
+15: the extracted filter falls faster than the ideal network (d ln|H| / d ln w of the nominal response
+reads -5.57 near 2 MHz, against -4.00), so a common shift of fc moves |H| further there.
+
+### Trim yield with mismatch
+
+The same study retrims 40 samples at each of tt, ff_cold and ss_hot (seeds 1 to 40 of its own draw; the
+tt samples are those above) with the ac bench's search. fc is judged against +-1.5 % (the trim's landing)
+and +-4 % (the `fc_error` row), the deviation against 0.5 dB. The worst sample is the one that comes
+nearest either limit as a share of it.
+
+| corner | samples | fc within 1.5 % | fc within 4 % | deviation met | worst seed | its code | its fc error | its deviation |
+|---|---|---|---|---|---|---|---|---|
+| tt | 40 | 40 | 40 | 40 | 22 | 15 | +1.20 % | 0.197 dB |
+| ff_cold | 40 | 40 | 40 | 40 | 39 | 2 | +0.92 % | 0.403 dB |
+| ss_hot | 40 | 40 | 40 | 40 | 28 | 28 | -0.62 % | 0.388 dB |
+
+The samples use codes 14 and 15 at tt, 1 to 4 at ff_cold and code 28 alone at ss_hot, where fc moves
+least with the tail current. Their fc errors span -0.96 to +1.20 %, -1.17 to +1.30 % and -0.62 to
++0.86 %. The runs without mismatch land as signoff's ac rows do (codes 15, 3 and 28).
+
+In the same run each sample is searched again with the load taken off (`cload` set to 1 aF), the end of
+the range that `deviation_loaded` judges. The runs without mismatch read that row's sign-off figures,
+0.252, 0.479 and 0.276 dB.
+
+| corner | samples | deviation met, no load | worst seed | its code | its fc error | its deviation |
+|---|---|---|---|---|---|---|
+| tt | 40 | 40 | 22 | 15 | +1.05 % | 0.300 dB |
+| ff_cold | 40 | 24 | 36 | 4 | +1.46 % | 0.677 dB |
+| ss_hot | 40 | 40 | 3 | 28 | +0.33 % | 0.304 dB |
+
+At ff_cold without load, 16 of the 40 samples miss 0.5 dB (0.504 to 0.677 dB), though every one lands
+within 1.5 %. `deviation_loaded` holds there with 0.021 dB at the nominal, and mismatch spreads it by more.
+
+The figures of both sections come from one command, `PYTHONPATH=. .venv/bin/python -m study.filter_mc
+--samples 40 --jobs 4 --plot` (2026-12-24 22:57 UTC), which writes its runs and report to
+build/study/filter/mc/ and this plot. It took 3 min 22 s: 5 s for the per-tau runs and 191 s for the
+filter's 123 runs (40 samples and one run without mismatch at each corner), 205 ngspice runs in 769
+core-seconds on four jobs, while a sign-off run shared the machine. `--from-runs` remakes the report and
+plot from those runs. `tests/test_filter_mc.py` (67 cases, 3 s with one short ngspice run) tests the
+prediction, the counts and the readers in CI.
 
 ## Crossings
 
@@ -316,6 +588,9 @@ Each bench on one core (`signoff sim signoff/filter.toml BENCH -j 1` on the extr
 | `c2_half_units_deviation` | the same | 58 s |
 | `input_half_width` | rebuild, extraction, 40 samples | 191 s |
 | `trim_bits_reversed` | rebuild, extraction, 7 trimmed | 66 s |
+| `thd` | 8 trimmed, one transient each | 65 s |
+| `noise` | 8 trimmed | 29 s |
+| `psrr` | 8 trimmed | 31 s |
 
 A trimmed run of the extraction takes about 6.5 s, of which the search is about 5 s; a run of
 `trim_span` about 3 s. The filter's rows take 9.6 core-minutes and its fault entries 6.3, against 4.6
@@ -328,6 +603,11 @@ bias's start-up ramps and under 1 s for the OTA's and the bias's operating point
 on `atten_910k`, `deviation`, `fc_error` and `bias_start_supply` one run each, about 45 core-seconds in
 all (the run folders' times). The clean clone pinned to two cores (2026-12-24 21:01 UTC) took 526.9 s for
 the filter's sign-off and 856.9 s for `make test`.
+
+The stretch benches run at all eight corners: `signoff sim signoff/filter.toml BENCH -j 1` took 67.6 s for
+`thd`, 30.6 s for `noise` and 33.5 s for `psrr` (2026-12-24 22:33 UTC, with one extraction each), 2.2
+core-minutes in all. A trimmed transient of 30 us at 10 ns steps costs about 8 s, of which the search is
+5 s.
 
 ## Faults
 

@@ -209,7 +209,7 @@ Sensitivities of the LF circuit at 361 kHz: each S_tau_j by a central difference
 
 ## 6. Schoeffler's measure of the LF circuit
 
-Equation (45), the tau part (every f_ij is a wire); w normalised to the cut-off, 10 points a decade. This is the curve of the paper's Fig. 7; the figure is not in the paper's text, so nothing here is compared with it. The Monte Carlo spread beside it comes with the filter (pending `unbuilt:study:schoeffler_vs_mc`).
+Equation (45), the tau part (every f_ij is a wire); w normalised to the cut-off, 10 points a decade. This is the curve of the paper's Fig. 7; the figure is not in the paper's text, so nothing here is compared with it. The spread of |H| over the filter's mismatch samples, beside the prediction from each tau's own sensitivity, is in docs/filter.md (study/filter_mc.py).
 
 | w / w_c | S |
 |---|---|
