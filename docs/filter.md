@@ -607,7 +607,8 @@ the filter's sign-off and 856.9 s for `make test`.
 The stretch benches run at all eight corners: `signoff sim signoff/filter.toml BENCH -j 1` took 67.6 s for
 `thd`, 30.6 s for `noise` and 33.5 s for `psrr` (2026-12-24 22:33 UTC, with one extraction each), 2.2
 core-minutes in all. A trimmed transient of 30 us at 10 ns steps costs about 8 s, of which the search is
-5 s.
+5 s. With them the clean clone pinned to two cores (at 4079d42, 2026-12-24 23:08 UTC) took 567.0 s for the
+filter's sign-off and 913.3 s for `make test`, of which pytest took 144.7 s.
 
 ## Faults
 

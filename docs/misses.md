@@ -1,7 +1,8 @@
 # Listed misses
 
 Test cases that fail and stay in, each an expected failure with its reason. None fails CI. `make test`
-runs 485 tests: 483 pass and the two below are expected failures (clean-clone `.ci/run` pinned to two cores, 2026-12-24 21:35 UTC).
+runs 622 tests: 619 pass and the three below are expected failures (clean-clone `.ci/run` pinned to two cores at
+4079d42, 2026-12-24 23:08 UTC).
 
 Two rows of `signoff/filter.toml` are unmet and stand open by name in `signoff/pending` with their
 attempts, `mirror_load_w3l6_mismatch` and `trim_span_high_crossing` (docs/attempts/); they are rows, not
