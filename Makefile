@@ -8,9 +8,9 @@ PY := .venv/bin/python
 STEP := tools/step
 CONFIGS := signoff/primitives.toml signoff/filter.toml
 
-.PHONY: all setup size netlists layout geometry signoff test pytest clean
+.PHONY: all setup size netlists layout lef geometry signoff test pytest clean
 
-all: setup size netlists layout geometry signoff
+all: setup size netlists layout lef geometry signoff
 
 # The project's Python is 3.11, called by name: a PATH's first `python3` may be another version (hdl21
 # 7.0.0 needs a Python below 3.13). `make PYTHON=/path/to/python3.11 ...` names another 3.11.
@@ -31,7 +31,7 @@ setup:
 	  $(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt && \
 	  cp requirements.txt .venv/requirements.txt || exit 1; \
 	fi
-	@for t in magic netgen ngspice klayout signoff; do \
+	@for t in magic netgen ngspice klayout xschem signoff; do \
 	  command -v $$t >/dev/null || { echo "setup: '$$t' is not on PATH; BAOCEL needs it (see README.md)"; exit 1; }; \
 	done
 	@test -f "$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc" || \
@@ -52,12 +52,17 @@ netlists: setup
 layout: setup
 	$(PY) -m baocel layout $(CELLS)
 
+# LEF (committed): lef/lf4_filter.lef, written by Magic from the built GDS with metal5 kept out
+# (tools/lef.tcl).
+lef: setup
+	$(PY) -m baocel lef
+
 # Centroid coincidence and guard-ring closure, read from the built GDS.
 geometry: setup
 	$(PY) -m baocel geometry
 
 # -v lists every item (each cell, row and fault) in the log
-signoff: setup netlists-now size-now benches-now
+signoff: setup netlists-now size-now benches-now lef-now xschem-netlist
 	@for c in $(CONFIGS); do $(STEP) "signoff $$c" signoff run $$c -v || exit 1; done
 
 pytest: setup
@@ -70,12 +75,14 @@ test:
 	@$(STEP) netlists-now $(MAKE) --no-print-directory netlists-now
 	@$(STEP) size-now $(MAKE) --no-print-directory size-now
 	@$(STEP) benches-now $(MAKE) --no-print-directory benches-now
+	@$(STEP) lef-now $(MAKE) --no-print-directory lef-now
+	@$(STEP) xschem-netlist $(MAKE) --no-print-directory xschem-netlist
 	@$(STEP) geometry $(MAKE) --no-print-directory geometry
 	@$(MAKE) --no-print-directory signoff
 
 # The schematic views and the sizing report as the generators write them now; signoff's [[rebuilt]]
 # compares the committed ones.
-.PHONY: netlists-now size-now benches benches-now
+.PHONY: netlists-now size-now benches benches-now lef-now xschem-netlist
 netlists-now: setup
 	rm -rf build/netlists && $(PY) -m baocel netlist --out build/netlists
 
@@ -87,7 +94,19 @@ benches: setup
 	$(PY) benches/filter_decks.py
 
 benches-now: setup
-	rm -rf build/benches/lf4 && $(PY) benches/filter_decks.py --out build/benches/lf4
+	rm -rf build/benches && $(PY) benches/filter_decks.py --out build/benches/lf4 --xschem build/benches/xschem
+
+# The test bench netlisted by xschem in batch, with the kit's rc (its own rc finds no device symbol):
+# build/xschem/lf4_filter_tb.spice, the deck of the bench xschem_ac.
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+xschem-netlist:
+	@command -v xschem >/dev/null || { echo "xschem-netlist: xschem is not on PATH"; exit 1; }
+	rm -rf build/xschem && mkdir -p build/xschem && cd xschem && \
+	  xschem --rcfile $(XSCHEMRC) -n -s -x -q -o ../build/xschem lf4_filter_tb.sch </dev/null && \
+	  test -s ../build/xschem/lf4_filter_tb.spice
+
+lef-now: setup
+	rm -rf build/lef && $(PY) -m baocel lef --out build/lef
 
 clean:
 	rm -rf build

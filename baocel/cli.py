@@ -1,9 +1,10 @@
-"""python -m baocel netlist|layout|geometry [CELL ...], python -m baocel size"""
+"""python -m baocel netlist|layout|geometry [CELL ...], python -m baocel lef [--out DIR], python -m baocel size"""
 
 from __future__ import annotations
 
 import argparse
 import io
+import os
 import shutil
 import subprocess
 import sys
@@ -71,6 +72,51 @@ def layout(names: list[str], build_dir: Path) -> None:
         print(f"build/gds/{name}.gds ({time.monotonic() - start:.1f} s)")
 
 
+LEF_CELLS = ("lf4_filter",)
+
+
+def schematic_ports(name: str, netlists: Path = ROOT / "netlists") -> list[str]:
+    """The ports of a cell's .SUBCKT line in its schematic view, continuation lines included."""
+    words: list[str] = []
+    lines = (netlists / f"{name}.spice").read_text().splitlines()
+    for k, line in enumerate(lines):
+        head = line.split()
+        if len(head) >= 2 and head[0].upper() == ".SUBCKT" and head[1] == name:
+            words = head[2:]
+            for more in lines[k + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            return [w for w in words if "=" not in w]
+    raise ValueError(f"netlists/{name}.spice has no .SUBCKT {name}")
+
+
+def lef(names: list[str], out_dir: Path, build_dir: Path) -> None:
+    from baocel.pdk import MAGICRC
+
+    magic = shutil.which("magic")
+    if magic is None:
+        sys.exit("lef: magic is not on PATH")
+    work = build_dir / "lef" / "work"
+    work.mkdir(parents=True, exist_ok=True)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        gds, out = build_dir / "gds" / f"{name}.gds", out_dir / f"{name}.lef"
+        if not gds.is_file():
+            sys.exit(f"lef: {gds} is missing (make layout)")
+        out.unlink(missing_ok=True)
+        env = {**os.environ, "LEF_GDS": str(gds.resolve()), "LEF_CELL": name,
+               "LEF_PORTS": " ".join(schematic_ports(name)), "LEF_OUT": str(out.resolve())}
+        log = work / f"{name}.log"
+        with log.open("w") as fh:
+            r = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
+                                str(ROOT / "tools" / "lef.tcl")], cwd=work, env=env, stdout=fh,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=600)
+        if r.returncode != 0 or not out.is_file():
+            sys.exit(f"lef: magic failed on {name} (exit {r.returncode}); see {log}")
+        print(out)
+
+
 def size(out: Path, workdir: Path) -> int:
     from baocel.sizing.report import build
 
@@ -94,12 +140,17 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("--out", type=Path, default=ROOT / "netlists", help="default: netlists/")
     g = sub.add_parser("geometry", help="centroid and ring checks of built GDS")
     g.add_argument("cells", nargs="*")
+    f = sub.add_parser("lef", help="the blocks' LEF from their built GDS, by Magic")
+    f.add_argument("--out", type=Path, default=ROOT / "lef", help="default: lef/")
     z = sub.add_parser("size", help="sizing report: structures, Table I, errata, 455 kHz design, AC proof")
     z.add_argument("--out", type=Path, default=ROOT / "docs" / "sizing.md", help="default: docs/sizing.md")
     z.add_argument("--workdir", type=Path, default=ROOT / "build" / "sizing", help="ngspice's run folder")
     args = ap.parse_args(argv)
     if args.cmd == "size":
         return size(args.out, args.workdir)
+    if args.cmd == "lef":
+        lef(list(LEF_CELLS), args.out, ROOT / "build")
+        return 0
     names = args.cells or list(PRIMITIVES) + list(BLOCKS) + (list(SCHEMATICS) if args.cmd == "netlist" else [])
     if args.cmd == "netlist":
         netlist(names, args.out)

@@ -1,7 +1,8 @@
 """Writes the lf4_filter benches (benches/lf4/*.sp) around one trim search.
 
-.venv/bin/python benches/filter_decks.py [--out DIR]; signoff's [[rebuilt]] compares benches/lf4 with the
-decks that this writes now.
+.venv/bin/python benches/filter_decks.py [--out DIR] [--xschem DIR]; signoff's [[rebuilt]] compares
+benches/lf4 and xschem/ with what this writes now. xschem/lf4_filter_tb.sch carries the ac bench's sources,
+load, search and measure, so that the two cannot drift.
 """
 
 from __future__ import annotations
@@ -13,6 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "benches" / "lf4"
+XSCHEM = ROOT / "xschem"
 
 FC = 455e3
 BITS = 5
@@ -170,7 +172,7 @@ def shape() -> list[str]:
         f"if abs(window_end - {FC:g}) <= {WINDOW_END_HZ:g}",
         "  print deviation_db",
         "else",
-        "  echo \"Error: the deviation window ends at $&window_end Hz, not at 455 kHz\"",
+        "  echo Error: the deviation window ends at $&window_end Hz, not at 455 kHz",
         "end",
     ]
 
@@ -314,6 +316,62 @@ def psrr_deck() -> str:
                           supply="vdd vdd 0 dc {vdd} ac 0", state=STATE + SUPPLY_STATE) + body + tail())
 
 
+XSCHEM_HEAD = "v {xschem version=3.4.7 file_version=1.2}"
+# the symbol's pins: name, direction, side (x of the pin's end), y
+SYMBOL_PINS = (("in", "in", -140, -80), ("out", "out", 140, -80),
+               *((f"t{b}", "in", -140, 20 * b - 20) for b in range(BITS)),
+               ("vdd", "inout", 0, -140), ("vss", "inout", 0, 140))
+
+
+def xschem_symbol() -> str:
+    """lf4_filter's symbol: its pins in the schematic's port order, the schematic netlist as its model."""
+    lines = [XSCHEM_HEAD, "G {}",
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n'
+             'spice_sym_def="tcleval(.include [file normalize [file dirname [abs_sym_path lf4_filter.sym]]'
+             '/../netlists/lf4_filter.spice])"\n}',
+             "V {}", "S {}", "E {}",
+             "L 4 -120 -120 120 -120 {}", "L 4 120 -120 120 120 {}", "L 4 120 120 -120 120 {}",
+             "L 4 -120 120 -120 -120 {}"]
+    for name, direction, x, y in SYMBOL_PINS:
+        if abs(x) == 140:
+            inner = 120 if x > 0 else -120
+            lines.append(f"L 7 {min(x, inner)} {y} {max(x, inner)} {y} {{}}")
+        else:
+            inner = 120 if y > 0 else -120
+            lines.append(f"L 7 {x} {min(y, inner)} {x} {max(y, inner)} {{}}")
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir={direction}}}")
+        lines.append(f"T {{{name}}} {x * 0.75:g} {y - 12 if abs(x) == 140 else y * 0.75:g} 0 0 0.2 0.2 {{}}")
+    lines.append("T {@symname} -60 -10 0 0 0.3 0.3 {}")
+    lines.append("T {@name} 125 -135 0 0 0.2 0.2 {}")
+    return "\n".join(lines) + "\n"
+
+
+def xschem_testbench() -> str:
+    """lf4_filter's test bench: the ac bench's sources, load, search and measure, which this file also writes."""
+    light, heavy = LOAD_RANGE_PF
+    deck = ac_deck(heavy, "").split("\n")
+    control = deck[deck.index(".control"):deck.index(".endc") + 1]
+    lines = [XSCHEM_HEAD, "G {}", "K {}", "V {}", "S {}", "E {}",
+             "C {lf4_filter.sym} 0 0 0 0 {name=xdut}"]
+
+    def label(net: str, x: float, y: float) -> str:
+        return f"C {{lab_pin.sym}} {x:g} {y:g} 0 0 {{name=l_{net}_{abs(int(x))}_{abs(int(y))} lab={net}}}"
+
+    for name, _, x, y in SYMBOL_PINS:
+        lines.append(label("0" if name == "vss" else name, x, y))
+    sources = [("vdd", "vdd", "\\{vdd\\}"), ("vin", "in", "\\{vdd/2\\} ac 1"),
+               *((f"vt{b}", f"t{b}", "0") for b in range(BITS))]
+    for k, (name, net, value) in enumerate(sources):
+        x = -400 - 120 * k
+        lines += [f'C {{vsource.sym}} {x} 300 0 0 {{name={name} value="{value}" savecurrent=false}}',
+                  label(net, x, 270), label("0", x, 330)]
+    lines += [f"C {{capa.sym}} 400 300 0 0 {{name=cload m=1 value={heavy:g}p}}", label("out", 400, 270),
+              label("0", 400, 330)]
+    code = "\n".join(control).replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}").replace('"', '\\"')
+    lines.append(f'C {{code_shown.sym}} -400 -500 0 0 {{name=search only_toplevel=false value="{code}"}}')
+    return "\n".join(lines) + "\n"
+
+
 def decks() -> dict[str, str]:
     light, heavy = LOAD_RANGE_PF
     return {
@@ -328,14 +386,20 @@ def decks() -> dict[str, str]:
     }
 
 
+def xschem_views() -> dict[str, str]:
+    return {"lf4_filter.sym": xschem_symbol(), "lf4_filter_tb.sch": xschem_testbench()}
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="benches/filter_decks.py")
     ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--xschem", type=Path, default=XSCHEM, help="the symbol and test bench, default xschem/")
     args = ap.parse_args(argv)
-    args.out.mkdir(parents=True, exist_ok=True)
-    for name, text in decks().items():
-        (args.out / name).write_text(text)
-        print(args.out / name)
+    for folder, files in ((args.out, decks()), (args.xschem, xschem_views())):
+        folder.mkdir(parents=True, exist_ok=True)
+        for name, text in files.items():
+            (folder / name).write_text(text)
+            print(folder / name)
     return 0
 
 

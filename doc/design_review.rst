@@ -435,13 +435,24 @@ Findings of the plan
      - high
      - An obstruction on metal5 over the block; the project's own test of the committed LEF (every
        PIN on the SIZE box, metal5 obstructed).
-     - Issue 32 (pins and LEF). Open: ``unbuilt:view:lef``.
+     - Issue 32: every port is a pin-purpose square at the block's edge (the trim bits carried up on
+       metal4 to the top edge, ``vdd``'s strap up to it); ``tools/lef.tcl`` reads the built GDS, checks
+       the ports against the schematic's order, sets direction and use, paints ``obsm5`` over the block
+       in its own session (the GDS is not written back) and writes ``lef write -hide``.
+       ``baocel/checks/lef.py`` and ``tests/test_lef.py``: the committed LEF passes; a pin 5 nm inside
+       the edge, a LEF without the metal5 OBS or with one 5 nm short, a missing pin, pins out of the
+       schematic's order, a cut or garbled LEF and a missing file all fail. signoff's ``lef`` check and
+       ``[[rebuilt]]`` judge the committed LEF (``signoff run signoff/filter.toml``). Answered.
    * - R37
      - The xschem check would compare a fixed-code bench with a trimmed one (+7.62 % in fc at tt).
      - medium
      - The test bench's code block carries the same search and measure, written by the same
        generator.
-     - Issue 32. Open: ``unbuilt:view:xschem``.
+     - Issue 32: ``benches/filter_decks.py`` writes ``xschem/lf4_filter_tb.sch`` with the ac bench's
+       control block, sources and load; xschem netlists it in batch with the kit's rc (``make
+       xschem-netlist``, every landing). ``tests/test_xschem.py``: the netlisted circuit and control
+       block equal ``benches/lf4/ac.sp``'s, and ``signoff sim --schematic --corner tt`` of the
+       netlisted bench prints the ac bench's code 12 and +0.0488 % to the digit. Answered.
    * - R38
      - The datasheet's trim codes and code-31 currents are not in what signoff writes.
      - medium

@@ -31,7 +31,8 @@ ARRAY = ROOT / "build" / "signoff" / "primitives" / "netlists" / f"{LF4_MIM}.spi
 OTA = ROOT / "build" / "extracted" / "ota_deg.spice"
 OUT = ROOT / "build" / "study" / "filter" / "nodes.md"
 NODES = ("v1", "v2", "v3", "out")           # the filter's names of nodes 1 to 4
-WATCHED = NODES + ("in", "t0", "t1", "t2", "t3", "t4")
+TRIM = ("t0", "t1", "t2", "t3", "t4")
+WATCHED = NODES + ("in", *TRIM)
 GROUND = {"vss", "0", "untied_substrate"}
 REPORTED_F = 1e-15
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -126,8 +127,9 @@ def node_table(filter_path: Path = FILTER, array_path: Path = ARRAY, ota_path: P
     r = [row["ratio"] for row in rows]
     scale = (max(r) + min(r)) / 2
     watched = {k: v for k, v in coupling.items() if k[0] in WATCHED and k[1] in WATCHED and v > REPORTED_F}
+    trim = {(bit, node): coupling.get(tuple(sorted((bit, node))), 0.0) for bit in TRIM for node in (*NODES, "in")}
     return {"rows": rows, "scale": scale, "ratio_error": (max(r) - min(r)) / (max(r) + min(r)),
-            "couplings": watched, "side": side}
+            "couplings": watched, "side": side, "trim": trim}
 
 
 def coupling_costs(table: dict) -> dict[tuple[str, str], float]:
@@ -164,6 +166,11 @@ def report(table: dict, costs: dict) -> str:
     for key, c in sorted(table["couplings"].items(), key=lambda kv: -kv[1]):
         cost = f"{costs[key]:+.4f}" if key in costs else "not a node pair"
         lines.append(f"| {key[0]}-{key[1]} | {fmt(c)} | {cost} |")
+    nodes = (*NODES, "in")
+    lines += ["", "Each trim line's coupling to the integrator nodes and the input (fF; none extracted reads 0.00):",
+              "", "| line | " + " | ".join(nodes) + " |", "|---|" + "---|" * len(nodes)]
+    for bit in TRIM:
+        lines.append(f"| {bit} | " + " | ".join(f"{table['trim'][(bit, n)] * 1e15:.2f}" for n in nodes) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -61,6 +61,11 @@ TAILS = tuple(f"t{s}{j}" for j in range(1, 5) for s in "ab")
 GAP_NETS = ("vcasc", *TAILS)
 # the channel left of each OTA: its columns by offset from the OTA's left edge, the two inputs kept
 # apart by the tail and vcasc columns
+VDD_W = 800                # the vdd strap, metal2
+TRIM_M2_W = 200            # a trim line's metal2 out of its gate pad
+TRIM_M4_W = 400
+TRIM_M3_H = 620            # the metal3 under the via3, 0.248 um2 (met3.6)
+TRIM_JOG = (-1150, 1500)   # from a trim pad to its via stack, aside and down, where metal3 is free
 CHANNEL = {"inn": -2100, "tb": -2800, "ta": -3500, "vcasc": -4200, "inp": -5600}
 NODES = {1: "v1", 2: "v2", 3: "v3", 4: "v4"}    # v4 is the port out
 NODE_OF = {net: j for j, net in NODES.items()}
@@ -232,26 +237,46 @@ def lf4_layout(name: str, ota: Cell, bias_cell: Cell, array: Cell) -> Cell:
     for x in range(strip.x0 + 5000, strip.x1 - 4000, 40000):
         wire.stack("vss", x, middle(strip)[1], up_to="m2", strap=True)
 
-    # vdd: one strap along the OTAs' and the pull-up's top rings
+    # vdd: one strap along the OTAs' and the pull-up's top rings, up to the block's top edge
     y_vdd = middle(placed(bias, bias_ring))[1]
     left = placed(bias, bias_ring).x0
-    shapes["vdd"] = wire.horizontal("vdd", "m2", y_vdd, left, row_x1, 800)
+    strap = wire.rect("vdd", MAG["m2"], left, y_vdd - VDD_W // 2, row_x1, top_edge)
     for x in (left + 2000, placed(bias, bias_ring).x1 - 2000):
         wire.stack("vdd", x, y_vdd, up_to="m2", strap=True)
     for inst in otas:
         for dx in (-15000, 15000):
             wire.stack("vdd", inst.x + dx, y_vdd, up_to="m2", strap=True)
 
-    # trim bits on the bias's gate pads
+    # trim bits: from each switch's gate pad down on metal2 and aside, clear of the bias's metal3 columns,
+    # then up on metal4 to the top edge
     for k in range(BITS):
-        p = placed(bias, pin(bias_cell, f"t{k}"))
-        shapes[f"t{k}"] = wire.rect(f"t{k}", MAG["m2"], p.x0, p.y0, p.x1, p.y1)
+        net = f"t{k}"
+        x, y = middle(placed(bias, pin(bias_cell, net)))
+        x_up, y_jog = x + TRIM_JOG[0], y - TRIM_JOG[1]
+        wire.rect(net, MAG["m2"], x - TRIM_M2_W // 2, y_jog, x + TRIM_M2_W // 2, y)
+        wire.rect(net, MAG["m2"], x_up - PAD // 2, y_jog - PAD // 2, x + PAD // 2, y_jog + PAD // 2)
+        wire.via2(net, x_up, y_jog)
+        wire.rect(net, MAG["m3"], x_up - TRIM_M4_W // 2, y_jog - TRIM_M3_H // 2, x_up + TRIM_M4_W // 2,
+                  y_jog + TRIM_M3_H // 2)
+        wire.square(net, MAG["via3"], x_up, y_jog, RULE["via3"])
+        shapes[net] = wire.rect(net, MAG["m4"], x_up - TRIM_M4_W // 2, y_jog - TRIM_M4_W // 2, x_up + TRIM_M4_W // 2,
+                                top_edge)
+
+    # each port a square on its own metal at the block's edge
+    pins = {net: (shapes[net].x0, top_edge - TRIM_M4_W, shapes[net].x1, top_edge) for net in PORTS if net[0] == "t"}
+    x_in = middle(shapes["in"])[0]
+    pins["in"] = (x_in - M3_W // 2, top_edge - M3_W, x_in + M3_W // 2, top_edge)
+    pins["out"] = (right - shapes["out"].height, shapes["out"].y0, right, shapes["out"].y1)
+    x_vdd = placed(bias, bias_ring).x1
+    pins["vdd"] = (x_vdd - VDD_W // 2, top_edge - VDD_W, x_vdd + VDD_W // 2, top_edge)
+    pins["vss"] = (spine_x - SPINE_W // 2, ground.y0, spine_x + SPINE_W // 2, ground.y0 + SPINE_W)
+    layers = {net: shapes[net].layer for net in PORTS if net not in ("vdd",)} | {"vdd": strap.layer}
 
     clashes = bias_block.crowding(cell, wire)
     if clashes:
         raise ValueError(f"{name}: wires too close: {'; '.join(clashes[:5])}")
     for net in PORTS:
-        cell.label_on(shapes[net], net)
+        cell.pin(Rect(layers[net], *pins[net]), net)
     for net in ("v1", "v2", "v3", *GAP_NETS):
         cell.label_on(shapes[net], net, port=False)
     return cell

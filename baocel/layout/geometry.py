@@ -44,19 +44,26 @@ class Rect:
 
 @dataclass(frozen=True)
 class Label:
-    """A text on a drawn shape of `layer`; `port` makes it a cell port (Magic `port make`)."""
+    """A text on a drawn shape of `layer`; `port` makes it a cell port (Magic `port make`). A label with an
+    area (x0, y0, x1, y1) covers that rectangle, which Magic writes on the pin purpose of a port's layer;
+    (x, y) is its centre."""
 
     layer: str
     x: int
     y: int
     text: str
     port: bool = True
+    area: tuple[int, int, int, int] | None = None
 
     def __post_init__(self) -> None:
         _on_grid(self.x, self.y)
+        if self.area is not None:
+            _on_grid(*self.area)
 
     def moved(self, dx: int, dy: int) -> "Label":
-        return Label(self.layer, self.x + dx, self.y + dy, self.text, self.port)
+        area = None if self.area is None else (self.area[0] + dx, self.area[1] + dy, self.area[2] + dx,
+                                               self.area[3] + dy)
+        return Label(self.layer, self.x + dx, self.y + dy, self.text, self.port, area)
 
 
 @dataclass(frozen=True)
@@ -92,6 +99,14 @@ class Cell:
         cx = (r.x0 + r.x1) // 2 // GRID * GRID
         cy = (r.y0 + r.y1) // 2 // GRID * GRID
         return self.label(r.layer, cx, cy, text, port)
+
+    def pin(self, r: Rect, text: str) -> Label:
+        """A port whose label covers the drawn rectangle r."""
+        cx = (r.x0 + r.x1) // 2 // GRID * GRID
+        cy = (r.y0 + r.y1) // 2 // GRID * GRID
+        lab = Label(r.layer, cx, cy, text, True, (r.x0, r.y0, r.x1, r.y1))
+        self.labels.append(lab)
+        return lab
 
     def place(self, cell: "Cell", x: int, y: int, name: str = "") -> Instance:
         """`name`, where given, is the instance's name in Magic and so in the extracted netlist."""

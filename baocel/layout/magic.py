@@ -28,7 +28,8 @@ def _cell_body(cell: Cell) -> list[str]:
             out.append(f"identify {inst.name}")
     index = 0
     for lab in cell.labels:
-        out.append(f"box {_um(lab.x)} {_um(lab.y)} {_um(lab.x)} {_um(lab.y)}")
+        x0, y0, x1, y1 = lab.area or (lab.x, lab.y, lab.x, lab.y)
+        out.append(f"box {_um(x0)} {_um(y0)} {_um(x1)} {_um(y1)}")
         out.append(f"label {lab.text} c {lab.layer}")
         if lab.port:
             index += 1

@@ -56,9 +56,52 @@ metal2, climb a gap at the array's left edge on metal3 and run under the OTA row
 lowest, next to the buses, as a quiet line between them and the tails. `vss` is one metal3 spine in that
 gap from the array's ground bus to a metal2 strap under the OTA row, which takes each OTA at its
 resistor's ring; a strap along the bias's bottom takes the bias at its tail array's ring. `vdd` is one
-metal2 strap along the OTAs' and the pull-up's top rings. `in` is a metal3 column from OTA1's
-non-inverting input to the block's top edge; `t0` .. `t4` are labelled on the bias's switch gate pads,
-inside the block (a LEF, in Release 4, will need them at an edge). Only `vss` taps the substrate.
+metal2 strap, 0.935 um tall, along the OTAs' and the pull-up's top rings and up to the top edge. `in` is a
+metal3 column from OTA1's non-inverting input to the block's top edge. Each trim bit leaves its switch's
+gate pad on metal2, 1.5 um down and 1.15 um aside to where the bias's metal3 columns leave room for a
+via stack, and climbs on metal4, 0.4 um wide, over the bias to the top edge. Only `vss` taps the
+substrate.
+
+### Pins
+
+Every port is a label on the pin purpose of its metal (GDS datatype 16) over a square at the block's
+edge, on the wire that reaches it. Magic reads them back from the GDS as ports in the schematic's order.
+
+| port | metal | edge | square (um) |
+|---|---|---|---|
+| `in` | metal3 | top, x = 42.08 | 0.4 x 0.4 |
+| `out` | metal4 | right, y = 195.94 | 0.8 x 0.8 |
+| `t0` .. `t4` | metal4 | top, x = -142.85, -130.94, -119.03, -107.12, -95.21 | 0.4 x 0.4 |
+| `vdd` | metal2 | top, x = -65.13 | 0.8 x 0.8 |
+| `vss` | metal3 | bottom, x = -8.10 | 1.0 x 1.0 |
+
+The supply straps carry the block's current with room: at most 120 uA (`supply.idd_code31_ua` at
+ff_hot) on a 0.935 um metal2 strap and a 1 um metal3 spine.
+
+### LEF and symbol
+
+`python -m baocel lef` (`make lef`) runs `tools/lef.tcl` in Magic on the built GDS. The script reads the
+ports back from their pin purpose and refuses them unless they stand in the schematic's order, gives
+each its direction and use (`vdd` power, `vss` ground, `out` output, the rest input), paints Magic's
+`obsm5` over the whole cell in that session only, so that the GDS stays as built, and writes `lef write
+-hide`: CLASS BLOCK, SIZE 496.340 by 272.770 um from ORIGIN 210.720 0, the nine pins, obstructions on
+li1, metal1 to metal4 and the wells, and one metal5 obstruction over the whole SIZE box. The GDS reaches
+85 nm further left, by the thick-oxide marker that Magic grows on writing it (496.425 um); no metal or
+pin lies beyond the SIZE box. `[[rebuilt]]` holds the committed LEF to the one written now, and
+signoff's `lef` check judges its size, pins and cover (`signoff run signoff/filter.toml`, 2026-12-24
+23:45 UTC). signoff does not judge pin access, so `baocel/checks/lef.py` does, in CI
+(`tests/test_lef.py`): every PIN has a shape inside the SIZE box that reaches its edge, metal5 is
+obstructed over the whole box, and the pins are the schematic's ports in its order.
+
+`xschem/lf4_filter.sym` and `xschem/lf4_filter_tb.sch` are written by `benches/filter_decks.py` beside the
+benches. The symbol's pins follow the netlist's port order and its model is `netlists/lf4_filter.spice`
+(`spice_sym_def`). The test bench holds the `ac` bench's sources, its 0.5 pF load and its whole control
+block, the trim search and the fc measure, so the two cannot drift (design review R37): at a fixed code
+the schematic reads fc 7.62 % high at tt where the search lands it 0.05 % high. `make xschem-netlist`
+netlists it with xschem 3.4.7 in batch and the kit's xschemrc (with xschem's own rc every device symbol
+reads "IS MISSING"), and the bench `xschem_ac` of `signoff/filter.toml` runs the netlisted deck.
+`tests/test_xschem.py` holds its circuit and control block to `benches/lf4/ac.sp` and runs both with
+`signoff sim --schematic --corner tt`: both print code 12 and +0.0488 %.
 
 ### Integrator nodes
 
@@ -95,7 +138,11 @@ less with it counted as capacitance to ground at both nodes, each trimmed to 455
 | V1-V4 | 6.4 | 5.9 | -0.0000 |
 
 The block adds 0.5 to 8.6 fF to the array's couplings; no coupling costs 0.01 dB. `in` couples to V1 by
-0.75 fF and to V2 by 0.99 fF, and no trim bit couples to a node by more than 1 fF.
+0.75 fF and to V2 by 0.99 fF. With the trim lines carried to the top edge (study rerun on the new
+extraction, 2026-12-24 23:41 UTC) the node table and the couplings above read as before to the last
+digit, and the extraction puts no coupling at all between a trim line and V1, V2, V3, `out` or `in`: each
+trim line couples 5.0 to 6.1 fF to `vss`, 2.5 to 3.4 fF to `vdd` and at most 1.3 fF to the bias's
+inner node `xbias_p`.
 
 ### The lead
 
@@ -214,7 +261,10 @@ three crossings of a halved C2, and the offset bench keeps the coarse decision.
 seven corners and at the crossing ff_high_rc_hot, beside the schematic's worst figure at the seven
 corners with the former lead (10:39 UTC). The seven corners read as in the run of 14:50 UTC, to the last
 digit. The stretch rows `thd`, `noise` and `psrr` come from the run of 22:51 UTC, whose other rows read as
-in the run of 20:45 UTC.
+in the run of 20:45 UTC. With the pins carried to the edges (the run of 23:45 UTC, 51.6 fF more wiring in
+the extraction, the trim lines and the taller `vdd` strap) every worst figure reads as here within 0.0003
+in its unit: `fc_error` +1.0357 %, `deviation` 0.39489 dB, `deviation_loaded` 0.47863 dB, `psrr`
+45.339 dB, `trim_span_low` 2.6821 codes.
 
 | row | limit | extraction, worst | margin | schematic, worst |
 |---|---|---|---|---|
