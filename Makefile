@@ -8,9 +8,9 @@ PY := .venv/bin/python
 STEP := tools/step
 CONFIGS := signoff/primitives.toml signoff/filter.toml
 
-.PHONY: all setup size netlists layout lef geometry signoff test pytest clean
+.PHONY: all setup size netlists layout lef models geometry signoff test pytest clean
 
-all: setup size netlists layout lef geometry signoff
+all: setup size netlists layout lef models geometry signoff
 
 # The project's Python is 3.11, called by name: a PATH's first `python3` may be another version (hdl21
 # 7.0.0 needs a Python below 3.13). `make PYTHON=/path/to/python3.11 ...` names another 3.11.
@@ -31,7 +31,7 @@ setup:
 	  $(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt && \
 	  cp requirements.txt .venv/requirements.txt || exit 1; \
 	fi
-	@for t in magic netgen ngspice klayout xschem signoff; do \
+	@for t in magic netgen ngspice klayout xschem openvaf signoff; do \
 	  command -v $$t >/dev/null || { echo "setup: '$$t' is not on PATH; BAOCEL needs it (see README.md)"; exit 1; }; \
 	done
 	@test -f "$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc" || \
@@ -57,12 +57,17 @@ layout: setup
 lef: setup
 	$(PY) -m baocel lef
 
+# The Verilog-A model compiled by OpenVAF: build/models/lf4_filter.osdi, which the bench model loads.
+models: setup
+	@command -v openvaf >/dev/null || { echo "models: openvaf is not on PATH"; exit 1; }
+	mkdir -p build/models && openvaf models/lf4_filter.va -o build/models/lf4_filter.osdi
+
 # Centroid coincidence and guard-ring closure, read from the built GDS.
 geometry: setup
 	$(PY) -m baocel geometry
 
 # -v lists every item (each cell, row and fault) in the log
-signoff: setup netlists-now size-now benches-now lef-now xschem-netlist
+signoff: setup netlists-now size-now benches-now lef-now xschem-netlist models
 	@for c in $(CONFIGS); do $(STEP) "signoff $$c" signoff run $$c -v || exit 1; done
 
 pytest: setup
@@ -71,6 +76,7 @@ pytest: setup
 test:
 	@$(STEP) setup $(MAKE) --no-print-directory setup
 	@$(STEP) layout $(MAKE) --no-print-directory layout
+	@$(STEP) models $(MAKE) --no-print-directory models
 	@$(STEP) pytest $(MAKE) --no-print-directory pytest
 	@$(STEP) netlists-now $(MAKE) --no-print-directory netlists-now
 	@$(STEP) size-now $(MAKE) --no-print-directory size-now

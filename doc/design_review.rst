@@ -422,13 +422,22 @@ Findings of the plan
      - high
      - The Verilog-A model's Gm is gm_eff(I) (1 + s tau_z(I)) / (1 + s tau_p(I)), fitted at three
        currents a corner.
-     - Issue 33 (the Verilog-A model). Open: ``unbuilt:view:verilog_a``.
+     - Issue 33: ``models/lf4_filter.va`` with that Gm, tau_z a quadratic in ln I and tau_p held at
+       30 ns (a free fit is ill-conditioned where the phase crosses zero), fitted by
+       ``tools/fit_model.py`` on the extracted OTA at the code-0, trim-code and code-31 currents; the
+       quadratics hold the phase at all 32 codes within 0.16 deg. The row ``model_phase_error``
+       (``ota_small``'s phase at 2.7 uA on the extracted OTA) reads -0.133 to +0.099 deg against 0.3,
+       and ``model_fc_error`` +0.41 to +0.93 % against 1 % (``signoff run signoff/filter.toml``,
+       2026-12-25 00:21 UTC; docs/model.md). Answered.
    * - R35
      - An exchange of ``t0`` and ``t4`` leaves codes 0 and 31 unchanged, so a comparison at those
        codes cannot catch it.
      - medium
      - The model is compared at the one-hot codes 1, 2, 4, 8 and 16 at tt as well.
-     - Issue 33. Open: ``unbuilt:view:verilog_a``.
+     - Issue 33: the bench ``model`` compares them at tt; the ``[[fault]]`` entry
+       ``model_bits_swapped`` (t0 and t4 exchanged in a copy of the model) must fail
+       ``model_h_error``, and ``tests/test_model_check.py`` finds codes 0 and 31 unchanged and codes 1
+       and 16 moved by over 0.2 dB on the exchanged model. Answered.
    * - R36
      - Magic's LEF leaves metal5 open over the integrator nodes, and signoff's ``lef`` check does
        not judge pin access.
@@ -464,7 +473,9 @@ Findings of the plan
        reaches 1.92 fc (minor).
      - low
      - The window ends at the lower of 455 kHz and that code's own fc.
-     - Issue 33. Open: ``unbuilt:view:verilog_a``.
+     - Issue 33: ``benches/model_check.py`` ends the window at the lower of 455 kHz and the block's own
+       fc at each code; ``tests/test_model_check.py`` holds a difference above a 236.5 kHz fc out of it
+       and one below it in. ``model_h_error`` reads 0.074 to 0.160 dB (ss_cold) against 0.2. Answered.
    * - R40
      - A release trigger on signoff/pending would count unmet stretch rows, which gate nothing
        (minor).
