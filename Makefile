@@ -8,7 +8,7 @@ PY := .venv/bin/python
 STEP := tools/step
 CONFIGS := signoff/primitives.toml signoff/filter.toml
 
-.PHONY: all setup size netlists layout lef models geometry signoff test pytest clean
+.PHONY: all setup size netlists layout lef models geometry signoff test pytest clean datasheet datasheet-now release
 
 all: setup size netlists layout lef models geometry signoff
 
@@ -62,6 +62,23 @@ models: setup
 	@command -v openvaf >/dev/null || { echo "models: openvaf is not on PATH"; exit 1; }
 	mkdir -p build/models && openvaf models/lf4_filter.va -o build/models/lf4_filter.osdi
 
+# docs/datasheet.md and docs/datasheet/*.png from the last full `signoff run signoff/filter.toml`
+# (make test or make signoff first); it refuses a run whose inputs differ from the tree.
+datasheet: setup
+	$(PY) tools/datasheet.py
+
+# The datasheet written again from this run equals the committed one but for its run line.
+datasheet-now: setup
+	rm -rf build/datasheet && $(PY) tools/datasheet.py --out build/datasheet
+	diff <(grep -v '^Run: ' docs/datasheet.md) <(grep -v '^Run: ' build/datasheet/datasheet.md)
+	for f in docs/datasheet/*.png build/datasheet/datasheet/*.png; do \
+	  cmp docs/datasheet/$$(basename $$f) build/datasheet/datasheet/$$(basename $$f) || exit 1; done
+
+# The release: refused while signoff/pending holds a row that is not out of reach; then `signoff run
+# --release` for both configurations, recorded in docs/releases.md. CI does not run it.
+release: setup layout netlists-now size-now benches-now lef-now xschem-netlist models
+	$(PY) tools/release.py
+
 # Centroid coincidence and guard-ring closure, read from the built GDS.
 geometry: setup
 	$(PY) -m baocel geometry
@@ -85,6 +102,7 @@ test:
 	@$(STEP) xschem-netlist $(MAKE) --no-print-directory xschem-netlist
 	@$(STEP) geometry $(MAKE) --no-print-directory geometry
 	@$(MAKE) --no-print-directory signoff
+	@$(STEP) datasheet-now $(MAKE) --no-print-directory datasheet-now
 
 # The schematic views and the sizing report as the generators write them now; signoff's [[rebuilt]]
 # compares the committed ones.

@@ -41,6 +41,7 @@ THD_HARMONICS = 5
 NOISE_BAND = (1e3, 10e6)
 NOISE_POINTS = 20
 PSRR_F = 100e3
+PSRR_CURVE = (10, 1e3, 10e6)
 
 STATE = ("code", "weight", "trial", "next", "k", "fc", "fc_code", "fc_next", "fc_code0", "fc_code31", "error")
 SUPPLY_STATE = ("g_in", "g_vdd")
@@ -168,6 +169,7 @@ def shape() -> list[str]:
         f"let inside = (fr ge {low:g}) * (fr le {high:g})",
         "let window_end = maximum(fr*inside)",
         "let deviation_db = maximum(abs(db - butterworth)*inside)",
+        "wrdata response.txt vdb(out)",
         "print trim_code fc_error_pct gain_10k_db atten_910k_db",
         f"if abs(window_end - {FC:g}) <= {WINDOW_END_HZ:g}",
         "  print deviation_db",
@@ -304,14 +306,22 @@ def thd_deck() -> str:
 
 def noise_deck() -> str:
     notes = [f"output noise from {NOISE_BAND[0]:g} Hz to {NOISE_BAND[1]:g} Hz, {NOISE_POINTS} points a decade"]
-    body = trim() + ["* the corner's code", "let trim_code = const.code", "print trim_code", *noise_measure()]
+    # the spectrum's plot is the one before the integrated plot, whatever its number
+    body = trim() + ["* the corner's code", "let trim_code = const.code", "print trim_code", *noise_measure(),
+                     "setplot previous", "wrdata noise_spectrum.txt onoise_spectrum", "setplot next"]
     return "\n".join(head("lf4_filter output noise, trimmed", notes) + body + tail())
 
 
 def psrr_deck() -> str:
     notes = [f"the supply's ripple against the input's at {PSRR_F / 1e3:g} kHz; the high trim bits follow the supply"]
+    sweep = f"ac dec {PSRR_CURVE[0]} {PSRR_CURVE[1]:g} {PSRR_CURVE[2]:g}"
     body = trim() + ["* the corner's code", "let trim_code = const.code", "print trim_code",
-                     *psrr_measure(bits=True)]
+                     *psrr_measure(bits=True),
+                     "* both gains over frequency, for the datasheet's curve",
+                     sweep, "wrdata psrr_supply.txt vdb(out)",
+                     "alter vdd acmag = 0", "alter vin acmag = 1",
+                     *(f"alter vt{bit} acmag = 0" for bit in range(BITS)),
+                     sweep, "wrdata psrr_input.txt vdb(out)"]
     return "\n".join(head(f"lf4_filter supply rejection at {PSRR_F / 1e3:g} kHz, trimmed", notes,
                           supply="vdd vdd 0 dc {vdd} ac 0", state=STATE + SUPPLY_STATE) + body + tail())
 

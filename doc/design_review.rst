@@ -467,7 +467,11 @@ Findings of the plan
      - medium
      - Rows that carry ``ac.trim_code`` and ``supply.idd_code31_ua`` into values.csv; the datasheet
        names its run by the inputs' hashes.
-     - Issue 34 (the datasheet). Open: ``unbuilt:view:datasheet``.
+     - Issue 34: the rows ``trim_code`` (0 to 31) and ``supply_code31`` (150 uA at most) carry both
+       figures at every corner; ``tools/datasheet.py`` names its run by the commit whose files match
+       every input hash of ``report.json`` and the report's time, and refuses a run whose inputs
+       changed (``tests/test_datasheet.py``: a report without its spec section, a garbled values.csv
+       and a changed input all fail; the worst corner is picked in either order). Answered.
    * - R39
      - The model's two limits disagree at code 0 on the slow corners, where a window to 455 kHz
        reaches 1.92 fc (minor).
@@ -482,7 +486,11 @@ Findings of the plan
      - low
      - ``make release`` runs ``signoff run --release`` for both configurations; an unmet stretch row
        stands at the release only with three recorded attempts.
-     - Issue 34. Open: ``unbuilt:view:datasheet``.
+     - Issue 34: ``tools/release.py`` refuses every pending row but ``NAME:spec:ROW`` of a row whose
+       ``out_of_reach`` names three records that exist, then runs ``signoff run --release`` for both
+       configurations and records the verdicts in docs/releases.md (``tests/test_datasheet.py``: rows
+       with two records, a missing record, no records, an ``unbuilt:`` row and an unknown row are
+       refused). No stretch row is unmet. Answered.
 
 Findings of the project
 -----------------------

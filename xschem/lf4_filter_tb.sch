@@ -233,6 +233,7 @@ let butterworth = -10*log10(1 + (fr/455000)^8)
 let inside = (fr ge 1000) * (fr le 455500)
 let window_end = maximum(fr*inside)
 let deviation_db = maximum(abs(db - butterworth)*inside)
+wrdata response.txt vdb(out)
 print trim_code fc_error_pct gain_10k_db atten_910k_db
 if abs(window_end - 455000) <= 1
   print deviation_db

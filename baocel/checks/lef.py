@@ -22,6 +22,7 @@ class Macro:
     box: tuple[int, int, int, int]
     pins: dict[str, list[tuple[str, tuple[int, int, int, int]]]] = field(default_factory=dict)
     obs: list[tuple[str, tuple[int, int, int, int]]] = field(default_factory=list)
+    kinds: dict[str, dict[str, str]] = field(default_factory=dict)
 
 
 def _nm(text: str) -> int:
@@ -83,6 +84,8 @@ def read(text: str, name: str) -> Macro:
                 if len(words) != 4 or words[2] != "BY":
                     raise LefError(f"SIZE unread: {' '.join(words)!r}")
                 size = (_nm(words[1]), _nm(words[3]))
+            elif key in ("DIRECTION", "USE") and where[-1][0] == "PIN" and len(words) > 1:
+                macro.kinds.setdefault(where[-1][1], {})[key.lower()] = words[1].lower()
             elif key == "LAYER":
                 layer = words[1] if len(words) > 1 else None
             elif key == "RECT":
