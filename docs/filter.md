@@ -238,6 +238,10 @@ so a window that ended at 455e3 would stop one point short (design review R17). 
 bench over 40 mismatch samples, `span_low_codes` at ff_cold and `span_high_codes` at ss_hot; each sample
 runs both end codes, one AC run more than the reach needs, for one deck.
 
+The `ac` and `deviation_loaded` benches leave their final response in their run folder (`response.txt`),
+`noise` its spectrum (`noise_spectrum.txt`) and `psrr` both gains from 1 kHz to 10 MHz (`psrr_input.txt`,
+`psrr_supply.txt`); `tools/datasheet.py` draws the datasheet's curves from them.
+
 The distortion counts the 2nd to the 5th harmonic, as the specification defines it: `fourier` runs with
 `nfreqs` = 6, DC and the fundamental included. The supply bench drives the supply with 1 V of AC and
 the input with none; the trim bits that are high hang on the supply as a register's outputs on it would,
