@@ -1,8 +1,8 @@
 # Listed misses
 
 Test cases that fail and stay in, each an expected failure with its reason. None fails CI. `make test`
-runs 622 tests: 619 pass and the three below are expected failures (clean-clone `.ci/run` pinned to two cores at
-4079d42, 2026-12-24 23:08 UTC).
+runs 740 tests: 737 pass and the three below are expected failures (clean-clone `.ci/run` pinned to two cores at
+c21463b, 2026-12-25 00:42 UTC).
 
 Two rows of `signoff/filter.toml` are unmet and stand open by name in `signoff/pending` with their
 attempts, `mirror_load_w3l6_mismatch` and `trim_span_high_crossing` (docs/attempts/); they are rows, not
