@@ -31,6 +31,7 @@ SWEEP = (50, 455.0, 4.55e6)      # the ac bench's fine sweep
 WINDOW = (1e3, 455e3)
 NOISE_BAND = (1e3, 10e6)
 NOISE_POINTS = 20
+OTA_BENCH = ROOT / "benches" / "ota_small.sp"
 OTA_CURRENT = 2.7e-6             # ota_small's tail current
 PHASE_F = 455e3
 PARAMETER_NAMES = ("k", "a", "b", "idd0", "idd1", *(f"{q}_{i}" for q in ("gm", "tz", "tp", "a0", "n")
@@ -182,17 +183,10 @@ def model_phase(p: dict[str, float], current: float = OTA_CURRENT, f: float = PH
     return math.degrees(math.atan(w * tz) - math.atan(w * tp))
 
 
-def ota_deck(header: str, netlist: str) -> str:
-    """ota_small's Gm phase at 455 kHz: bench sinks, the cascode replica, inputs at vdd/2, output held."""
-    i = f"{OTA_CURRENT:.6e}"
-    return "\n".join([
-        "ota_deg Gm phase for the model's check", f".include {header}", f".include {netlist}",
-        "vdd vdd 0 {vdd}", "xdut inp inn out ta tb vcasc vdd 0 ota_deg",
-        "xrep vcasc vcasc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=15 nf=1 m=2 mult=2",
-        f"irep vcasc 0 {i}", f"ita ta 0 {i}", f"itb tb 0 {i}",
-        "vinp inp 0 {vdd/2} ac 0.5", "vinn inn 0 {vdd/2} ac -0.5", "vout out 0 {vdd/2} ac 0",
-        ".control", "set num_threads=1", "op", f"ac lin 1 {PHASE_F:g} {PHASE_F:g}",
-        "let phase_deg = 180/pi*cph(i(vout))", "print phase_deg", ".endc", ".end", ""])
+def ota_deck(header: str, netlist: str, bench: Path = OTA_BENCH) -> str:
+    """benches/ota_small.sp itself on the extracted OTA, as signoff places a bench."""
+    title, rest = bench.read_text().split("\n", 1)
+    return f"{title}, for the model's check\n.include {header}\n.include {netlist}\n{rest}"
 
 
 def main(argv: list[str]) -> int:
@@ -209,7 +203,7 @@ def main(argv: list[str]) -> int:
         p = parameters(env["SIGNOFF_CORNER"])
         if mode == "ota":
             values = spice.values(spice.run(ota_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]), folder, "ota"))
-            measured = figure(values, "phase_deg", "ota_deg")
+            measured = figure(values, "phase_455k_deg", "ota_small")
             print(f"model phase {model_phase(p):.4f} deg, ota_deg {measured:.4f} deg at {OTA_CURRENT * 1e6:g} uA")
             print(f"phase_error_deg = {model_phase(p) - measured:.6g}")
             return 0

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -198,3 +199,12 @@ def test_the_one_hot_codes_catch_t0_and_t4_exchanged(compiled, tmp_path, monkeyp
         assert mc.h_error(responses["model"][code], responses["swapped"][code]) < 1e-6
     for code in (1, 16):
         assert mc.h_error(responses["model"][code], responses["swapped"][code]) > 0.2
+
+
+def test_the_phase_check_runs_ota_small_at_its_current():
+    deck = mc.ota_deck("h.spice", "n.spice")
+    assert deck.splitlines()[1:3] == [".include h.spice", ".include n.spice"]
+    assert deck.endswith((ROOT / "benches" / "ota_small.sp").read_text().split("\n", 1)[1])
+    # the model's phase is taken at the bench's own tail current
+    for source in ("irep", "ita", "itb"):
+        assert re.search(rf"^{source} \S+ 0 {mc.OTA_CURRENT * 1e6:g}u$", deck, re.M), source

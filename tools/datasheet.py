@@ -295,7 +295,7 @@ def pending_rows() -> list[str]:
 
 def document(report: dict, values: dict, commit: str, date: str, figures: dict[str, str]) -> str:
     specs = rows()
-    corners = [c for c, _ in [(w, v) for w, v, _ in values["trim_code"]]]
+    corners = [where for where, _, _ in values["trim_code"]]
     macro = lef_check.read(LEF.read_text(), "lf4_filter")
     x0, y0, x1, y1 = macro.box
     area = report["figures"]["lf4_filter.area_um2"]

@@ -57,7 +57,7 @@ FC = 455e3
 CHORD_V = 0.1
 UNIT_CURRENT = 1e-6
 LAW_START = (62.0, 42.0)    # the built law, (62 + c) / (42 - c)
-K_B = 1.380649e-23
+K_B = filter_noise.K_B
 # tau_p is held here and only gm and tau_z are fitted. Near the phase crossover one zero-pole pair fits
 # about as well with any common time constant, and a free fit runs to negative taus or past 100 ns there;
 # 20 ns held doubles the quadratics' phase error between the three codes, 40 ns worsens the fit at 2 MHz.

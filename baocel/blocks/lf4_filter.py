@@ -240,7 +240,7 @@ def lf4_layout(name: str, ota: Cell, bias_cell: Cell, array: Cell) -> Cell:
     # vdd: one strap along the OTAs' and the pull-up's top rings, up to the block's top edge
     y_vdd = middle(placed(bias, bias_ring))[1]
     left = placed(bias, bias_ring).x0
-    strap = wire.rect("vdd", MAG["m2"], left, y_vdd - VDD_W // 2, row_x1, top_edge)
+    shapes["vdd"] = wire.rect("vdd", MAG["m2"], left, y_vdd - VDD_W // 2, row_x1, top_edge)
     for x in (left + 2000, placed(bias, bias_ring).x1 - 2000):
         wire.stack("vdd", x, y_vdd, up_to="m2", strap=True)
     for inst in otas:
@@ -270,13 +270,12 @@ def lf4_layout(name: str, ota: Cell, bias_cell: Cell, array: Cell) -> Cell:
     x_vdd = placed(bias, bias_ring).x1
     pins["vdd"] = (x_vdd - VDD_W // 2, top_edge - VDD_W, x_vdd + VDD_W // 2, top_edge)
     pins["vss"] = (spine_x - SPINE_W // 2, ground.y0, spine_x + SPINE_W // 2, ground.y0 + SPINE_W)
-    layers = {net: shapes[net].layer for net in PORTS if net not in ("vdd",)} | {"vdd": strap.layer}
 
     clashes = bias_block.crowding(cell, wire)
     if clashes:
         raise ValueError(f"{name}: wires too close: {'; '.join(clashes[:5])}")
     for net in PORTS:
-        cell.pin(Rect(layers[net], *pins[net]), net)
+        cell.pin(Rect(shapes[net].layer, *pins[net]), net)
     for net in ("v1", "v2", "v3", *GAP_NETS):
         cell.label_on(shapes[net], net, port=False)
     return cell
