@@ -349,14 +349,18 @@ def document(report: dict, values: dict, commit: str, date: str, figures: dict[s
         "thick-oxide devices: four degenerated OTAs (`ota_deg`) with grounded MIM capacitors, a constant-gm "
         "bias with a 5-bit trim of the OTAs' tail current, one 3.3 V supply. The trim code that lands fc at "
         "455 kHz differs by corner and part; a production trim finds it by successive approximation, as the "
-        "test bench does. The input is driven at mid-supply and the output drives up to 0.5 pF.", "",
+        "test bench does. The block does not track: a code lands fc only at the temperature and supply "
+        "where it was found, and held at another temperature it can put fc outside 4 %. The input is "
+        "driven at mid-supply and the output drives up to 0.5 pF.", "",
         "## Pins", "", f"From `lef/lf4_filter.lef`; every pin is a square at the block's edge.", "",
         table(["pin", "direction", "use", "layer", "edge"], pins), "",
         "## Operating conditions judged", "",
-        "Supply 3.3 V (3.0 V at two crossings of the studies), -40 to 125 C, the kit's tt, ss and ff "
-        "transistors with the passives' low, nominal and high corners, input common mode at vdd/2, "
-        "output load 0 to 0.5 pF, no metal5 over the block (a minimum metal5 wire over a MIM unit adds "
-        "about 3 fF to its node).", "",
+        "Supply 3.3 V (3.0 V at two crossings of the studies), -40 and 125 C (between these, with ff "
+        "transistors and no load on `out`, the deviation rises above 0.5 dB at some temperatures), the "
+        "kit's tt, ss and ff transistors with the passives' low, nominal and high corners, input common "
+        "mode at vdd/2, output load 0 to 0.5 pF, no metal5 over the block (a minimum metal5 wire over a "
+        "MIM unit adds about 3 fF to its node). The response rows are small-signal figures; near fc a "
+        "200 mVpp input, the THD row's level, is compressed, most at ff_cold.", "",
         "## Electrical characteristics", "",
         "Every row of the specification and of the project on the extracted block, at the seven corners "
         "and at the crossing ff_high_rc_hot unless a row names its own; the worst value is the one nearest "

@@ -75,10 +75,10 @@ built with a drifted copy of a cell fails.
 
 Drive `in` at mid-supply and keep the load on `out` within 0 to 0.5 pF. `t0` (least significant) to `t4`
 take the trim code from a register on the same 3.3 V supply; the code that lands fc at 455 kHz differs by
-corner and by part, and the test bench finds it as a production trim would. Route nothing on metal5 over
-the block: a minimum metal5 wire over a MIM unit adds about 3 fF to its integrator node. The symbol and
-test bench are written by `benches/filter_decks.py` with the `ac` bench, and `make xschem-netlist` netlists
-the test bench in batch with the kit's xschemrc.
+corner, temperature, supply and part, and the test bench finds it as a production trim would. Route
+nothing on metal5 over the block: a minimum metal5 wire over a MIM unit adds about 3 fF to its integrator
+node. The symbol and test bench are written by `benches/filter_decks.py` with the `ac` bench, and
+`make xschem-netlist` netlists the test bench in batch with the kit's xschemrc.
 
 ## Commands
 

@@ -5,7 +5,7 @@ Run: `signoff run signoff/filter.toml` at commit cf995cb, report written 2026-12
 
 ## Description
 
-`lf4_filter` is a 455 kHz fourth-order Butterworth low-pass filter in leapfrog form on SKY130 thick-oxide devices: four degenerated OTAs (`ota_deg`) with grounded MIM capacitors, a constant-gm bias with a 5-bit trim of the OTAs' tail current, one 3.3 V supply. The trim code that lands fc at 455 kHz differs by corner and part; a production trim finds it by successive approximation, as the test bench does. The input is driven at mid-supply and the output drives up to 0.5 pF.
+`lf4_filter` is a 455 kHz fourth-order Butterworth low-pass filter in leapfrog form on SKY130 thick-oxide devices: four degenerated OTAs (`ota_deg`) with grounded MIM capacitors, a constant-gm bias with a 5-bit trim of the OTAs' tail current, one 3.3 V supply. The trim code that lands fc at 455 kHz differs by corner and part; a production trim finds it by successive approximation, as the test bench does. The block does not track: a code lands fc only at the temperature and supply where it was found, and held at another temperature it can put fc outside 4 %. The input is driven at mid-supply and the output drives up to 0.5 pF.
 
 ## Pins
 
@@ -25,7 +25,7 @@ From `lef/lf4_filter.lef`; every pin is a square at the block's edge.
 
 ## Operating conditions judged
 
-Supply 3.3 V (3.0 V at two crossings of the studies), -40 to 125 C, the kit's tt, ss and ff transistors with the passives' low, nominal and high corners, input common mode at vdd/2, output load 0 to 0.5 pF, no metal5 over the block (a minimum metal5 wire over a MIM unit adds about 3 fF to its node).
+Supply 3.3 V (3.0 V at two crossings of the studies), -40 and 125 C (between these, with ff transistors and no load on `out`, the deviation rises above 0.5 dB at some temperatures), the kit's tt, ss and ff transistors with the passives' low, nominal and high corners, input common mode at vdd/2, output load 0 to 0.5 pF, no metal5 over the block (a minimum metal5 wire over a MIM unit adds about 3 fF to its node). The response rows are small-signal figures; near fc a 200 mVpp input, the THD row's level, is compressed, most at ff_cold.
 
 ## Electrical characteristics
 
