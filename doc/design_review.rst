@@ -634,11 +634,11 @@ Findings of the project
      - ``tests/test_filter_mismatch.py``, an expected failure listed in docs/misses.md (seed 36 on
        signoff's own extraction); ``study.filter_mc`` (docs/filter.md, trim yield with mismatch). Open.
    * - D9
-     - The datasheet read -40 to 125 C for rows judged at the ends, implied one trim for all
-       temperatures, and gave no input level for the small-signal rows.
+     - The datasheet claimed -40 to 125 C, judged at the ends, one trim for all temperatures, and no
+       input level for response rows.
      - low
-     - The datasheet and README state each condition.
-     - ``make datasheet-now``. Answered.
+     - Stated in the datasheet and README.
+     - The generator's text, held to docs/datasheet.md by ``make datasheet-now``. Answered.
    * - G1
      - The geometric check's three weaknesses named when it was first built: (1) two unconnected pieces
        of metal that carry one label were grouped as one net, so a device group or a capacitor could be
